@@ -9,6 +9,10 @@ xlogic ref_clk rst_n en p0_s p1_s p2_s stop_s start_d rst_d code_0 code_1 code_2
 + code_6 code_7 code_8 code_9 code_10 valid ovf vdd 0 tsense_ctrl
 vdd vdd 0 {vdd}
 
+* bench IBIAS
+vbandgap bandgap 0 1.2
+xibias bandgap ibias bench_ibias
+
 * reference, 100 ps edges through 100 ohm
 vref refsrc 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
 rref refsrc refin 100

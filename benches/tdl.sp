@@ -8,6 +8,10 @@
 xtop refin ibias start_d rst_d ref_clk p0_s p1_s p2_s stop_s vdd 0 tsense
 vdd vdd 0 @VDD@
 
+* bench IBIAS
+vbandgap bandgap 0 1.2
+xibias bandgap ibias bench_ibias
+
 * reference, 100 ps edges through 100 ohm
 vref refsrc 0 pulse(0 @VDD@ 0 100p 100p 3.9n 8n)
 rref refsrc refin 100

@@ -3,7 +3,7 @@ Design review
 
 Each finding below comes from working concrete cases through the plan by hand, before any design
 work: its failing case, its severity, the fix that went into the design, and the test or run that now
-covers it. Findings 9 to 11 come from a second reading of the plan and the specification. A run named here is a bench of ``signoff/nelta_ilo.toml``.
+covers it. Findings 9 to 11 come from a second reading of the plan and the specification, and R12 to R16 from a reading of the first cut's circuits and figures. A run named here is a bench of ``signoff/nelta_ilo.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - Once the core is drawn, tdl must simulate the extracted core netlist of the same run at every
        corner and fail without it.
-     - not built yet: the core's layout stands in signoff/pending.
+     - not built yet: the core is drawn and passes DRC and LVS, but tdl does not yet simulate the
+       extracted core (core-layout in signoff/pending).
    * - 10
      - A reset in mid-conversion left the launched edge in the line, and the next frame took it as STOP
        (a code near 420 instead of 1350, with valid set).
@@ -90,3 +91,48 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - Every tdl run, mismatch seeds included, measures edge K_EDGE's time after REF at the logic clock.
      - own rows ``capture_early`` and ``capture_late`` on tdl, eight seeds at every corner.
+   * - R12
+     - A line bow of 0.8 ns at ss against the lag's 0.3 to 0.5 ns of bow leaves 37.5 to 62.5% of it,
+       and at tt a 0.20 ns line bow with a 0.30 ns lag bow leaves 50%.
+     - serious
+     - Line bow 0.25 to 0.4 ns of one sign at every corner and seed, and the lag within 0.1 ns of it.
+       Neither part reaches that: the line's 45 C bows are -1.15, +1.24 and +0.12 ns at tt, ss and ff,
+       and the locked lag bows by -0.09 to +0.06 ns at most. Compensation stays open with its record
+       in the design failures, and the line meets nonlinearity and temperature error on its own.
+     - tdl (``line_bow_ns``, ``lag_bow_ns``, ``ratio_pct``) at tt, ss and ff and eight seeds.
+   * - R13
+     - 1 mV of ``vbn`` drift from 0 to 90 C moves the bow by about 1 ns, and 1 mV of mismatch gives
+       about 0.25 ns of bow sigma.
+     - serious
+     - Mismatch budget by device group first (line notes): idl's mirror copy gave 7.3 ns of bow sigma
+       at -20 C. ``vbn`` is now a tap of one res_high_po ladder carrying IBIAS itself, and 100 kohm of
+       source degeneration under each starving device cuts the bow's sensitivity to ``vbn`` from 0.30
+       to 0.09 ns/mV at -20 C.
+     - Mismatch budget in the line notes; tdl over eight seeds at every corner (``temp_err_c``).
+   * - R14
+     - The bench's 0.35 by 118 um reference resistor varies by about 0.3% a seed, several mV of
+       ``vbn`` however wide the IP's resistor is.
+     - serious
+     - The bench reference is 94 units of the ladder's own 2.85 by 10 um unit (0.04% a seed). The
+       first cut's source stays as a listed case. A 1% IBIAS change after trim reads 9.2 C off at 27 C
+       (tt), so the datasheet asks IBIAS to hold within about 0.01% from trim to use.
+     - ibias_error bench (``ibias_err_c``); the listed small-source run in the line notes (worst of
+       eight seeds 0.81 C, line alone, tt).
+   * - R15
+     - 20 to 40 um of port wire adds 2 to 4 fF to each ring node of the drawn core, and the first
+       cut's ring lost p2 at 2 fF more.
+     - serious
+     - One phase inverter per ring node inside ``ilo``, the ports on their outputs; ring-node and port
+       wire estimates in the schematic; the ring sized for 2 fF on each node. The drawing of the first
+       cut's core found 3.7 to 5.2 fF on its ring nodes, and that ring did not lock extracted.
+     - own row ``state_widths`` on the lock bench (still open at ss and ff); the core's own
+       configuration with its lock row on the extracted core.
+   * - R16
+     - ``voscn`` from a diode on an IBIAS copy follows 1/R, so the resistor corner detunes the ring
+       by -16 to +20% and moves L by about 0.8 ns.
+     - serious
+     - A ratio tap for ``voscn`` left the ring unlocked at ss below 45 C, so ``voscn`` stays a diode
+       fed by a copy of a replica of the line's starving device. With the strong injection the lag
+       spans 4.36 to 4.56 ns over corners, crossings, supply and seeds.
+     - own rows ``capture_early`` and ``capture_late`` over eight seeds at every corner; the
+       crossings run (make crossings).

@@ -75,3 +75,88 @@ Benches
 20. **Power deck far too slow.** The synthesised logic at transistor level takes 75 to 100 s of CPU for
     100 ns, so the planned two frames would take about 1.5 hours. The power deck simulates one whole
     frame, from one START to the next, with KLU.
+
+Corners and mismatch
+--------------------
+
+The first cut missed nonlinearity at ss and ff and the temperature error over seeds. The attempts
+below were made in copies of the line-alone deck (benches/dline_temp.sp) at tt, ss and ff, with the
+figures given as nonlinearity in % of span at tt / ss / ff, unless a run is named. The line's attempts go on from its six
+first-cut attempts above.
+
+21. **Mirror copy dominates the spread** (line, attempt 7, mismatch budget). The sensitivities measured at tt and
+   the kit's coefficients give 7.3 ns of bow sigma at -20 C from idl's three-stage copy (2.7% of
+   idl), against about 1 ns from each resistor and 0.5 ns from the line's own switches. Fixed by
+   moving ``vbn`` into the bias as a tap of one res_high_po ladder carrying the bench current itself.
+22. **Ladder with the first cut's line** (line, attempt 8, ``vbn`` 0.889 V): 0.088% at tt, no STOP by
+   2.2 us at ss at -20 and 0 C, 0.917% at ff. The line still followed its bias point too closely.
+23. **Smaller timing capacitor and shorter starving device** (line, attempt 9): 0.118 / 0.939 /
+   1.067% with 0.75 of the capacitor, 1.79 / 2.83 / 0.72% with a 5 um starving device. 1.67/20 um at
+   0.888 V gave 0.534 / 0.166 / 1.865%.
+24. **Source degeneration** (line, attempt 10, 100 kohm of res_high_po under each 1/12 um starving
+    device): the bow's sensitivity to ``vbn`` fell about four times. At 1.00 V 0.188 / 0.490 /
+    0.843%. With 1.67/20 um devices and ideal ``vbn`` at 0.99 V, 0.344 / 0.497 / 0.199%, the first
+    line inside 0.7% at all three corners.
+25. **Sixteen stages on the ladder** (line, attempt 11): about 5 pF of gate on ``vbn`` behind
+    100 kohm kept the ring's taps unsettled, so startup did not settle by 3 us with 20/20 um
+    decoupling and the ring was unlocked in the lock window. Smaller even-stage devices bent the curve
+    (0.99 / 1.18 / 1.46%); a 0.5/0.15 um switch moved the line by 9.2 ns over the supply range; a
+    0.3 um trip PMOS gave 1.163 / 0.487 / 1.775%. Narrower starving devices either bent the curve or
+    lost STOP at ss.
+26. **Eight stages** (line, attempt 12, kept): timing capacitor 14/4.5 um, switch 1/0.5 um, ``vbn``
+    at 1.000 V: 0.287 / 0.096 / 0.083% with the earlier decoupling, 0.241 / 0.226 / 0.171% as built,
+    worst of eight seeds 0.280 / 0.230 / 0.362%. The tdl bench at tt gives 0.247% and 0.295 C, and
+    0.273 to 0.392 C over eight seeds.
+27. **No line bow for compensation** (line, attempt 13). The 45 C bows are -1.15, +1.24 and
+    +0.12 ns at tt, ss and ff: of mixed sign and 0.1 to 1.3 ns in size. At 0.988 V all three were
+    convex but tt bowed by 2.1 ns. No bias point in the scans gives the 0.25 to 0.4 ns of one sign
+    that a lag could match, so the line meets nonlinearity and temperature error on its own.
+28. **Flat voscn tap stops the ring at ss** (bias, attempt 2). A ratio tap for ``voscn`` at 0.768 V
+    left the ring unlocked at ss at -20 and 27 C and moved the widths by up to 0.5 ns at tt. Fixed
+    with a diode on a copy of a replica of the line's degenerated starving device, which follows the
+    NMOS corner and roughly 1/R as the first cut's diode on an IBIAS copy did.
+29. **Crossings of resistors against transistors** (line, listed). The degeneration resistors follow
+    the resistor corner, so ss transistors with low resistors give 0.757% and 0.90 C and ff with high
+    resistors 0.724% and 0.87 C (line alone, 1.78 V). Both miss the line's own 0.7% budget by a little
+    and stay inside the specification's 1% and 2 C.
+
+The ring's attempts go on from its first-cut attempts above. Unless a run is named, its figures come
+from scratch lock decks with the first cut's bias, at twice the first cut's node estimate.
+
+30. **Phase inverters at the first cut's ring sizes** (ring, attempt 5): locked, but the widths were
+    0.44 ns off at 100 C. Resized to ``wosc=1.5 kp=2.5``; wider switches with more starving made the
+    ring far too fast and no less sensitive to load.
+31. **Ring stage delay not held still** (ring, attempt 6). With REF held low the free-running
+    frequency falls by about 30% from -20 to 100 C at every corner (125, 112 and 89 MHz at tt),
+    against +-10%. The edge after a slow falling input has to pull its PMOS switch about 1 V below
+    the supply. Wider or body-tied PMOS switches, a resistor in series with the bias diode and a
+    PMOS replica below the zero-TC point moved the drift around without removing it; a PMOS starving
+    device next to the output held f0 within 3% but ran at 67 MHz with edges out of order when
+    locked. Open: the free-running f0 budget is missed at 100 C.
+32. **Weaker injection bends the lag by tens of picoseconds** (ring, attempt 7, compensation). The
+    45 C lag bows at tt / ss / ff were +58 / -25 / +20 ps (vinjn 0.70 V, ``winj=1``), -44 / -35 /
+    -41 ps (1.00 V, 0.42), -28 / -93 / -73 ps (0.70 V, 0.5, widths 0.45 ns off), and lock was lost
+    at tt and ff at 0.645 V. The free stages set 4 ns minus 3d of detuning, which the widths cap at
+    about 0.45 ns, and a lock range of +-35% needs a strength ratio near 1, so the lag swings by about
+    1 ns and bows by about 0.1 ns at most. With the line's bows of mixed sign and up to 1.2 ns this
+    is the third recorded attempt at compensation; the row stays open at 100.4 to 101.4%.
+33. **voscn as a ratio tap** (ring, attempt 8): at tt the free-running f0 held within 8.5% over
+    temperature, but the MOS corner moved it by about 30% and the ring lost lock at ss below 45 C.
+    The diode on a copy stays (R16).
+34. **Mismatch spreads the widths** (ring, attempt 9, eight seeds at tt, nominal load): the lag stays
+    within 4.39 to 4.47 ns but one seed's widths are 1.42 ns off, because the 0.5/0.5 um bias diode
+    and its voscp replica set all three stages' current and that seed moves voscn by 34 mV. A 2/2 um
+    diode and replica with ``wosc=3 kp=0.5`` cut the worst seed to 0.70 ns but put the corners at 0.52
+    to 0.64 ns. Open: neither sizing meets the widths at every corner and seed.
+35. **Widths at ss and ff** (ring, attempt 10, lock bench with the whole core as built): 0.41 ns off at
+    ss and -20 C and 0.34 ns at ff and 27 C, against 0.3 (row ``state_widths``, open). At tt 0.22 ns.
+
+Drawn core
+----------
+
+36. **First cut's ring unlocked when extracted** (layout, attempts 1 to 3). The first drawing of the
+    first cut's core passes DRC and LVS, but its p0..p2 carried 8.4 / 7.1 / 6.5 fF of wire with buses
+    at 1.2 um pitch, 8.0 / 6.0 / 6.0 fF spread to 2.6 um, and 5.15 / 4.04 / 3.70 fF in a folded ring
+    with equal buses. In every case p2 stopped switching on the extracted core at tt, ss and ff, while
+    the same devices with the wire capacitors scaled to a quarter locked with widths of 1.26 to
+    1.40 ns. The phase inverters (attempt 30) move the port wires off the ring nodes.

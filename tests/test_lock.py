@@ -50,6 +50,17 @@ def test_locked_ring_known_answer():
         assert result[f"width{index}_ns"] == pytest.approx(width * 1e9, abs=2e-3)
 
 
+def test_width_error_known_answer():
+    result = lock.figures(ring_waves(lambda n: 4.3e-9, WIDTHS), WINDOW)
+    assert result["width_err_ns"] == pytest.approx(8 / 6 - 1.1, abs=2e-3)
+
+
+@pytest.mark.parametrize("widths, worst", [([1.0, 1.3, 1.4, 1.4, 1.4, 1.5], 1 / 3),
+                                           ([1.2, 1.3, 1.3, 1.3, 1.3, 1.6], 1.6 - 4 / 3)])
+def test_width_error_picks_the_worst_side_in_both_orders(widths, worst):
+    assert lock.width_error_ns(np.array(widths) * 1e-9) == pytest.approx(worst, abs=1e-9)
+
+
 def test_fast_ring_frequency_error():
     # period 1% short: p0 slips 80 ps a cycle
     waves = ring_waves(lambda n: 2e-9 - n * 0.08e-9, WIDTHS * 0.99)

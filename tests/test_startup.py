@@ -47,14 +47,14 @@ def test_slowest_node_is_taken_in_both_orders(order):
 def test_supply_change_known_answer():
     time = np.arange(0, 6e-6, 10e-9)
     vdd = np.where(time < 3.02e-6, 1.78, 1.82)
-    idl = np.where(time < 3.02e-6, 0.700, 0.7007)
-    result = startup.supply_change_pct({"time": time, "v(vdd)": vdd, "v(idl)": idl})
+    vbn = np.where(time < 3.02e-6, 0.700, 0.7007)
+    result = startup.supply_change_pct({"time": time, "v(vdd)": vdd, "v(vbn)": vbn})
     assert result == pytest.approx(0.1, rel=1e-6)
 
 
 def test_supply_at_wrong_level_fails():
     time = np.arange(0, 6e-6, 10e-9)
-    waves = {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(idl)": np.full_like(time, 0.7)}
+    waves = {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(vbn)": np.full_like(time, 0.7)}
     with pytest.raises(startup.MeasureError):
         startup.supply_change_pct(waves)
 

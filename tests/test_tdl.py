@@ -31,3 +31,23 @@ def test_interval_figures():
     assert found["lag_bow_ns"] == pytest.approx(-0.1)
     # worst deviation of Tm is the line's +0.22 ns at -20 C, over a span of -480.12 ns
     assert found["nl_pct"] == pytest.approx(0.045822, abs=1e-6)
+
+
+def test_core_source_tells_schematic_from_extracted():
+    schematic = "* core\n.subckt core ref ibias vbn p0 p1 p2 vdd vss\n.ends core\n"
+    extracted = "* core\n* core, extracted by Magic\n.subckt core ref ibias vbn p0 p1 p2 vdd vss\n.ends\n"
+    assert interval.core_source(schematic) == "schematic"
+    assert interval.core_source(extracted) == "extracted"
+
+
+def test_a_netlist_without_core_fails():
+    with pytest.raises(interval.BenchError):
+        interval.core_source("* dline\n.subckt dline in out rst vbn vdd vss\n.ends\n")
+
+
+def test_the_sensor_configuration_is_read_for_the_core_layout(tmp_path):
+    config = tmp_path / "sensor.toml"
+    config.write_text('[library]\ncells = ["core"]\n')
+    assert not interval.core_is_drawn(config)
+    config.write_text('[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
+    assert interval.core_is_drawn(config)

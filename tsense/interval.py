@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -48,6 +49,21 @@ def capture_edge():
     if not found:
         raise BenchError(f"{RTL}: no K_EDGE parameter")
     return int(found.group(1))
+
+
+def core_source(netlist_text):
+    """Whether the core in a netlist is its schematic or its extracted layout."""
+    if not re.search(r"^\.subckt\s+core\s", netlist_text, flags=re.M | re.I):
+        raise BenchError("the netlist holds no core subcircuit")
+    return "extracted" if re.search(r"^\*\s*core, extracted", netlist_text, flags=re.M) else "schematic"
+
+
+def core_is_drawn(config=ROOT / "signoff" / "nelta_ilo.toml"):
+    """True when the sensor's configuration gives core a layout, so the benches must see it extracted."""
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    cells = [cell for cell in settings.get("cell", []) if cell.get("name") == "core"]
+    return any(cell.get("layout") for cell in cells)
 
 
 def write_deck(folder, name, temp, vdd):

@@ -59,6 +59,11 @@ def state_widths(edges):
     return np.mean(cycles, axis=0)
 
 
+def width_error_ns(widths, period=REF_PERIOD):
+    """Largest distance of any state width from a sixth of the REF period."""
+    return float(np.max(np.abs(np.asarray(widths) - period / 6))) * 1e9
+
+
 def figures(waves, window=WINDOW, level=None):
     time = waves["time"]
     if level is None:
@@ -87,6 +92,7 @@ def figures(waves, window=WINDOW, level=None):
     }
     for index, width in enumerate(widths):
         result[f"width{index}_ns"] = width * 1e9
+    result["width_err_ns"] = width_error_ns(widths)
     return result
 
 

@@ -1,4 +1,4 @@
-"""Bias start-up settling, and idl against the supply (argument "supply")."""
+"""Bias start-up settling, and vbn against the supply (argument "supply")."""
 
 import os
 import sys
@@ -13,7 +13,7 @@ RAMP_END = 1.1e-6
 FINAL_SPAN = 0.4e-6
 BAND = 0.02
 SMOOTHING = 8e-9
-NODES = ("idl{}", "xcore{}.vinjn", "xcore{}.vinjp", "xcore{}.voscn", "xcore{}.voscp")
+NODES = ("vbn{}", "xcore{}.vinjn", "xcore{}.vinjp", "xcore{}.voscn", "xcore{}.voscp")
 CASES = ("a", "b")
 
 SUPPLY_WINDOWS = {1.78: (2.0e-6, 3.0e-6), 1.82: (5.0e-6, 6.0e-6)}
@@ -60,9 +60,9 @@ def supply_change_pct(waves):
             raise MeasureError(f"fewer than 10 points between {start:.2e} and {stop:.2e} s")
         if np.max(np.abs(waves["v(vdd)"][inside] - supply)) > 1e-3:
             raise MeasureError(f"supply is not {supply} V between {start:.2e} and {stop:.2e} s")
-        means[supply] = waves["v(idl)"][inside].mean()
+        means[supply] = waves["v(vbn)"][inside].mean()
     if means[1.78] <= 0:
-        raise MeasureError("idl is not positive at 1.78 V")
+        raise MeasureError("vbn is not positive at 1.78 V")
     return abs(means[1.82] / means[1.78] - 1) * 100
 
 
@@ -78,7 +78,7 @@ def main(argv=None):
     path = Path(argv[0]) if argv else run_folder() / ("bias_supply.raw" if supply else "startup.raw")
     try:
         if supply:
-            print(f"idl_change_pct = {supply_change_pct(load(path, ['v(idl)', 'v(vdd)'])):.6g}")
+            print(f"vbn_change_pct = {supply_change_pct(load(path, ['v(vbn)', 'v(vdd)'])):.6g}")
             return 0
         waves = load(path, [f"v({node.format(case)})" for case in CASES for node in NODES])
         results = [settle_figures(waves, case) for case in CASES]

@@ -32,6 +32,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     edge_k = interval.capture_edge()
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise interval.BenchError("SIGNOFF_NETLIST must be set (run through signoff)")
+    source = interval.core_source(Path(netlist).read_text())
+    if interval.core_is_drawn() and source != "extracted":
+        raise interval.BenchError("core is drawn, but the netlist holds its schematic")
+    print(f"core netlist: {source}")
     results = []
     for temp in TEMPS:
         result = interval.run(folder, f"tdl_{temp:+.0f}", temp, vdd, edge_k)

@@ -8,21 +8,22 @@ reference, so one LSB is 1.333 ns. Firmware trims the count with a two-point fit
 
 The ring lags the reference by L, and because the fine grid is the ring's, the count measures the
 interval Tm = D - L, where D is the line's delay from the launch edge to STOP. The lag's own bend with
-temperature is meant to cancel the line's, after the ILO-linearized time-domain temperature sensor
-paper (section II). In this first cut the lag hardly bends yet, so the line's bias has been chosen
-where its own bow is smallest.
+temperature was meant to cancel the line's, after the ILO-linearized time-domain temperature sensor
+paper (section II). Locked to a 125 MHz reference the lag bends by less than 0.1 ns, so the line is
+made straight on its own: its starving devices carry source degeneration and their gate bias `vbn` is
+a tap of one resistor ladder that carries the bench current itself, with no mirror in its path.
 
 ```
- IBIAS 10 uA --> bias --vinjn vinjp voscn voscp--> ilo (starved injection inverter + 3-stage ring) --p0 p1 p2--+
-                  | idl (cascoded)                   ^ REF 125 MHz                                               |
-                  v                                  |                                                           v
- START --> dline (16 starved stages, res_high_po bias, reset) --> outbuf --STOP--> logic: sampler, decode
+ IBIAS 10 uA --> bias (ladder) --vinjn vinjp voscn voscp--> ilo (injection + 3-stage ring + phase inverters) --p0 p1 p2--+
+                  | vbn (ladder tap)                 ^ REF 125 MHz                                                         |
+                  v                                  |                                                                     v
+ START --> dline (8 degenerated starved stages, reset) --> outbuf --STOP--> logic: sampler, decode
    ^  RST                                                                          counter, frame, code[10:0]
    +------------------------------- logic (REF domain) <---------------------------+
 ```
 
-The core (`core` = `ilo` + `bias`) is the block that will be drawn. The line, the output inverter and
-the boundary cells stay schematic, and the conversion logic is synthesised to sky130_fd_sc_hd.
+The core (`core` = `ilo` + `bias`) is the drawn block (layout/core.tcl). The line, the output inverter
+and the boundary cells stay schematic, and the conversion logic is synthesised to sky130_fd_sc_hd.
 
 ## Results
 
@@ -63,13 +64,15 @@ the plan in doc/design_review.rst, and the failures met on the way in doc/failur
 |---|---|
 | `make typ` | the whole sensor on transistors at tt, with the logic in d_cosim, and its codes at -20, 27 and 100 C |
 | `make test` | the measurement code's unit tests and the logic's self-checks (pytest) |
-| `make check` | what CI runs: the tests, the RTL build, then `signoff run signoff/nelta_ilo.toml` |
+| `make check` | what CI runs: the tests, the RTL build, the core's GDS, then `signoff run` on signoff/nelta_ilo.toml and signoff/core.toml |
+| `make corners` | the whole sensor at tt, ss and ff at -20, 27 and 100 C, and the line plus ring with eight seeds at every corner, printed as one table of codes, Tm, nonlinearity and temperature error (about 2 CPU-hours) |
+| `make crossings` | tdl, lock and startup once at the crossings of the ranges (slow and cold, fast and hot at 1.78 V, resistors against transistors), outside CI |
+| `make layout` | the core's GDS from layout/core.tcl, then DRC, LVS, extraction and the core's lock row (`signoff run signoff/core.toml`); `make drc`, `lvs`, `lpe` and `plot` run the parts |
 
-`make corners`, `make layout`, `make model` and `make sweep-long` stop with "not built yet" while they
-stand in `signoff/pending`.
+`make model` and `make sweep-long` stop with "not built yet" while they stand in `signoff/pending`.
 
-The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Yosys with read_slang, the
-sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command. Python
+The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Yosys with read_slang, Magic
+and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command. Python
 packages come from `requirements.txt` into `.venv` on the first `make`. Only a last line of
 `SIGNOFF PASS` from
 
@@ -85,10 +88,11 @@ prints. While working, one bench at one corner runs with
 | folder | contents |
 |---|---|
 | blocks/ | SPICE blocks: dline, ilo, bias, core, outbuf, and the analog top tsense |
+| layout/ | the core's layout script (Magic) and its plot |
 | rtl/ | conversion control in SystemVerilog, the build script, the d_cosim fragment |
 | tb/ | Icarus self-checks of the RTL and the netlist, and the d_cosim smoke deck |
-| benches/ | ngspice decks and the tdl deck template |
+| benches/ | ngspice decks, the tdl deck template, the bench IBIAS and the crossings configuration |
 | tsense/ | Python measurement: rawfiles in, figures out |
 | tests/ | pytest, with inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the sensor and the drawn core), the locked limits and the pending list |
 | doc/ | design notes, design review, design failures |

@@ -1,8 +1,16 @@
 # Delay line
 
-The line is sixteen current-starved inverters followed by three plain inverters. Each stage has a strong unstarved pull-up and a pull-down limited by a long NMOS (w=1, l=12) whose gate sits at V_BN. A START edge makes every odd node fall slowly through about 0.3 pF of MOS capacitance, and the next stage's PMOS pulls the even node up once the odd node is about abs(Vtp) below VDD. The delay is therefore eight slow edges, each a fixed charge over the starved current. The output inverters turn the slow rise of the last even node (about 50 ns) into a 140 ps falling edge on `out`.
+The line is eight current-starved inverters followed by three plain inverters. Each stage has a strong unstarved pull-up (1/0.15 um), a switch (1/0.5 um) and a starving NMOS (1.67/20 um) whose source sits on 100 kohm of res_high_po (0.35 by 100 um) and whose gate sits at `vbn`. A START edge makes the four odd nodes fall slowly, each through about 0.55 pF of MOS capacitance (14/4.5 um), and the next stage's PMOS pulls the even node up once the odd node is about 0.69 V below VDD. The delay is four slow edges, each a fixed charge over the starved current of about 1 uA. The output inverters turn the slow rise of n8 (about 73 ns from 10 to 90%) into a 126 ps falling edge on `out`.
 
-V_BN is the bias current `ibl` (idl, 10 uA at typical) in a res_high_po inside the block. Because idl is itself 1.20 V over a res_high_po, V_BN is a resistor ratio and only the MOS devices drift. The resistor length is the subcircuit parameter `bias_length` (um of 0.35 um wide res_high_po, about 1 kohm per um). It is 94.5 by default, which puts V_BN at 0.926 V at 0 C with the core's idl (about 2.5% below IBIAS). The tables below were made with an ideal copy of IBIAS and bias_length = 87.75 (V_BN = 0.885 V). With the core's idl, whose copy drifts by 6.7 mV of V_BN from 0 to 90 C, that bias point bowed by 13 ns, so the default was moved to 94.5 um by a scan in the tdl bench's deck with the whole core (see the design failures).
+`vbn` comes from the bias ladder in the core. The bench current IBIAS flows through a string of equal res_high_po units, so `vbn` is a resistor ratio times the 1.20 V that sets IBIAS, about 1.00 V at every corner and temperature. No mirror sits in its path. Only the MOS devices drift, and the delay falls with temperature because the swing (the next PMOS's abs(Vtp)) falls by about 2.3 mV/K while the starved current changes far less.
+
+The sizes come from the line's bow and its spread, not from the delay alone:
+
+- The degeneration resistor makes the current follow the starving threshold (and `vbn`) about four times less than a bare gate at the same current. The bow now moves by 0.09 ns per mV of `vbn` at -20 C, against 0.30 ns in the first cut.
+- A 20 um starving device (the longest single model bin) spreads the bow over the corners about half as much as 12 um.
+- The switch's threshold sets when the next odd edge starts, because the even node rises slowly. At 0.5/0.15 um its mismatch is about 44 mV (the kit scales the threshold mismatch up for short, narrow devices) and it gave most of the bow spread over seeds. At 1/0.5 um it is about 7 mV.
+- The even stages carry the same starving device as the odd ones. Their pull-down current sets where the next pull-up wins, and a smaller device there (0.5/6 or 0.84/10 um) bent the curve by several ns.
+- Eight stages instead of sixteen halve the gate load on `vbn`. The ladder has about 100 kohm behind `vbn`, and the ring's taps on the same ladder settle with it. With sixteen stages (about 5 pF of gate) the ring was still unlocked in the lock bench's window.
 
 ## Ports
 
@@ -11,49 +19,122 @@ V_BN is the bias current `ibl` (idl, 10 uA at typical) in a res_high_po inside t
 | in | input | START from a buf_2, rises at launch and stays high until reset |
 | out | output | high at idle, falls once the edge has crossed the line |
 | rst | input | high for the reset cycles while START is low, pulls the even nodes low |
-| ibl | input | idl from the bias block, V_BN appears on it |
+| vbn | input | starving gate bias from the core's ladder (about 1.00 V), gate load only (about 280 um2 of gate) |
 | vdd, vss | supply | analog rail |
 
-## Temperature dependence
+The subcircuit parameters are `wstarve`, `lstarve` and `ldegen` (um of 0.35 um res_high_po). The bias point is set in the core (`lbn`, see the core notes).
 
-D falls with temperature at every bias point we tried. The PMOS trip voltage of each stage falls by about 2.3 mV/K, while the starved NMOS current at V_BN up to 1.0 V drops by only 5 to 12% from 0 to 90 C. A rising D would need the starving gate well above 1.0 V, which the cascoded idl source cannot give. The span below is therefore negative and its size is what sets the resolution.
+## Bias point
 
-The bow is the deviation of D from the straight line through D(0) and D(90). A bow with a single curvature has the ends (-20 and 100 C) of one sign and 45 C of the other. At the default the curve is convex (positive second derivative), so the ring's lag must also be convex for the interval D - L to straighten.
+The bow is the deviation of D from the straight line through D(0) and D(90), with tsense.measure's sign (the value at 45 C, negative for a convex curve). Scanning the ladder's `lbn` (5.7 mV of `vbn` per um) moves the bows at the three corners together. At 1.00 V (lbn = 11) the largest nonlinearity over tt, ss and ff is smallest. At 0.994 V ss is slightly better and tt worse.
+
+| vbn (V) | lbn (um) | tt nl (%) | ss nl (%) | ff nl (%) | tt bow at 45 C (ns) |
+|---|---|---|---|---|---|
+| 0.994 | 10 | 0.357 | 0.078 | 0.092 | -1.72 |
+| 1.000 | 11 | 0.287 | 0.096 | 0.083 | -1.34 |
+
+That scan was made with 0.5 pF of decoupling on `vbn` in the line and in the bias. The final 0.14 pF changes the figures slightly (results below).
+
+The bows do not keep one sign over the corners (convex at tt, concave at ss) and are 0.1 to 1.3 ns in size, so no bias point gives the 0.25 to 0.4 ns of one sign that compensation by the ring would need. The line meets the nonlinearity rows on its own.
+
+## Mismatch budget
+
+The budget was made on the first cut (sixteen stages, 1/12 um starving devices without degeneration, 0.5/0.15 um switches, `vbn` from a three-stage mirror copy of IBIAS into a 0.35 by 94.5 um resistor) before any resizing. Sensitivities come from a copy of benches/dline_temp.sp at tt with `vbn` from an ideal source at 0.885 V (the first cut's best point with a fixed ratio) and a DC source in series with the gates of a device group (±2 mV for `vbn`, ±10 mV for the trip PMOS and the switches, all eight devices of a group at once). Each group's sigma is the kit's coefficient for one device, and eight independent devices average by the square root of eight.
+
+| quantity per mV | span (ns) | bow -20 C (ns) | bow 45 C (ns) | bow 100 C (ns) |
+|---|---|---|---|---|
+| vbn (the starving threshold of all eight acts the same with opposite sign) | 3.82 | -0.301 | 0.212 | -0.091 |
+| trip PMOS threshold, all eight | 0.056 | -0.022 | 0.010 | -0.002 |
+| switch threshold, all eight | 0.044 | -0.030 | 0.021 | -0.007 |
+
+| device group | sigma | span sigma (ns) | bow sigma -20 / 45 / 100 C (ns) |
+|---|---|---|---|
+| IP resistor, 0.35 by 94.5 um | 0.36%, 3.2 mV of vbn | 12.1 | 0.95 / 0.67 / 0.29 |
+| bench reference, 0.35 by 118 um | 0.32%, 2.8 mV | 10.8 | 0.85 / 0.60 / 0.26 |
+| idl copy (bias mirror) | 2.74% of idl, 24 mV | 92.5 | 7.29 / 5.13 / 2.21 |
+| starving NMOS, eight of 1/12 um | 1.17 mV each | 1.6 | 0.12 / 0.09 / 0.04 |
+| trip PMOS, eight of 1/0.15 um | 15.1 mV each | 0.3 | 0.12 / 0.06 / 0.01 |
+| switch NMOS, eight of 0.5/0.15 um | 44 mV each | 0.7 | 0.47 / 0.32 / 0.11 |
+| all | | 94.0 | 7.4 / 5.2 / 2.3 |
+
+The resistor rows use the kit model's body coefficient (2.06 %um over sqrt(w l), which a 40-instance run reproduces within its scatter). A coefficient of 3.47 %um would scale both resistor rows by 1.68. The idl copy's sigma comes from 40 instances of the first cut's bias, each with an ideal 10 uA input and its output held at 0.9 V. The NMOS sigmas include the kit's geometry factor on the threshold (1.21 at 1/12 um, 3.6 at 0.5/0.15 um). Eight seeds of the line alone with an ideal `vbn` gave 2.2 ns of span sigma and 0.55 / 0.36 / 0.13 ns of bow sigma, against 1.8 and 0.50 / 0.34 / 0.12 ns from the last three rows.
+
+The mirror copy dominated everything, so `vbn` moved into the ladder. The switch was the largest of the line's own groups, so it was lengthened. In the final line the bow moves by 0.09 ns (at -20 C) and the span by 1.7 ns per mV of `vbn`, the ladder below `vbn` (78 units, 2,200 um2) mismatches by 0.04% (0.44 mV) and the bench reference (94 units, 2,700 um2) by 0.04% (0.40 mV), so the resistors add about 0.05 ns of bow sigma.
+
+## IBIAS accuracy
+
+`vbn` is IBIAS times a ladder resistance, so an IBIAS error goes straight into the starving gate. The figure takes a part trimmed at 0 and 90 C with nominal IBIAS, raises IBIAS by 1% (a bench gain of 1.01), and compares the temperature read through the nominal trim line with the true one. The bow change is the 45 C deviation of the shifted curve about its own 0/90 C line, minus that of the nominal curve, so it is the bow error of a part trimmed at the shifted IBIAS. The testbench is benches/ibias_error.sp with the post `python -m tsense.ibias`, which runs the line and its bias at nominal and at 1% high side by side.
+
+| corner | error at -20 C (C) | at 27 C (C) | at 100 C (C) | bow change (ns) | nl change (% of span) |
+|---|---|---|---|---|---|
+| tt | 11.6 | 9.2 | 5.8 | 0.61 | 0.02 |
+| ss | 13.1 | 10.0 | 6.8 | 0.61 | 0.13 |
+| ff | 11.6 | 9.2 | 5.9 | 0.05 | 0.02 |
+
+An offset of IBIAS present at trim is harmless (the bow changes by 0.6 ns at most), but any change after trim is not. For 0.1 C the IBIAS ratio (1.20 V over the reference resistor) must hold within about 0.01% from trim to use. This means that the 1.20 V source's own drift over temperature enters in full, and that the reference resistor must be res_high_po of the ladder's unit (2.85 by 10 um) so its temperature coefficient, heads included, cancels in the ratio.
 
 ## Results
 
-All figures are schematic, tt, 1.80 V, from benches/dline_temp.sp (temperatures) and benches/dline_supply.sp (1.78, 1.80 and 1.82 V at 27 C), measured in Python on the rawfiles. D runs from START at the pulse source (VDD/2) to STOP out of outbuf (VDD/2). Both decks cap the step at 1 ns with reltol 1e-4, because the default settings move D by about 1 ns, which is as large as the bow.
+All figures are schematic. The line-alone runs are copies of benches/dline_temp.sp with a 3 us window (the line, outbuf, the bias block and the bench IBIAS from benches/ibias.inc), measured from START at the pulse source to STOP out of outbuf, both at VDD/2. Corners are tt (1.80 V), ss (1.78 V, resistors high) and ff (1.82 V, resistors low), each swept over -20 to 100 C.
 
-Line alone with an ideal IBIAS copy, bias_length = 87.75:
+| corner | D(-20) (ns) | D(27) (ns) | span D(90)-D(0) (ns) | bow -20 / 45 / 100 C (ns) | nl (% of span) | temperature error (C) |
+|---|---|---|---|---|---|---|
+| tt | 1242.5 | 1055.0 | -358.8 | -0.39 / -1.15 / +1.13 | 0.241 | 0.29 |
+| ss | 1553.5 | 1340.4 | -412.1 | -0.96 / +1.24 / -0.02 | 0.226 | 0.27 |
+| ff | 961.0 | 812.4 | -286.2 | -0.65 / +0.12 / +0.36 | 0.171 | 0.20 |
 
-| item | result | target |
+| supply at 27 C, tt | 1.78 V | 1.80 V | 1.82 V |
+|---|---|---|---|
+| D (ns) | 1053.5 | 1055.0 | 1056.6 |
+
+The line moves by 3.1 ns for 1.78 to 1.82 V, about 0.8 C at the tt slope.
+
+The tdl bench (line, core and outbuf, `signoff sim signoff/nelta_ilo.toml tdl --corner tt`) gives the figures in the table below.
+
+| figure | tt | tt, seeds 1 to 8 |
 |---|---|---|
-| D(27 C) | 1437.0 ns | 1.4 to 1.6 us |
-| largest D (-20 C) | 1659.5 ns | 1.90 us or less |
-| span D(90) - D(0) | -424.2 ns | 165 ns or more in size |
-| bow at -20, 45, 100 C | +0.64, -0.64, +0.79 ns, convex | 1.3 ns or less, one curvature |
-| D(1.82 V) - D(1.78 V) | +3.04 ns | 7 ns or less |
-| reset, last node idle after rst rises | 4.2 ns | 20 ns |
-| line and outbuf power, 1.984 us frame | 4.6 to 6.1 uW (-20 to 100 C) | 20 uW |
-| CPU of one 2 us transient | about 1.2 s | 20 s |
+| nl_pct | 0.247 | 0.229 to 0.328 |
+| temp_err_c | 0.295 | 0.273 to 0.392 |
+| span_ns | -357.9 | -362.6 to -354.8 |
+| line_bow_ns | -1.17 | -1.55 to -0.96 |
+| res_c_per_lsb | 0.335 | 0.331 to 0.338 |
 
-The power excludes idl itself, 18 uW from VDD through the bias resistor, which belongs to the bias block.
+The eight mismatch seeds of the line alone stay close to the nominal figures at every corner.
 
-Bias points (same geometry, D and bow in ns):
+| line alone, seeds 1 to 8 | worst nl (% of span) | worst temperature error (C) | span (ns) | largest D(-20) (ns) |
+|---|---|---|---|---|
+| tt | 0.280 | 0.33 | -362.4 to -356.3 | 1265.4 |
+| ss | 0.230 | 0.28 | -416.5 to -410.8 | 1578.9 |
+| ff | 0.362 | 0.43 | -289.4 to -285.1 | 981.1 |
 
-| bias_length (um) | V_BN (V) | D(-20) | D(0) | D(45) | D(90) | D(100) | span | bow -20 | bow 45 | bow 100 | supply |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 87.5 | 0.883 | 1684.6 | 1586.8 | 1368.7 | 1153.0 | 1105.8 | -433.8 | +1.36 | -1.16 | +1.05 | +3.07 |
-| 87.75 | 0.885 | 1659.5 | 1564.6 | 1351.9 | 1140.4 | 1094.1 | -424.2 | +0.64 | -0.64 | +0.79 | +3.04 |
-| 88 | 0.888 | 1635.0 | 1542.9 | 1335.4 | 1128.1 | 1082.6 | -414.7 | -0.04 | -0.13 | +0.55 | +3.02 |
-| 89 | 0.898 | 1542.3 | 1460.5 | 1272.4 | 1080.9 | 1038.4 | -379.6 | -2.53 | +1.70 | -0.29 | +2.94 |
-| 90 | 0.908 | 1457.4 | 1384.6 | 1213.9 | 1036.7 | 997.1 | -347.9 | -4.58 | +3.25 | -0.99 | +2.87 |
+With the first cut's bench reference (benches/ibias_small.inc, one 0.35 by 118 um resistor) eight seeds at tt give a worst nonlinearity of 0.676% and a worst temperature error of 0.81 C. That reference also sets IBIAS about 1.6% higher than the 94-unit one, so `vbn` sits near 1.016 V.
 
-Below about 0.886 V the bow is convex and above about 0.895 V it is concave. In between it passes through zero with a third-order part left over, so the three values lose a common curvature (88 um is an example). Only the convex side gives a bow of one curvature within 1.3 ns. The concave side stays above 2.5 ns at -20 C, because the third-order part adds to the curvature there.
+The degeneration resistors make the line follow the resistor corner, so the crossings of resistors against transistors are the line's worst cases. They are kept as listed cases.
+
+| crossing, line alone | span (ns) | bow -20 / 45 / 100 C (ns) | nl (% of span) | temperature error (C) |
+|---|---|---|---|---|
+| ss transistors, low resistors, 1.78 V | -348.5 | -3.50 / +3.44 / -1.17 | 0.757 | 0.90 |
+| ff transistors, high resistors, 1.78 V | -335.8 | +3.24 / -3.25 / +1.88 | 0.724 | 0.87 |
+
+Both miss the line's own 0.7% by a little, and both stay inside the specification's 1% and 2 C.
+
+## Crossings
+
+`make crossings` runs tdl, lock and startup once at the crossings of the specification's ranges (benches/crossings.toml, which adds three corners to the sensor's configuration; ss is slow and cold itself). The tdl figures, schematic, from that run:
+
+| corner | span (ns) | nl_pct | temp_err_c | line_bow_ns | res_c_per_lsb |
+|---|---|---|---|---|---|
+| ss (1.78 V, resistors high) | -412.2 | 0.188 | 0.225 | +1.03 | 0.291 |
+| ff at 1.78 V, resistors low | -286.2 | 0.263 | 0.316 | -1.00 | 0.419 |
+| ss, resistors low, 1.78 V | -348.7 | 0.717 | 0.857 | +3.31 | 0.344 |
+| ff, resistors high, 1.82 V | -332.9 | 0.528 | 0.633 | -2.35 | 0.360 |
+
+The resistor crossings are the line's worst cases, because the degeneration follows the resistor corner while the threshold follows the MOS corner. They stay inside the specification's 1% and 2 C, and ss with low resistors misses the line's own 0.7% budget by a little, as in the line-alone runs above.
 
 ## Running
 
-The decks are plain ngspice and loop over their own temperatures or supplies, writing one rawfile for each (dline_temp_T.raw, dline_supply_V.raw).
+The decks are plain ngspice and loop over their own temperatures or supplies, writing one rawfile for each (dline_temp_T.raw, dline_supply_V.raw, ibias_error_T.raw).
 
     signoff sim signoff/nelta_ilo.toml dline_temp --corner tt
     signoff sim signoff/nelta_ilo.toml dline_supply --corner tt
+    signoff sim signoff/nelta_ilo.toml ibias_error --corner tt

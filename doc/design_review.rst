@@ -76,8 +76,10 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - Once the core is drawn, tdl must simulate the extracted core netlist of the same run at every
        corner and fail without it.
-     - not built yet: the core is drawn and passes DRC and LVS, but tdl does not yet simulate the
-       extracted core (core-layout in signoff/pending).
+     - not built yet: the core is drawn (DRC clean, LVS matching once the schematic's wire estimates
+       are taken out), but its extracted ring misses the state widths, so the sensor's benches still
+       simulate the schematic core. tdl prints the core netlist's source and fails on a schematic core
+       once the core has its layout key (core-layout in signoff/pending).
    * - 10
      - A reset in mid-conversion left the launched edge in the line, and the next frame took it as STOP
        (a code near 420 instead of 1350, with valid set).
@@ -124,7 +126,9 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - One phase inverter per ring node inside ``ilo``, the ports on their outputs; ring-node and port
        wire estimates in the schematic; the ring sized for 2 fF on each node. The drawing of the first
-       cut's core found 3.7 to 5.2 fF on its ring nodes, and that ring did not lock extracted.
+       cut's core found 3.7 to 5.2 fF on its ring nodes, and that ring did not lock extracted. The new
+       drawing puts 3.1 to 4.6 fF on n0..n2: it locks extracted at every corner, with widths 0.57 to
+       0.88 ns off, so the ring is still too sensitive to its load.
      - own row ``state_widths`` on the lock bench (still open at ss and ff); the core's own
        configuration with its lock row on the extracted core.
    * - R16

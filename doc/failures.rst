@@ -160,3 +160,11 @@ Drawn core
     with equal buses. In every case p2 stopped switching on the extracted core at tt, ss and ff, while
     the same devices with the wire capacitors scaled to a quarter locked with widths of 1.26 to
     1.40 ns. The phase inverters (attempt 30) move the port wires off the ring nodes.
+37. **Ring nodes too heavy for the new ring** (layout, attempts 4 to 7, the ladder bias and the ring with
+    phase inverters). Three equal metal3 node buses at 0.8 um pitch gave 6.9 / 6.0 / 5.7 fF on
+    n0 / n1 / n2 and no lock at any corner (p2 stayed low). Shorter wiring (switches on the inner row
+    edges, one gate contact each) gave 5.2 / 4.1 / 3.9 fF and lock at tt and ff but not at ss; two
+    bus tracks in the order a, c, b gave 4.95 / 3.85 / 3.30 fF with the same result, which a
+    schematic with those values as lumped capacitors reproduces. The order c, a, b (kept) gives
+    4.55 / 3.07 / 4.08 fF and lock at every corner, but widths 0.57 to 0.88 ns off. Open: the ring
+    must be sized for the drawn load.

@@ -27,36 +27,43 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the `signoff run
-signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of commit cc042ac, which ended SIGNOFF OPEN
-in 32 minutes on 8 cores. The limits are the specification's, and each unmet row stands in
-`signoff/pending`. Mismatch rows use eight
-fixed seeds at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C, low resistors).
+Every figure below is from the schematic, from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run`
+on a fresh clone of commit 9581133, which ended SIGNOFF OPEN in 39 minutes on 8 cores. The limits are
+the specification's, and each unmet row stands in `signoff/pending`. Mismatch rows use eight fixed
+seeds at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C, low resistors).
 
 | row | limit | result | corner | status |
 |---|---|---|---|---|
-| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.43, 0.45, 0.37 at -20, 27, 100 C | tt | met |
-| function_corners | at most 1 LSB | worst 0.45 | ss, 27 C | met |
-| conversion_rate | at least 500 kS/s | 504.03 | every corner | met |
-| nonlinearity | at most 1% of span | 0.137 / 1.41 / 1.11 | tt / ss / ff | unmet at ss and ff |
-| compensation | at most 40% | 100.4 to 100.6 | every corner | unmet |
-| temp_error, 8 seeds | within 2 C | worst 8.66; ss seed 2 gave no STOP at -20 C | ff seed 8 | unmet |
-| resolution | at most 0.8 C/LSB | 0.374 / 0.293 / 0.471 | tt / ss / ff | met |
-| supply_shift | at most 8 C (stretch 3 C) | worst 1.06 | ss | met |
-| power | at most 500 uW | 258 | tt | met |
-| ring_lock | at most 100 ppm | worst 6.7e-6 | ss, 100 C | met |
-| bias_start, IBIAS before and after VDDA | at most 2 us | worst 0.47 | ss, -20 C | met |
+| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.48, 0.15, 0.50 at -20, 27, 100 C | tt | met |
+| function_corners | at most 1 LSB | worst 0.50 | tt, 100 C | met |
+| conversion_rate | at least 500 kS/s | 504.02 to 504.03 | every corner | met |
+| nonlinearity | at most 1% of span | 0.248 / 0.188 / 0.177 | tt / ss / ff | met on the schematic |
+| compensation | at most 40% | 100.3 to 100.6 | every corner | unmet; analysis and three recorded attempts show it out of reach |
+| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.386 | tt, seed 5 | met, stretch met |
+| resolution | at most 0.8 C/LSB | 0.335 / 0.291 / 0.422 | tt / ss / ff | met |
+| supply_shift (stretch 3 C) | at most 8 C | worst 2.44 | ff | met, stretch met |
+| power | at most 500 uW | 238 | tt | met |
+| ring_lock | at most 100 ppm | worst 9.8 | ff, 27 C | met |
+| bias_start, IBIAS before and after VDDA | at most 2 us | worst 1.58 | ss, -20 C, IBIAS late | met |
 | model_agreement, logic_bench, logic_reset, flow_slack, flow_routed | | not built yet | | pending |
-| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.18 to 4.39 ns; ss seed 2 gave none | | pending |
-| idl_supply (own row) | at most 0.05% | 0.016 / 0.014 / 0.023 | tt / ss / ff | met |
+| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.30 to 4.53 ns over every seed | ff / ss | met |
+| state_widths (own row) | at most 0.3 ns | 0.22 / 0.41 / 0.34 | tt / ss / ff | unmet at ss and ff |
+| vbn_supply (own row) | at most 0.05% | 4.0e-6 worst | ss | met |
 
-At tt the interval falls from 1326 ns at -20 C to 899 ns at 100 C (codes 994, 868 and 673 at -20, 27
-and 100 C in the sensor bench), about -3.6 ns/C. The delay line's own bow is +0.20 ns at 45 C, and
-the ring's lag (4.43 ns in the tdl bench) bends by less than 1 ps, so the ring does not compensate the
-line yet.
-Mismatch moves the line's bias point, and with it the bow, by far more than the corners do: that is
-the first thing to fix. Design notes with the block figures are in doc/notes/, the faults found in
-the plan in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+`make corners`, run on the blocks of that commit, gives codes of 928/936, 788/794 and 572/577 at -20, 27 and 100 C at
+tt (two conversions each), and the interval falls from 1239 ns at -20 C to 763 ns at 100 C, about
+-4.0 ns/C. The line's own bow is -1.16 ns at 45 C at tt, +1.03 ns at ss and -0.13 ns at ff, and the
+lag bends by less than 15 ps, so the ring compensates nothing. The line is straight enough on its own:
+the worst of the 27 tdl runs (three corners, nominal and eight seeds each) is 0.32% of span and
+0.39 C. `make crossings` puts the resistor corners against the transistor corners, where the line is
+worst: 0.72% and 0.86 C (ss transistors, low resistors).
+
+The core is drawn (layout/core.tcl, 7,392 um2; doc/core_layout.png is written from its GDS by `make plot`). It is DRC clean and matches the
+schematic once the schematic's estimated wire capacitors are taken out, but its ring nodes carry 3.1
+to 4.6 fF of wire against the 2 fF estimate, and the extracted ring's state widths are 0.57 to 0.88 ns
+off. So the sensor's benches above still simulate the schematic core, and the core's LVS stands in
+`signoff/pending`. Design notes with the block figures are in doc/notes/, the faults found in the plan
+in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## Using it
 

@@ -104,3 +104,19 @@ The lag bends only through the detuning of the ring against REF. The two free st
 | `x1` | voscn tap 0.80 V, `wosc=0.84` | 0.70 | 1 | -51 / unlocked below 45 C / -1 | 4.96 to 5.41 at tt | 0.25 at tt |
 
 vinjn below the NMOS zero-temperature-coefficient point (about 0.95 V for the 1/1 device) makes the injection grow with temperature. vinjn above it lets the injection fall slightly with temperature. Either way the lag bows by only a few tens of picoseconds, and with the final ring both settings bend the same way (convex). The only bow above 0.2 ns (`A4` at ss) comes with lock lost at tt and ff. So the lag can be steered from about -0.09 to +0.06 ns while locked, and cannot match a line bow of 0.25 to 0.4 ns. We keep the strong injection, whose lag is flat to a few picoseconds, so the line has to be straight on its own.
+
+## Layout
+
+layout/core.tcl draws the core with Magic's device generators, placed by hand and wired by explicit paths (`make gds`, then `make layout` for DRC, LVS, extraction and the core's lock row through signoff/core.toml). The ladder is four snaking rows of 2.85 um bars, one bar for each schematic unit, with dummies at the row ends and metal1 links, and the voscn replica's degeneration resistor sits in the same array. The ring is inside a guard ring: the REF inverter and the injection beside stage c, the stages ordered c, a, b, and each phase inverter fed straight from the stage that drives its node. p0..p2 leave the bottom edge on equal metal3 wires. The core is 7,392 um2.
+
+![core layout](../core_layout.png)
+
+doc/core_layout.png is written by `make plot` (layout/plot.py) from the GDS.
+
+In a scratch run with the blocks' estimated wire capacitors removed, the drawing passes the kit's KLayout deck and Magic's full rules with no violation, and LVS matches 120 devices and 8 ports. The extraction (capacitance only) adds 301.5 fF of wire. The ring nodes carry the most that matters:
+
+| node | n0 | n1 | n2 | p0 | p1 | p2 | vbn | vinjn | voscn | vinjp | voscp |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| extracted wire (fF) | 4.55 | 3.07 | 4.08 | 1.69 | 1.68 | 1.37 | 26.1 | 17.2 | 18.5 | 16.7 | 12.8 |
+
+The extracted core locks at tt, ss and ff (8.8, 28 and 13 ppm in the core's lock bench), but its state widths are 0.68, 0.88 and 0.57 ns off, against 0.22, 0.41 and 0.29 ns on the schematic with 2 fF per ring node. On the schematic the ring loses lock at ss with 4 fF on every node, so the drawn n0 sits near that edge. The ring has to be resized for 3 to 4.5 fF per node before the sensor's benches can take the extracted core.

@@ -168,3 +168,12 @@ Drawn core
     schematic with those values as lumped capacitors reproduces. The order c, a, b (kept) gives
     4.55 / 3.07 / 4.08 fF and lock at every corner, but widths 0.57 to 0.88 ns off. Open: the ring
     must be sized for the drawn load.
+
+CI
+--
+
+38. **Power deck past its time-out** (benches, CI). With the ladder bias and the phase inverters the
+    power deck takes about 29 min of CPU for one frame (1731 s in the CI run of commit 9581133), and a
+    second clean-clone run ran past the bench's 30-minute time-out, so the power row gave no value. The
+    time-out is now 45 minutes. The deck itself stays over its 15-minute budget (power-time in the
+    pending list).

@@ -27,7 +27,7 @@ xlineload 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 p
 .control
 foreach temperature -20 0 45 90 100
   option temp=$temperature
-  tran 100p 1.6u
+  tran 100p 2.1u
   write lag_{$temperature}.raw v(refin) v(p0b) v(p1b) v(p2b)
   destroy all
 end

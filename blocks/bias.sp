@@ -105,17 +105,16 @@ xcinj vss vinjn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xmn7 nrep vbn nrepsrc vss sky130_fd_pr__nfet_01v8 w=1.67 l=20 ad=0.48 as=0.48 pd=3.92 ps=3.92 $ replica of one starving device of the line, about 1 uA
 xrrep nrepsrc vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ its 100 kohm degeneration, as in the line
 xmp7 nrep nrep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching against xmp8
-xmp8 voscn nrep vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ about three times xmp7, so voscn matches the old diode on a copy at tt
+xmp8_1 voscn nrep vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=2 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ two fingers, about three times xmp7, so voscn matches the old diode on a copy at tt
+xmp8_2 voscn nrep vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=2 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
 xrosc voscn od vss sky130_fd_pr__res_high_po_0p35 l={losc} $ minimum length leaves voscn a plain diode
-xmn4 od od vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of the ring starving nmos
+xmn4 od od vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow on purpose: its width effect lifts voscn at ss and holds the ring's delay over corners
 xcosc vss voscn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds voscn against the ring edges
 
 * pmos gates from replicas of the starving nmos
 xmn5 vinjp vinjn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one unit of the injection nmos
-xmp5 vinjp vinjp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos unit sized against xmn5
-xmn6 voscp voscn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of one unit of the ring nmos
-xmp6 voscp voscp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pmos unit sized against xmn6
+xmp5 vinjp vinjp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit for xmn5
+xmn6 voscp voscn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring nmos unit, wide like the ring's own so the pmos copy keeps their width effect
+xmp6 voscp voscp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos unit for xmn6
 
-* estimated wire load
-cwbn vbn vss 10f
 .ends bias

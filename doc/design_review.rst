@@ -76,10 +76,9 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - Once the core is drawn, tdl must simulate the extracted core netlist of the same run at every
        corner and fail without it.
-     - not built yet: the core is drawn (DRC clean, LVS matching once the schematic's wire estimates
-       are taken out), but its extracted ring misses the state widths, so the sensor's benches still
-       simulate the schematic core. tdl prints the core netlist's source and fails on a schematic core
-       once the core has its layout key (core-layout in signoff/pending).
+     - tdl on the extracted core: the sensor's configuration gives core its layout key, so every bench
+       simulates the core extracted by the same run, and tdl prints the core netlist's source and fails
+       on a schematic core (unit tests in ``tests/test_tdl.py``).
    * - 10
      - A reset in mid-conversion left the launched edge in the line, and the next frame took it as STOP
        (a code near 420 instead of 1350, with valid set).
@@ -124,13 +123,14 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - 20 to 40 um of port wire adds 2 to 4 fF to each ring node of the drawn core, and the first
        cut's ring lost p2 at 2 fF more.
      - serious
-     - One phase inverter per ring node inside ``ilo``, the ports on their outputs; ring-node and port
-       wire estimates in the schematic; the ring sized for 2 fF on each node. The drawing of the first
-       cut's core found 3.7 to 5.2 fF on its ring nodes, and that ring did not lock extracted. The new
-       drawing puts 3.1 to 4.6 fF on n0..n2: it locks extracted at every corner, with widths 0.57 to
-       0.88 ns off, so the ring is still too sensitive to its load.
-     - own row ``state_widths`` on the lock bench (still open at ss and ff); the core's own
-       configuration with its lock row on the extracted core.
+     - One phase inverter per ring node inside ``ilo``, the ports on their outputs. Each stage now ramps
+       into about 40 fF, most of it two 2/2 um MOS capacitors, and is read by an inverter, so a doubled
+       ring-node wire moves the stage delay by about 7%. The drawn core puts 3.6 to 3.75 fF on n0..n2.
+       With that load doubled the widths stay within 0.23 ns at every corner and temperature; as drawn,
+       ff reaches 0.40 ns (open, ``state_widths_drawn``).
+     - own rows ``state_widths`` (``lock_load``, the extracted core with its ring-node load doubled) and
+       ``state_widths_drawn`` (``lock`` on the extracted core); the core's own configuration with its
+       lock row on the extracted core.
    * - R16
      - ``voscn`` from a diode on an IBIAS copy follows 1/R, so the resistor corner detunes the ring
        by -16 to +20% and moves L by about 0.8 ns.

@@ -177,3 +177,65 @@ CI
     second clean-clone run ran past the bench's 30-minute time-out, so the power row gave no value. The
     time-out is now 45 minutes. The deck itself stays over its 15-minute budget (power-time in the
     pending list).
+
+Ring for the drawn load
+-----------------------
+
+39. **Scaled ring with node capacitors, stages reading stages** (ring, attempt 11, scratch lock runs at
+    4.5 and 9 fF per ring node, tt, ss and ff at -20, 27 and 100 C). Switches doubled, a 2/2 um nfet and
+    pfet capacitor on each node, and the injection switches copied as dummies on n1 and n2 held the
+    free-running frequency within +-3.4% over corners and temperature, but the locked widths were 0.44
+    to 0.75 ns off. Between ss and ff the rise and fall edges parted (1.45 against 0.97 ns at ss, 0.98
+    against 1.37 ns at ff), for two reasons found by measuring the stage currents: the 0.5 um bias
+    diode's narrow-width effect inflates the wide ring NMOS by 1.3 to 2.3 times over corners while the
+    PMOS copy, taken through a 0.5 um replica, keeps none of it; and each stage trips at the next starved
+    stage's threshold, which moves with the corner. A weaker injection (`winj` 6) was worse (0.73 ns).
+    The injection's PMOS ran at 0.42 of its NMOS current, which stretched the injected rise; raising it
+    to about 1.2 cut tt to 0.21 ns and is kept.
+40. **Stages read by an inverter** (ring, attempt 12, kept). Each starved node now ramps into the phase
+    inverter, whose switching point stays at 0.81 to 0.91 V over the corners, and a second inverter
+    drives the next stage. With the voscp replica made wide (2/0.5 um) like the ring's own NMOS, both
+    copies carry the same width effect, so rise and fall stay together at every corner. With the bias
+    diode made wide as well, the free-running frequency spread over ss and ff to 62 to 95 MHz, so the
+    diode stays narrow on purpose: its width effect lifts voscn at ss and holds the stage delay. The
+    locked widths are within 0.19 ns at 4.5 fF and 0.29 ns at 9 fF per ring node at every corner and at
+    -20, 27 and 100 C (scratch run `p1`), and the free-running frequency (REF held high, injection cut)
+    stays at 111 to 124 MHz with at most 1.7% drift over temperature (`free_run` bench at tt, ss, ff).
+41. **Mismatch still spreads the widths** (ring of attempt 12, eight seeds at tt and 27 C, 4 fF per node,
+    scratch run `sd`): the lag stays within 4.58 to 4.65 ns but the largest width error ranges from 0.18
+    to 0.73 ns (seed 8). The narrow bias diode, which attempt 12 keeps for the corners, sets all three
+    stages' current. Open: no state-width row samples mismatch yet.
+42. **Drawn fingers move the ring's currents** (layout and ring, attempt 13). The first drawing of the
+    attempt-12 ring split its starving devices into fingers (NMOS 4 x 1.75 um, PMOS 5 x 5.4 um, injection
+    5 x 5.2 and 5 x 2.2 um) and its extracted widths were 0.28 / 0.35 / 0.34 ns off at tt / ss / ff,
+    against 0.21 / 0.07 / 0.21 ns on the schematic. Merging the fingers back in the extracted netlist
+    gave 0.14 / 0.07 / 0.22 ns, so the wiring was not the cause: the kit's models shift the threshold of
+    narrow fingers more, and the schematic's single wide devices hid that. The schematic now carries
+    the fingers as drawn, and the ring's units match their bias copies finger for finger (NMOS 4 x 2 um
+    against the 2 um ``xmn6``, PMOS 5 x 4.8 um against 6 um ``xmp6``). On the extracted core the widths
+    are within 0.23 ns with twice the extracted ring-node load at every corner and at -20, 27 and 100 C
+    (``lock_load``), but 0.33 to 0.40 ns off at ff as drawn (``lock``), where the ring runs about 5%
+    fast. Larger node capacitors (2.1 um) bring the drawn ff case to 0.28 ns but put the doubled load
+    at ss and -20 C to 0.48 ns, so no single node capacitance meets both. Open: ``state_widths_drawn``.
+43. **Ring-node wire of the new ring** (layout, attempts 8 to 11). A band layout with the stages side by
+    side gave 5.07 / 4.76 / 4.73 fF on n0 / n1 / n2. Metal1 only on the middle of the switch and dummy
+    strips gave 4.57 / 4.32 / 4.30 fF, and local-interconnect node strips with small gate contacts on
+    the node capacitors 3.73 / 3.62 / 3.59 fF (kept). About 1.2 fF of that is the node capacitors' own
+    poly ends and contacts and 0.95 fF the switch and dummy strips, so the wire itself is about 1.1 fF.
+    A first layout fault (the r2 link into stage c dropped) failed LVS but left a via pad under metal3's
+    minimum area, so DRC failed too; the kept fault swaps two bias-line columns and fails LVS alone.
+44. **Lag bench measured before lock** (benches, lag_temp). With the ring of attempt 13 on the extracted
+    core, lag_temp at ss failed with "not locked at -20 C" (158 ppm, 178 ppm on the schematic): its
+    window began at 1.0 us, while the larger ring and its bias were still settling. The deck now runs to
+    2.1 us and the window is 1.5 to 2.05 us, as in the lock bench.
+
+Power deck
+----------
+
+45. **Faster power deck options move the figure** (benches, power-time). With the ring of attempt 13 on
+    the extracted core, the power deck at tt took 1200 s of analysis time for one frame and gave
+    349.96 uW (``signoff sim`` of the power bench at tt, two other ngspice runs beside it). A copy of the
+    same deck with ``.options bypass=1`` took 843 s but gave 359.3 uW, 2.7% higher. Earlier whole-frame
+    trials on an intermediate drawing (bypass with reltol 3e-3: 749 s; with a 200 ps time-step cap as
+    well: 534 s) ran without a default-options run of that drawing, so they show the time saved but not
+    the error. The deck keeps ngspice's defaults and power-time stays open.

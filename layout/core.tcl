@@ -33,16 +33,6 @@ proc mos {name type x y w l {nf 1}} {
     device $name $type $x $y w $w l $l nf $nf
 }
 
-# Minimum-length switch with its one gate contact facing the other row (nfet above, pfet below). Without the
-# second contact the cell is no longer centred on its diffusion, so it is placed off by the kit's offset.
-proc short_switch {name type x y w} {
-    if {$type eq "nfet_01v8"} {
-        device $name $type $x [expr {$y + 0.155}] w $w l 0.15 nf 1 botc 0
-    } else {
-        device $name $type $x [expr {$y - 0.18}] w $w l 0.15 nf 1 topc 0
-    }
-}
-
 # Resistor bar of any res_high_po width, with its lower end (marker edge) at y. Its marker is w + 0.4 wide
 # (1.27 um at 0.35), and the heads are the same for every width.
 proc bar {name x y l {w 0.35}} {
@@ -112,23 +102,6 @@ proc pin {name layer x y} {
 }
 
 # Inverter of minimum switches: sources out to the left and down to the rails, drains joined in metal2 on the
-# right, gate column between the contact rows
-proc inverter {x} {
-    global y_sn y_sp y_vss_rail y_vdd_rail inverter_out
-    set x_supply [expr {$x - 0.9}]
-    foreach y [list $y_sp $y_sn] rail [list $y_vdd_rail $y_vss_rail] {
-        hwire metal1 $x_supply [expr {$x - 0.22}] $y 0.23
-        via1 $x_supply $y
-        vwire metal2 $x_supply $y $rail
-    }
-    set x_out [expr {$x + $inverter_out}]
-    via1 $x_out $y_sn
-    via1 $x_out [expr {$y_sp - 0.26}]
-    vwire metal2 $x_out $y_sn [expr {$y_sp - 0.26}] 0.26
-    rect metal1 [expr {$x - 0.145}] [expr {[gate_top nfet_01v8 $y_sn 0.42] - 0.115}] \
-        [expr {$x + 0.145}] [expr {[gate_bottom pfet_01v8 $y_sp 0.84] + 0.115}]
-}
-
 # Join a diode-connected device's drain (right strip) to its top gate contact
 proc tie_diode {type x y w l} {
     set inner [expr {$l >= 1.0 ? 0.3 : 0.0}]
@@ -140,233 +113,365 @@ snap internal
 cellname rename (UNNAMED) core
 load core
 
-# ---------------------------------------------------------------- parameters
+# ---------------------------------------------------------------- ring sizes
 
-# sizes: ilo's defaults (winj=4 wosc=1.5 kp=2.5 ki=2.5)
-set wosc 1.5
-set kp 2.5
-set winj 4.0
-set ki 2.5
-set w_ring_p [expr {$kp * $wosc}]
-set w_ring_n [expr {0.5 * $wosc}]
-set l_inj 1.0
+# Total widths in um. A multi-finger device splits its width equally, so the width over the finger count must
+# stay on the 5 nm grid. Note that the kit's models give narrow fingers a larger threshold shift at the slow
+# and fast corners, so the finger count changes the ring's currents, not only its shape.
+set w_starve_p 24.0
+set w_starve_n 8.0
+set nf_starve_p 5
+set nf_starve_n 4
+set w_switch_p 1.68
+set w_switch_n 0.84
+set w_inj_p 26.0
+set w_inj_n 11.0
+set nf_inj 5
+set w_inj_switch_p 3.36
+set w_inj_switch_n 1.68
+set w_node_cap 2.0
+set w_inverter_p 0.84
+set w_inverter_n 0.42
+set w_ref_p 0.84
+set w_ref_n 0.42
 set l_starve 0.5
+set l_inj 1.0
 set l_switch 0.15
-set w_inj_p [expr {$ki * $winj / 4.0}]
-set w_inj_n [expr {$winj / 2.0}]
+set l_node_cap 2.0
 
-# ring rows and columns: stage c sits next to the injection, so n0 and n1 meet end to end on one bus track
-set ring_right 25.5
-set ring_top 13.5
-set y_n 3.6
-set y_p 8.4
-# The switches sit at the inner edges of the starving rows, so the ring nodes' gate columns and drain risers stay short.
-set y_sn [expr {$y_n + $w_ring_n / 2.0 - 0.21}]
-set y_sp [expr {$y_p - $w_ring_p / 2.0 + 0.42}]
-set y_inj_sp [expr {$y_sp + 0.42}]
-set y_inj_sn [expr {$y_sn - 0.21}]
-set riser_offset 0.45
-set input_offset 0.6
-set inverter_out 0.4
-set x_ref_inverter 2.0
-set x_inj 5.8
-set inj_fingers_p 4
-set inj_fingers_n 2
-set inj_switch_offset 3.4
-set stage_pitch 4.5
-set stage_order {c a b}
-set switch_offset 1.3
-set phase_offset 3.2
-set y_bus(n0) 5.7
-set y_bus(n1) 5.7
-set y_bus(n2) 4.7
-set y_phase_input 5.7
-set y_port -0.6
-set y_ref 6.0
+# The strips on a ring node, and their neighbours in the same device, are drawn in li without metal1, and the
+# node capacitors get small gate contacts, to keep the node's capacitance near the schematic's. The kit calls
+# the right strip of a one-finger device its source.
+set node_strip_right {viasrc 0}
+set no_strip_metal {viasrc 0 viadrn 0}
+
+proc finger {w nf} { return [format %.3f [expr {round($w / double($nf) / 0.005) * 0.005}]] }
+proc half_width {l nf} { return [expr {($nf * ($l + 0.29) + 0.29) / 2.0}] }
+proc gate_x {x l nf k} { return [expr {[strip $x $l $nf $k] + ($l + 0.29) / 2.0}] }
+proc pad_half {l} { return [expr {max(0.145, ($l - 0.04) / 2.0)}] }
+
+# Place a device by one diffusion edge (edge top or bottom at y_edge) with its gate contacts on one side only.
+# The kit then centres the cell on its poly, 0.155 um (nfet) or 0.18 um (pfet) off the diffusion centre.
+proc fet {name type x y_edge edge w l nf contact args} {
+    set h [finger $w $nf]
+    set yc [expr {$edge eq "top" ? $y_edge - $h / 2.0 : $y_edge + $h / 2.0}]
+    set shift [expr {$type eq "pfet_01v8" ? 0.18 : 0.155}]
+    if {$contact eq "none"} {
+        device $name $type $x $yc w $h l $l nf $nf topc 0 botc 0 {*}$args
+    } elseif {$contact eq "top"} {
+        device $name $type $x [expr {$yc + $shift}] w $h l $l nf $nf botc 0 {*}$args
+    } else {
+        device $name $type $x [expr {$yc - $shift}] w $h l $l nf $nf topc 0 {*}$args
+    }
+}
+
+# Contact on a strip drawn without metal1 (li only), under a via
+proc strip_contact {x y} { rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
+
+# Small gate contact for a wide gate drawn without contact rows, at the place of the kit's own contact. The kit's
+# contact spans the whole gate length and would add its area to the node. The contact cut goes in before the
+# poly and li, as the kit draws it, so that the stacked contact survives.
+proc small_gate_contact {type x y_edge side} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set near [expr {$type eq "pfet_01v8" ? 0.205 : 0.16}]
+    set yc [expr {$y_edge + $sign * ($near + 0.115)}]
+    rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect pc [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect poly [expr {$x - 0.165}] [expr {$y_edge + $sign * 0.1}] [expr {$x + 0.165}] [expr {$yc + $sign * 0.165}]
+    rect locali [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$yc - 0.115}] [expr {$x + 0.145}] [expr {$yc + 0.115}]
+}
+
+# supply strips: via on the strip, metal2 to the rail
+proc to_vdd {x y} { via1 $x $y; vwire metal2 $x $y $::y_vdd_rail }
+proc to_vss {x y} { via1 $x $y; vwire metal2 $x $y $::y_ring_vss }
+
+# Drains of a minimum inverter joined in metal1 on its right, clear of the gate contacts between the rows
+proc drain_join {x w_n w_p} {
+    global y_ntop y_pbot
+    set y_low [expr {$y_ntop - $w_n / 2.0}]
+    set y_high [expr {$y_pbot + $w_p / 2.0}]
+    hwire metal1 [expr {$x + 0.22}] [expr {$x + 0.45}] $y_low 0.23
+    hwire metal1 [expr {$x + 0.22}] [expr {$x + 0.45}] $y_high 0.23
+    vwire metal1 [expr {$x + 0.45}] $y_low $y_high 0.3
+    to_vss [expr {$x - 0.22}] $y_low
+    to_vdd [expr {$x - 0.22}] $y_high
+}
+proc gate_column {x} {
+    global y_band
+    rect metal1 [expr {$x - 0.145}] [expr {$y_band - 0.3}] [expr {$x + 0.145}] [expr {$y_band + 0.3}]
+}
+
+# ---------------------------------------------------------------- ring rows
+
+# From the top: the shared substrate tap of the bias block, the ring's well tap, the line of the pmos starving
+# gates, the pmos row, the gate band, the nmos row, the line of the nmos starving gates, the bottom tap.
+# Every nmos is aligned to the band by its top edge and every pmos by its bottom edge.
+set h_starve_p [finger $w_starve_p $nf_starve_p]
+set h_starve_n [finger $w_starve_n $nf_starve_n]
+set h_inj_p [finger $w_inj_p $nf_inj]
+set h_inj_n [finger $w_inj_n $nf_inj]
+set h_pmos [tcl::mathfunc::max $h_starve_p $h_inj_p $w_inj_switch_p $w_node_cap $w_switch_p]
+set h_nmos [tcl::mathfunc::max $h_starve_n $h_inj_n $w_inj_switch_n $w_node_cap $w_switch_n]
+
+# The starving nmos fingers carry three via rows (sources, si4 passing over, drains), which need 1.35 um.
+if {$h_starve_n < 1.35} { error "starving nmos fingers below 1.35 um" }
+
+set y_top_tap 0.3
 set y_vss_rail 0.55
-set y_vdd_rail 12.0
-set y_vinjn_line 1.3
-set y_voscn_line 2.2
-set y_vinjp_line 11.2
+set y_vdd_rail [expr {$y_top_tap - 0.9}]
+set y_line_p [expr {$y_vdd_rail - 0.8}]
+set y_pbot [expr {$y_line_p - 0.435 - $h_pmos}]
+set y_band [expr {$y_pbot - 0.64}]
+set y_ntop [expr {$y_band - 0.6}]
+# the line clears the nmos strips and the vias on the dummies' gate contacts
+set y_line_n [expr {$y_ntop - max($h_nmos + 0.29, $w_inj_switch_n + 0.96)}]
+set y_ring_vss [expr {$y_line_n - 0.65}]
+set y_port [expr {$y_ring_vss - 0.9}]
+set y_nwell_bottom [expr {$y_band + 0.1}]
 
-# the ring's bias lines climb in metal2 just right of the ring
-set x_chan(voscn) 28.8
-set x_chan(vinjp) 29.7
-set x_chan(voscp) 30.6
-set x_chan(vinjn) 31.5
+# wiring levels inside the rows
+set y_drains_p [expr {$y_pbot + 0.2}]
+set y_si1 [expr {$y_pbot + 1.2}]
+set y_jump_p [expr {$y_pbot + $w_switch_p / 2.0}]
+set y_drains_n [expr {$y_ntop - 0.2}]
+set y_si4 [expr {$y_ntop - 0.72}]
+set y_jump_n [expr {$y_ntop - $w_switch_n / 2.0}]
+set y_gate_cp [expr {$y_pbot + $w_inj_switch_p + 0.55}]
+set y_gate_cn [expr {$y_ntop - $w_inj_switch_n - 0.5}]
+set y_refb_n [expr {$y_ntop - 1.0}]
+set y_return [expr {$y_band + 1.0}]
+
+# columns: bias lines coming down, REF inverter, injection, then stages c, a and b
 set x_vdd -1.0
 set x_vss -2.0
+set x_channel(vinjn) 1.3
+set x_channel(voscn) 2.05
+set x_channel(vinjp) 2.8
+set x_channel(voscp) 3.55
+set y_channel_turn 1.3
+set x_ref_inverter 4.6
+set half_switch [half_width $l_switch 1]
+set half_inj [half_width $l_inj $nf_inj]
+set half_starve [expr {max([half_width $l_starve $nf_starve_p], [half_width $l_starve $nf_starve_n])}]
+set half_cap [half_width $l_node_cap 1]
+set x_inj [expr {$x_ref_inverter + $half_switch + 1.0 + $half_inj}]
+set gap 0.5
+set gap_stage 0.6
+set stage_order {c a b}
+array set node_of {a 1 b 2 c 0}
 
-# ---------------------------------------------------------------- ring
-
-# REF inverter at the left edge
-short_switch xmr1 pfet_01v8 $x_ref_inverter $y_sp 0.84
-short_switch xmr2 nfet_01v8 $x_ref_inverter $y_sn 0.42
-
-# injection into n0
-set x_inj_sw [expr {$x_inj + $inj_switch_offset}]
-mos xmi1 pfet_01v8 $x_inj $y_p $w_inj_p $l_inj $inj_fingers_p
-mos xmi2 pfet_01v8 $x_inj_sw $y_inj_sp 1.68 $l_switch
-mos xmi3 nfet_01v8 $x_inj_sw $y_inj_sn 0.84 $l_switch
-mos xmi4 nfet_01v8 $x_inj $y_n $w_inj_n $l_inj $inj_fingers_n
-
-# ring stages a (n0 to n1), b (n1 to n2), c (n2 to n0), each followed by the phase inverter of its output
-set position 0
+set x_left [expr {$x_inj + $half_inj + $gap_stage}]
 foreach stage $stage_order {
-    set x_stage($stage) [expr {$x_inj_sw + 1.6 + $position * $stage_pitch}]
-    incr position
+    set col(A) [expr {$x_left + $half_starve}]
+    set col(B) [expr {$col(A) + $half_starve + $gap + $half_switch}]
+    set col(C) [expr {$col(B) + 2 * $half_switch + $gap}]
+    set col(D) [expr {$col(C) + $half_switch + $gap + $half_cap}]
+    set col(E) [expr {$col(D) + $half_cap + $gap + $half_switch}]
+    set col(F) [expr {$col(E) + 2 * $half_switch + $gap}]
+    foreach column {A B C D E F} { set x_column($stage,$column) $col($column) }
+    set x_left [expr {$col(F) + $half_switch + $gap_stage}]
 }
-foreach stage {a b c} {
-    set x $x_stage($stage)
-    mos xm${stage}1 pfet_01v8 $x $y_p $w_ring_p $l_starve
-    short_switch xm${stage}2 pfet_01v8 [expr {$x + $switch_offset}] $y_sp 0.84
-    short_switch xm${stage}3 nfet_01v8 [expr {$x + $switch_offset}] $y_sn 0.42
-    mos xm${stage}4 nfet_01v8 $x $y_n $w_ring_n $l_starve
-}
-foreach stage {a b c} index {1 2 0} {
-    set driver($index) $stage
-    set x_phase($index) [expr {$x_stage($stage) + $phase_offset}]
-    short_switch xmq${index}p pfet_01v8 $x_phase($index) $y_sp 0.84
-    short_switch xmq${index}n nfet_01v8 $x_phase($index) $y_sn 0.42
+set ring_right [expr {$x_left + 0.7}]
+set x_nwell_right [expr {$ring_right - 0.9}]
+
+# ---------------------------------------------------------------- ring devices
+
+fet xmr1 pfet_01v8 $x_ref_inverter $y_pbot bottom $w_ref_p $l_switch 1 bottom
+fet xmr2 nfet_01v8 $x_ref_inverter $y_ntop top $w_ref_n $l_switch 1 top
+fet xmi1 pfet_01v8 $x_inj $y_pbot bottom $w_inj_p $l_inj $nf_inj top
+fet xmi4 nfet_01v8 $x_inj $y_ntop top $w_inj_n $l_inj $nf_inj bottom
+
+foreach stage $stage_order {
+    set k $node_of($stage)
+    foreach column {A B C D E F} { set col($column) $x_column($stage,$column) }
+    set x_starve_right [expr {$col(A) + $half_starve}]
+    fet xm${stage}1 pfet_01v8 [expr {$x_starve_right - [half_width $l_starve $nf_starve_p]}] $y_pbot bottom $w_starve_p $l_starve $nf_starve_p top
+    fet xm${stage}4 nfet_01v8 [expr {$x_starve_right - [half_width $l_starve $nf_starve_n]}] $y_ntop top $w_starve_n $l_starve $nf_starve_n bottom
+    fet xm${stage}2 pfet_01v8 $col(B) $y_pbot bottom $w_switch_p $l_switch 1 bottom {*}$node_strip_right
+    fet xm${stage}3 nfet_01v8 $col(B) $y_ntop top $w_switch_n $l_switch 1 top {*}$node_strip_right
+    if {$stage eq "c"} {
+        set switch_p xmi2
+        set switch_n xmi3
+    } else {
+        set switch_p xmd${k}p
+        set switch_n xmd${k}n
+    }
+    fet $switch_p pfet_01v8 $col(C) $y_pbot bottom $w_inj_switch_p $l_switch 1 top {*}$no_strip_metal
+    fet $switch_n nfet_01v8 $col(C) $y_ntop top $w_inj_switch_n $l_switch 1 bottom {*}$no_strip_metal
+    fet xcp$k pfet_01v8 $col(D) $y_pbot bottom $w_node_cap $l_node_cap 1 none {*}$no_strip_metal
+    fet xcn$k nfet_01v8 $col(D) $y_ntop top $w_node_cap $l_node_cap 1 none {*}$no_strip_metal
+    fet xmq${k}p pfet_01v8 $col(E) $y_pbot bottom $w_inverter_p $l_switch 1 bottom
+    fet xmq${k}n nfet_01v8 $col(E) $y_ntop top $w_inverter_n $l_switch 1 top
+    fet xmt${k}p pfet_01v8 $col(F) $y_pbot bottom $w_inverter_p $l_switch 1 bottom
+    fet xmt${k}n nfet_01v8 $col(F) $y_ntop top $w_inverter_n $l_switch 1 top
 }
 
 # well, well tap and guard ring
-rect nwell 1.2 [expr {$y_sp - 1.1}] [expr {$ring_right - 1.0}] [expr {$y_vdd_rail + 0.6}]
-ntap 1.6 [expr {$y_vdd_rail - 0.25}] [expr {$ring_right - 1.4}] [expr {$y_vdd_rail + 0.25}] 1
-ptap 0.3 0.3 $ring_right 0.8 1
-ptap 0.3 [expr {$ring_top - 0.5}] $ring_right $ring_top
-ptap 0.3 0.3 0.8 $ring_top
-ptap [expr {$ring_right - 0.5}] 0.3 $ring_right $ring_top
+rect nwell 1.2 $y_nwell_bottom $x_nwell_right [expr {$y_vdd_rail + 0.45}]
+ntap 1.6 [expr {$y_vdd_rail - 0.25}] [expr {$x_nwell_right - 0.4}] [expr {$y_vdd_rail + 0.25}] 1
+ptap 0.3 [expr {$y_ring_vss - 0.25}] $ring_right [expr {$y_ring_vss + 0.25}] 1
+ptap 0.3 [expr {$y_ring_vss - 0.25}] 0.8 0.8
+ptap [expr {$ring_right - 0.5}] [expr {$y_ring_vss - 0.25}] $ring_right 0.8
 
 # supply rails in metal2 over the taps
-hwire metal2 $x_vss $ring_right $y_vss_rail 0.5
-hwire metal2 $x_vdd [expr {$ring_right - 1.6}] $y_vdd_rail 0.6
-for {set x 1.0} {$x < $ring_right - 0.5} {set x [expr {$x + 2.0}]} { via1 $x $y_vss_rail }
-for {set x 2.0} {$x < $ring_right - 1.8} {set x [expr {$x + 2.0}]} { via1 $x $y_vdd_rail }
+hwire metal2 $x_vdd [expr {$x_nwell_right - 0.4}] $y_vdd_rail 0.6
+hwire metal2 $x_vss $ring_right $y_ring_vss 0.5
+for {set x 2.0} {$x < $x_nwell_right - 0.6} {set x [expr {$x + 2.0}]} { via1 $x $y_vdd_rail }
+for {set x 1.0} {$x < $ring_right - 0.5} {set x [expr {$x + 2.0}]} { via1 $x $y_ring_vss }
 
-# injection pmos: even strips to vdd, odd strips (si1) to the switch in metal2
-for {set k 0} {$k <= $inj_fingers_p} {incr k} {
-    set x [strip $x_inj $l_inj $inj_fingers_p $k]
+# ---------------------------------------------------------------- REF inverter and injection
+
+set x $x_ref_inverter
+gate_column $x
+drain_join $x $w_ref_n $w_ref_p
+via1 $x $y_band
+hwire metal2 -2.6 $x $y_band
+set x_refb [expr {$x + 0.45}]
+stack $x_refb [expr {$y_band + 0.6}]
+vwire metal3 $x_refb $y_refb_n $y_gate_cp
+
+# injection pair: even strips to the rails, odd strips (si1, si4) along metal2 lines to xmi2 and xmi3
+for {set k 0} {$k <= $nf_inj} {incr k} {
+    set xs [strip $x_inj $l_inj $nf_inj $k]
     if {$k % 2} {
-        via1 $x [expr {$y_inj_sp + 0.25}]
+        via1 $xs $y_si1
+        via1 $xs $y_si4
     } else {
-        set y [expr {$y_p + $w_inj_p / 2.0 - 0.16}]
-        via1 $x $y
-        vwire metal2 $x $y $y_vdd_rail
+        to_vdd $xs [expr {$y_pbot + $h_inj_p - 0.16}]
+        to_vss $xs [expr {$y_ntop - $h_inj_n + 0.16}]
     }
 }
-via1 [expr {$x_inj_sw - 0.22}] [expr {$y_inj_sp + 0.25}]
-hwire metal2 [strip $x_inj $l_inj $inj_fingers_p 1] [expr {$x_inj_sw - 0.22}] [expr {$y_inj_sp + 0.25}]
-# injection nmos: outer strips to vss, the middle one (si4) to the switch in metal2
-for {set k 0} {$k <= $inj_fingers_n} {incr k} {
-    set x [strip $x_inj $l_inj $inj_fingers_n $k]
-    if {$k % 2} {
-        via1 $x [expr {$y_inj_sn - 0.25}]
-    } else {
-        set y [expr {$y_n - $w_inj_n / 2.0 + 0.16}]
-        via1 $x $y
-        vwire metal2 $x $y $y_vss_rail
+set x_first_gate [expr {[gate_x $x_inj $l_inj $nf_inj 0] - [pad_half $l_inj]}]
+set x_last_gate [expr {[gate_x $x_inj $l_inj $nf_inj [expr {$nf_inj - 1}]] + [pad_half $l_inj]}]
+rect metal1 $x_first_gate [expr {$y_pbot + $h_inj_p + 0.205}] $x_last_gate $y_line_p
+rect metal1 $x_first_gate $y_line_n $x_last_gate [expr {$y_ntop - $h_inj_n - 0.16}]
+hwire metal1 $x_channel(vinjp) $x_last_gate $y_line_p
+hwire metal1 $x_channel(vinjn) $x_last_gate $y_line_n
+set x_si [expr {$x_column(c,C) + 0.22}]
+hwire metal2 [strip $x_inj $l_inj $nf_inj 1] $x_si $y_si1
+hwire metal2 [strip $x_inj $l_inj $nf_inj 1] $x_si $y_si4
+strip_contact $x_si $y_si1
+strip_contact $x_si $y_si4
+via1 $x_si $y_si1
+via1 $x_si $y_si4
+
+# refb to the injection switches' outer gate contacts
+hwire metal3 $x_refb $x_column(c,C) $y_gate_cp
+hwire metal3 $x_refb $x_column(c,C) $y_refb_n
+vwire metal3 $x_column(c,C) $y_refb_n $y_gate_cn
+stack $x_column(c,C) $y_gate_cp
+stack $x_column(c,C) $y_gate_cn
+
+# ---------------------------------------------------------------- stages
+
+foreach stage $stage_order {
+    set k $node_of($stage)
+    foreach column {A B C D E F} { set col($column) $x_column($stage,$column) }
+
+    # starving pair, right-aligned: sources to the rails, drains joined in metal2 and on to the switch
+    set x_starve_right [expr {$col(A) + $half_starve}]
+    set x_switch_source [expr {$col(B) - 0.22}]
+    foreach type {pfet_01v8 nfet_01v8} nf [list $nf_starve_p $nf_starve_n] h [list $h_starve_p $h_starve_n] \
+            y_drains [list $y_drains_p $y_drains_n] {
+        set x [expr {$x_starve_right - [half_width $l_starve $nf]}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xs [strip $x $l_starve $nf $j]
+            if {$j % 2} {
+                via1 $xs $y_drains
+            } elseif {$type eq "pfet_01v8"} {
+                to_vdd $xs [expr {$y_pbot + $h - 0.16}]
+            } else {
+                to_vss $xs [expr {$y_ntop - $h + 0.16}]
+            }
+        }
+        hwire metal2 [strip $x $l_starve $nf 1] $x_switch_source $y_drains
+        via1 $x_switch_source $y_drains
+        set x_first [expr {[gate_x $x $l_starve $nf 0] - [pad_half $l_starve]}]
+        set x_last [expr {$x_starve_right + 0.015}]
+        if {$type eq "pfet_01v8"} {
+            rect metal1 $x_first [expr {$y_pbot + $h + 0.205}] $x_last $y_line_p
+        } else {
+            rect metal1 $x_first $y_line_n $x_last [expr {$y_ntop - $h - 0.16}]
+        }
+        lappend x_starve_gates($type) $x_first $x_last
+        # the bias line lands on the last drain column, which carries no riser through the gate line
+        if {$stage eq "c"} { set x_feed($type) [strip $x $l_starve $nf [expr {$nf % 2 ? $nf : $nf - 1}]] }
     }
-}
-# the switch's two strips are too close for vias side by side, so they are staggered
-via1 [expr {$x_inj_sw - 0.22}] [expr {$y_inj_sn - 0.25}]
-hwire metal2 [strip $x_inj $l_inj $inj_fingers_n 1] [expr {$x_inj_sw - 0.22}] [expr {$y_inj_sn - 0.25}]
-# output n0
-set x_inj_out [expr {$x_inj_sw + $riser_offset}]
-via1 $x_inj_out [expr {$y_inj_sn + 0.25}]
-via1 $x_inj_out [expr {$y_inj_sp - 0.25}]
-vwire metal2 $x_inj_out [expr {$y_inj_sn + 0.25}] [expr {$y_inj_sp - 0.25}] 0.26
-via2 $x_inj_out $y_bus(n0)
-# refb from the REF inverter, ref from the left edge
-inverter $x_ref_inverter
-rect metal1 [expr {$x_inj_sw - 0.145}] [gate_top nfet_01v8 $y_inj_sn 0.84] [expr {$x_inj_sw + 0.145}] [gate_bottom pfet_01v8 $y_inj_sp 1.68]
-hwire metal1 [expr {$x_inj_sw - 0.7}] $x_inj_sw $y_ref 0.3
-via1 [expr {$x_inj_sw - 0.7}] $y_ref
-hwire metal2 [expr {$x_ref_inverter + $inverter_out}] [expr {$x_inj_sw - 0.7}] $y_ref
-hwire metal1 [expr {$x_ref_inverter - 0.7}] $x_ref_inverter $y_ref 0.3
-via1 [expr {$x_ref_inverter - 0.7}] $y_ref
-hwire metal2 -2.6 [expr {$x_ref_inverter - 0.7}] $y_ref
-# vinjp from the top gate row, vinjn from the bottom row, both out to the channel
-set x1 [expr {$x_inj - $inj_fingers_p * ($l_inj + 0.29) / 2.0 + 0.3}]
-hwire metal1 $x1 [expr {-$x1 + 2 * $x_inj}] [gate_top pfet_01v8 $y_p $w_inj_p] 0.23
-vwire metal1 $x_inj [expr {[gate_top pfet_01v8 $y_p $w_inj_p] + 0.1}] $y_vinjp_line 0.3
-hwire metal1 $x_inj $x_chan(vinjp) $y_vinjp_line
-set x1 [expr {$x_inj - $inj_fingers_n * ($l_inj + 0.29) / 2.0 + 0.3}]
-hwire metal1 $x1 [expr {-$x1 + 2 * $x_inj}] [gate_bottom nfet_01v8 $y_n $w_inj_n] 0.23
-vwire metal1 $x_inj [expr {[gate_bottom nfet_01v8 $y_n $w_inj_n] - 0.1}] $y_vinjn_line 0.3
-hwire metal1 $x_inj $x_chan(vinjn) $y_vinjn_line
-set y_vinjp $y_vinjp_line
-set y_vinjn $y_vinjn_line
 
-# stage wiring
-set inputs {a n0 b n1 c n2}
-set outputs {a n1 b n2 c n0}
-foreach stage {a b c} {
-    set x $x_stage($stage)
-    set x_sw [expr {$x + $switch_offset}]
-    # supplies
-    set y [expr {$y_p + $w_ring_p / 2.0 - 0.16}]
-    via1 [expr {$x - 0.395}] $y
-    vwire metal2 [expr {$x - 0.395}] $y $y_vdd_rail
-    via1 [expr {$x - 0.395}] $y_n
-    vwire metal2 [expr {$x - 0.395}] $y_n $y_vss_rail
-    # starved sources
-    hwire metal1 [expr {$x + 0.395}] [expr {$x_sw - 0.22}] $y_sp 0.23
-    hwire metal1 [expr {$x + 0.395}] [expr {$x_sw - 0.22}] $y_sn 0.23
-    # output, its riser kept clear of the input column
-    set x_out [expr {$x_sw + $riser_offset}]
-    set x_riser($stage) $x_out
-    via1 $x_out $y_sn
-    via1 $x_out [expr {$y_sp - 0.26}]
-    vwire metal2 $x_out $y_sn [expr {$y_sp - 0.26}] 0.26
-    set node [dict get $outputs $stage]
-    via2 $x_out $y_bus($node)
-    lappend taps($node) $x_out
-    # input
-    set node [dict get $inputs $stage]
-    rect metal1 [expr {$x_sw - 0.145}] [expr {[gate_top nfet_01v8 $y_sn 0.42] - 0.115}] \
-        [expr {$x_sw + 0.145}] [expr {[gate_bottom pfet_01v8 $y_sp 0.84] + 0.115}]
-    set x_in [expr {$x + $input_offset}]
-    hwire metal1 $x_in $x_sw $y_bus($node) 0.3
-    stack $x_in $y_bus($node)
-    lappend taps($node) $x_in
-    # starving gates
-    vwire metal1 $x $y_voscn_line [gate_bottom nfet_01v8 $y_n $w_ring_n] 0.29
-}
-lappend taps(n0) $x_inj_out
+    # switches and the injection switches (or their dummies) meet drain to drain
+    gate_column $col(B)
+    stack $col(B) $y_band
+    foreach y [list $y_jump_p $y_jump_n] {
+        rect locali [expr {$col(B) + 0.135}] [expr {$y - 0.085}] [expr {$col(C) - 0.135}] [expr {$y + 0.085}]
+    }
+    rect locali [expr {$col(C) - 0.305}] [expr {$y_ntop - 0.1}] [expr {$col(C) - 0.135}] [expr {$y_pbot + 0.1}]
+    strip_contact [expr {$col(C) - 0.22}] $y_band
+    # The outer gate contacts are lengthened so that their vias keep clear of the strips.
+    rect metal1 [expr {$col(C) - 0.145}] [expr {$y_pbot + $w_inj_switch_p + 0.205}] [expr {$col(C) + 0.145}] [expr {$y_gate_cp + 0.16}]
+    rect metal1 [expr {$col(C) - 0.145}] [expr {$y_gate_cn - 0.16}] [expr {$col(C) + 0.145}] [expr {$y_ntop - $w_inj_switch_n - 0.16}]
+    if {$stage ne "c"} {
+        via1 $col(C) $y_gate_cp
+        vwire metal2 $col(C) $y_gate_cp $y_vdd_rail
+        via1 $col(C) $y_gate_cn
+        vwire metal2 $col(C) $y_gate_cn $y_ring_vss
+        strip_contact [expr {$col(C) + 0.22}] [expr {$y_pbot + $w_inj_switch_p / 2.0}]
+        strip_contact [expr {$col(C) + 0.22}] [expr {$y_ntop - $w_inj_switch_n / 2.0}]
+        to_vdd [expr {$col(C) + 0.22}] [expr {$y_pbot + $w_inj_switch_p / 2.0}]
+        to_vss [expr {$col(C) + 0.22}] [expr {$y_ntop - $w_inj_switch_n / 2.0}]
+    }
 
-# phase inverters: input straight from the driving stage's riser, output down to its port at the bottom edge
-foreach index {0 1 2} {
-    set x $x_phase($index)
-    inverter $x
-    set x_from $x_riser($driver($index))
-    set x_via [expr {$x_from + 0.3}]
-    rect metal2 $x_from [expr {$y_phase_input - 0.16}] $x_via [expr {$y_phase_input + 0.16}]
-    via1 $x_via $y_phase_input
-    hwire metal1 $x_via $x $y_phase_input 0.3
-    via2 [expr {$x + $inverter_out}] $y_sn
-    vwire metal3 [expr {$x + $inverter_out}] $y_sn $y_port
-}
-set y_voscp [gate_top pfet_01v8 $y_p $w_ring_p]
-set x_first $x_stage([lindex $stage_order 0])
-hwire metal1 [expr {$x_first - 0.2}] $x_chan(voscp) $y_voscp 0.23
-hwire metal1 $x_first $x_chan(voscn) $y_voscn_line 0.3
+    # node capacitors
+    foreach side {-1 1} {
+        set xs [expr {$col(D) + $side * ($l_node_cap + 0.29) / 2.0}]
+        strip_contact $xs [expr {$y_pbot + $w_node_cap / 2.0}]
+        strip_contact $xs [expr {$y_ntop - $w_node_cap / 2.0}]
+        to_vdd $xs [expr {$y_pbot + $w_node_cap / 2.0}]
+        to_vss $xs [expr {$y_ntop - $w_node_cap / 2.0}]
+    }
+    small_gate_contact pfet_01v8 $col(D) $y_pbot bottom
+    small_gate_contact nfet_01v8 $col(D) $y_ntop top
 
-# The injection switches' unused gate contacts are below metal1's minimum area on their own, so they are lengthened.
-set y [gate_top pfet_01v8 $y_inj_sp 1.68]
-rect metal1 [expr {$x_inj_sw - 0.145}] [expr {$y - 0.115}] [expr {$x_inj_sw + 0.145}] [expr {$y + 0.25}]
-set y [gate_bottom nfet_01v8 $y_inj_sn 0.84]
-rect metal1 [expr {$x_inj_sw - 0.145}] [expr {$y - 0.25}] [expr {$x_inj_sw + 0.145}] [expr {$y + 0.115}]
+    # The node runs along the gate band from the switch drains to the phase inverter's gate.
+    rect metal1 [expr {$col(C) - 0.335}] [expr {$y_band - 0.25}] [expr {$col(E) + 0.145}] [expr {$y_band + 0.25}]
 
-# ring node buses, each from its first tap to its last
-foreach node {n0 n1 n2} {
-    hwire metal3 [tcl::mathfunc::min {*}$taps($node)] [tcl::mathfunc::max {*}$taps($node)] $y_bus($node) 0.3
+    # phase inverter to the port and the ring inverter
+    gate_column $col(E)
+    drain_join $col(E) $w_inverter_n $w_inverter_p
+    set x_phase [expr {$col(E) + 0.45}]
+    hwire metal1 $x_phase $col(F) $y_band
+    stack $x_phase $y_band
+    vwire metal3 $x_phase $y_band $y_port
+    set x_port($k) $x_phase
+    gate_column $col(F)
+    drain_join $col(F) $w_inverter_n $w_inverter_p
+    set x_ring($k) [expr {$col(F) + 0.45}]
+    stack $x_ring($k) $y_band
 }
 
-set y_line(vinjn) $y_vinjn
-set y_line(voscn) $y_voscn_line
-set y_line(vinjp) $y_vinjp
-set y_line(voscp) $y_voscp
+# ring inverter outputs to the next stage's switches, the last one back over the pmos row
+hwire metal3 $x_ring(0) $x_column(a,B) $y_band
+hwire metal3 $x_ring(1) $x_column(b,B) $y_band
+vwire metal3 $x_ring(2) $y_band $y_return
+hwire metal3 $x_column(c,B) $x_ring(2) $y_return
+vwire metal3 $x_column(c,B) $y_band $y_return
+
+# starving gate lines, fed from the channel through stage c
+set ends $x_starve_gates(pfet_01v8)
+hwire metal1 [lindex $ends 0] [lindex $ends end] $y_line_p
+set ends $x_starve_gates(nfet_01v8)
+hwire metal1 [lindex $ends 0] [lindex $ends end] $y_line_n
+stack $x_feed(pfet_01v8) $y_line_p
+stack $x_feed(nfet_01v8) $y_line_n
+
+# bias lines down from the channel
+foreach net {vinjn voscn vinjp voscp} line [list $y_line_n $y_line_n $y_line_p $y_line_p] {
+    vwire metal3 $x_channel($net) $line $y_channel_turn
+}
+stack $x_channel(vinjn) $y_line_n
+stack $x_channel(vinjp) $y_line_p
+hwire metal3 $x_channel(voscn) $x_feed(nfet_01v8) $y_line_n
+hwire metal3 $x_channel(voscp) $x_feed(pfet_01v8) $y_line_p
 
 # ---------------------------------------------------------------- bias devices
 
@@ -391,8 +496,8 @@ set x_mp(xmp6) 59.5
 set w_mp(xmp8_1) 6.25
 set w_mp(xmp7) 4.0
 set w_mp(xmp8_2) 6.25
-set w_mp(xmp5) 6.0
-set w_mp(xmp6) 3.0
+set w_mp(xmp5) 2.0
+set w_mp(xmp6) 6.0
 set l_mp(xmp8_1) 2.0
 set l_mp(xmp7) 2.0
 set l_mp(xmp8_2) 2.0
@@ -438,7 +543,7 @@ foreach name {xcinj xcosc xcbn} net {vinjn voscn vbn} {
 }
 
 # small replicas: source left, drain right
-foreach name {xmn5 xmn6 xmn4} w {1.0 0.5 0.5} l {1.0 0.5 0.5} {
+foreach name {xmn5 xmn6 xmn4} w {1.0 2.0 0.5} l {1.0 0.5 0.5} {
     set x $x_small($name)
     mos $name nfet_01v8 $x $y_caps $w $l
     set xs [strip $x $l 1 0]
@@ -457,7 +562,7 @@ via2 $xs $y_net(vinjp)
 # xmn6: gate voscn, up in metal2 left of the device to stay clear of its drain riser
 set x $x_small(xmn6)
 set x_gate_xmn6 [expr {$x - 0.9}]
-vwire metal1 $x [gate_top nfet_01v8 $y_caps 0.5] 5.0 0.29
+vwire metal1 $x [gate_top nfet_01v8 $y_caps 2.0] 5.0 0.29
 hwire metal1 $x_gate_xmn6 $x 5.0 0.3
 via1 $x_gate_xmn6 5.0
 vwire metal2 $x_gate_xmn6 5.0 $y_net(voscn)
@@ -645,7 +750,6 @@ set y_vinjn_tap [lindex $end_of(xrbn1) 1]
 via1 $x_vbn $y_vbn
 vwire metal2 $x_vbn $y_vbn $y_net(vbn_top)
 via2 $x_vbn $y_net(vbn_top)
-via1 $x_chan(vinjn) $y_vinjn_tap
 set x_ibias [column_x 0]
 
 # vbn to the capacitor, the xmn7 gate and the port
@@ -654,24 +758,25 @@ vwire metal3 $x_vbn_drop $y_net(vbn) $y_net(vbn_top)
 hwire metal3 $x_cap(xcbn) $x_vbn_drop $y_net(vbn)
 hwire metal3 $x_vbn_gate $x_vbn_drop $y_net(vbn_gate)
 
-# the ring's bias lines
-hwire metal3 $x_chan(vinjn) $x_small(xmn5) $y_net(vinjn)
-hwire metal3 $x_chan(voscn) $x_rosc $y_net(voscn)
-hwire metal3 $x_chan(vinjp) [strip $x_mp(xmp5) 1.0 1 1] $y_net(vinjp)
-hwire metal3 $x_chan(voscp) [strip $x_mp(xmp6) 0.5 1 1] $y_net(voscp)
-foreach net {voscn vinjp voscp} {
-    via1 $x_chan($net) $y_line($net)
-    vwire metal2 $x_chan($net) $y_line($net) $y_net($net) 0.4
-    via2 $x_chan($net) $y_net($net)
+# the ring's bias lines: metal3 buses, metal2 down the channel left of the bias block
+hwire metal3 $x_channel(vinjn) $x_small(xmn5) $y_net(vinjn)
+hwire metal3 $x_channel(voscn) $x_rosc $y_net(voscn)
+hwire metal3 $x_channel(vinjp) [strip $x_mp(xmp5) 1.0 1 1] $y_net(vinjp)
+hwire metal3 $x_channel(voscp) [strip $x_mp(xmp6) 0.5 1 1] $y_net(voscp)
+foreach net {vinjn voscn vinjp voscp} {
+    via2 $x_channel($net) $y_net($net)
+    vwire metal2 $x_channel($net) $y_channel_turn $y_net($net)
+    via2 $x_channel($net) $y_channel_turn
 }
-via1 $x_chan(vinjn) $y_line(vinjn)
-vwire metal2 $x_chan(vinjn) $y_line(vinjn) $y_vinjn_tap
-via2 $x_chan(vinjn) $y_net(vinjn)
+set x_ladder_vinjn 31.5
+via1 $x_ladder_vinjn $y_vinjn_tap
+vwire metal2 $x_ladder_vinjn $y_net(vinjn) $y_vinjn_tap
+via2 $x_ladder_vinjn $y_net(vinjn)
 
-# vss: the rail along the bottom, the left dummy column through x_vss, the right ones through a metal2 riser
+# vss: the rail along the top of the ring, the left dummy column through x_vss, the right ones through a metal2 riser
 set x_right [expr {$x_rep_dummy + 0.7}]
-ptap $ring_right 0.3 $x_right 0.8 1
-for {set x [expr {$ring_right + 1.0}]} {$x < $x_right - 0.5} {set x [expr {$x + 2.0}]} { via1 $x $y_vss_rail }
+ptap 0.3 0.3 $x_right 0.8 1
+for {set x 1.0} {$x < $x_right - 0.5} {set x [expr {$x + 2.0}]} { via1 $x $y_vss_rail }
 hwire metal2 $x_vss $x_rep_dummy $y_vss_rail 0.5
 set y_vss_top [expr {$y_array - 1.2}]
 vwire metal2 $x_rep_dummy $y_vss_rail $y_vss_top
@@ -680,10 +785,11 @@ foreach x [list [column_x $bars_per_row] $x_rep_dummy] {
     stack $x $y_vss_top
 }
 hwire metal3 [column_x $bars_per_row] $x_rep_dummy $y_vss_top
-vwire metal3 $x_vss $y_vss_rail $y_low_pad 0.4
+vwire metal3 $x_vss $y_ring_vss $y_low_pad 0.4
 via2 $x_vss $y_low_pad
 hwire metal2 $x_vss [column_x -1] $y_low_pad
 via1 [column_x -1] $y_low_pad
+via2 $x_vss $y_ring_vss
 
 # vdd: from the left riser over to the pmos row
 vwire metal3 $x_vdd $y_vdd_rail $y_ntap 0.4
@@ -694,8 +800,8 @@ via2 $x_vss $y_vss_rail
 
 # ---------------------------------------------------------------- ports
 
-pin ref metal2 -2.45 $y_ref
-foreach index {0 1 2} { pin p$index metal3 [expr {$x_phase($index) + $inverter_out}] $y_port }
+pin ref metal2 -2.45 $y_band
+foreach index {0 1 2} { pin p$index metal3 $x_port($index) $y_port }
 pin ibias metal1 $x_ibias $y_low_pad
 pin vbn metal3 $x_vbn $y_net(vbn_top)
 pin vdd metal3 $x_vdd $y_ntap

@@ -63,3 +63,18 @@ def test_unfilled_template_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(interval.BenchError, match="SIGNOFF_HEADER"):
         interval.write_deck(tmp_path, "x", 27.0, 1.8)
+
+
+def test_the_netlist_passed_in_is_the_one_included(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/other.spice")
+    deck = interval.write_deck(tmp_path, "x", 27.0, 1.8, tmp_path / "cells.spice").read_text()
+    assert f".include {tmp_path / 'cells.spice'}" in deck
+    assert "other.spice" not in deck
+
+
+def test_a_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(interval.BenchError, match="SIGNOFF_NETLIST"):
+        interval.write_deck(tmp_path, "x", 27.0, 1.8)

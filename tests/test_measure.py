@@ -86,3 +86,8 @@ def test_worst_deviation_in_either_order(cold_end, hot_end, worst):
     assert measure.worst_deviation(TEMPS, values) == pytest.approx(worst, abs=1e-9)
     assert measure.nonlinearity_pct(TEMPS, values) == pytest.approx(
         100 * abs(worst) / (1700.0 + hot_end - 1460.0 - cold_end), rel=1e-9)
+
+
+def test_figures_print_as_name_equals_value(capsys):
+    measure.print_figures({"width_err_ns": 0.2886751, "freq_err_ppm": 12.0, "tiny_pct": 1.5e-6})
+    assert capsys.readouterr().out == "width_err_ns = 0.288675\nfreq_err_ppm = 12\ntiny_pct = 1.5e-06\n"

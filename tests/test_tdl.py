@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from tsense import interval, tdl
@@ -51,3 +53,19 @@ def test_the_sensor_configuration_is_read_for_the_core_layout(tmp_path):
     assert not interval.core_is_drawn(config)
     config.write_text('[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
     assert interval.core_is_drawn(config)
+
+
+def test_main_reads_the_netlist_once_and_passes_it_down(monkeypatch, tmp_path, capsys):
+    netlist = Path(__file__).parent / "cases" / "lockload_extracted.spice"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    seen = []
+
+    def run(folder, name, temp, vdd, edge_k, given=None):
+        seen.append(given)
+        return results([(4.0, 4.0)] * 5)[TEMPS.index(temp)]
+
+    monkeypatch.setattr(interval, "run", run)
+    tdl.main()
+    assert seen == [netlist] * len(TEMPS)
+    assert "core netlist: extracted" in capsys.readouterr().out

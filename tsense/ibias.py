@@ -61,8 +61,7 @@ def main(argv=None):
     except (RawError, measure.MeasureError) as error:
         print(f"ibias: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(result)
     return 0
 
 

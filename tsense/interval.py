@@ -66,14 +66,20 @@ def core_is_drawn(config=ROOT / "signoff" / "nelta_ilo.toml"):
     return any(cell.get("layout") for cell in cells)
 
 
-def write_deck(folder, name, temp, vdd):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+def signoff_file(variable):
+    """A file that signoff names in a command bench's environment, such as SIGNOFF_NETLIST."""
+    value = os.environ.get(variable)
+    if not value:
+        raise BenchError(f"{variable} must be set (run through signoff)")
+    return Path(value)
+
+
+def write_deck(folder, name, temp, vdd, netlist=None):
+    header = signoff_file("SIGNOFF_HEADER")
+    netlist = netlist or signoff_file("SIGNOFF_NETLIST")
     launch_ns = LAUNCH_CYCLE * REF_PERIOD_NS + LAUNCH_DELAY_NS
     values = {
-        "HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT),
+        "HEADER": str(header), "NETLIST": str(netlist), "ROOT": str(ROOT),
         "TEMP": f"{temp:g}", "VDD": f"{vdd:g}",
         "LAUNCH": f"{launch_ns:g}n", "TSTOP": f"{launch_ns + WINDOW_NS:g}n",
         "STOPLEVEL": f"{0.8 * vdd:g}", "RAW": f"{name}.raw",
@@ -88,15 +94,21 @@ def write_deck(folder, name, temp, vdd):
     return deck
 
 
-def simulate(folder, name, temp, vdd):
-    """Run one transient; fail loudly on any ngspice error."""
-    deck = write_deck(folder, name, temp, vdd)
-    log = Path(folder) / f"{name}.log"
+def run_deck(deck):
+    """Run ngspice on a deck in its own folder, logging beside it; fail loudly on any ngspice error."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\s*error", text, flags=re.I | re.M):
         raise BenchError(f"{log}: ngspice failed (exit {done.returncode})")
+    return log
+
+
+def simulate(folder, name, temp, vdd, netlist=None):
+    """Run one transient; fail loudly on any ngspice error."""
+    run_deck(write_deck(folder, name, temp, vdd, netlist))
     return Path(folder) / f"{name}.raw"
 
 
@@ -145,5 +157,5 @@ def measure_waves(waves, temp, vdd, edge_k):
     return Interval(temp, vdd, float(delay), lag, (min(after), max(after)))
 
 
-def run(folder, name, temp, vdd, edge_k):
-    return measure(simulate(folder, name, temp, vdd), temp, vdd, edge_k)
+def run(folder, name, temp, vdd, edge_k, netlist=None):
+    return measure(simulate(folder, name, temp, vdd, netlist), temp, vdd, edge_k)

@@ -5,11 +5,12 @@ import sys
 from pathlib import Path
 
 from tsense.lock import MeasureError, figures
+from tsense.measure import print_figures
 from tsense.raw import RawError, load
 
 TEMPERATURES = (-20, 0, 45, 90, 100)
 TRIM = (0, 90)
-WINDOW = (1.0e-6, 1.55e-6)
+WINDOW = (1.5e-6, 2.05e-6)
 VECTORS = ("v(refin)", "v(p0b)", "v(p1b)", "v(p2b)")
 
 
@@ -37,10 +38,9 @@ def main(argv=None):
     except (RawError, MeasureError) as error:
         print(f"lagtemp: {error}", file=sys.stderr)
         return 1
-    for temperature, value in lag.items():
-        print(f"lag_{label(temperature)}_ns = {value:.6g}")
-    for temperature, value in bow(lag).items():
-        print(f"lag_bow_{label(temperature)}_ns = {value:.6g}")
+    result = {f"lag_{label(temperature)}_ns": value for temperature, value in lag.items()}
+    result |= {f"lag_bow_{label(temperature)}_ns": value for temperature, value in bow(lag).items()}
+    print_figures(result)
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from tsense.edges import crossings
-from tsense.measure import MeasureError
+from tsense.measure import MeasureError, print_figures
 from tsense.raw import RawError, load
 
 REF_FREQUENCY = 125e6
@@ -108,8 +108,7 @@ def main(argv=None):
     except (RawError, MeasureError) as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -17,6 +17,12 @@ class MeasureError(ValueError):
     pass
 
 
+def print_figures(figures):
+    """Print each figure as a "name = value" line, the form signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def _series(temps, values):
     series = dict(zip((float(t) for t in temps), (float(v) for v in values)))
     if len(series) != len(temps):

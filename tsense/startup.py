@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tsense.measure import MeasureError
+from tsense.measure import MeasureError, print_figures
 from tsense.raw import RawError, load
 
 RAMP_END = 1.1e-6
@@ -78,7 +78,7 @@ def main(argv=None):
     path = Path(argv[0]) if argv else run_folder() / ("bias_supply.raw" if supply else "startup.raw")
     try:
         if supply:
-            print(f"vbn_change_pct = {supply_change_pct(load(path, ['v(vbn)', 'v(vdd)'])):.6g}")
+            print_figures({"vbn_change_pct": supply_change_pct(load(path, ["v(vbn)", "v(vdd)"]))})
             return 0
         waves = load(path, [f"v({node.format(case)})" for case in CASES for node in NODES])
         results = [settle_figures(waves, case) for case in CASES]
@@ -88,7 +88,7 @@ def main(argv=None):
     for case, (worst, times) in zip(CASES, results):
         slowest = max(times, key=times.get)
         print(f"# IBIAS {'early' if case == 'a' else 'late'}: slowest node {slowest}")
-        print(f"settle_us = {worst * 1e6:.6g}")
+        print_figures({"settle_us": worst * 1e6})
     return 0
 
 

@@ -32,21 +32,18 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     edge_k = interval.capture_edge()
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        raise interval.BenchError("SIGNOFF_NETLIST must be set (run through signoff)")
-    source = interval.core_source(Path(netlist).read_text())
+    netlist = interval.signoff_file("SIGNOFF_NETLIST")
+    source = interval.core_source(netlist.read_text())
     if interval.core_is_drawn() and source != "extracted":
         raise interval.BenchError("core is drawn, but the netlist holds its schematic")
     print(f"core netlist: {source}")
     results = []
     for temp in TEMPS:
-        result = interval.run(folder, f"tdl_{temp:+.0f}", temp, vdd, edge_k)
+        result = interval.run(folder, f"tdl_{temp:+.0f}", temp, vdd, edge_k, netlist)
         print(f"run {temp:+.0f} C: D {result.delay_ns:.3f} ns, L {result.lag_ns:.3f} ns, "
               f"Tm {result.interval_ns:.3f} ns, A after REF {result.capture_ns[0]:.3f}..{result.capture_ns[1]:.3f} ns")
         results.append(result)
-    for name, value in figures(results).items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures(results))
 
 
 if __name__ == "__main__":

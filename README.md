@@ -58,12 +58,14 @@ the worst of the 27 tdl runs (three corners, nominal and eight seeds each) is 0.
 0.39 C. `make crossings` puts the resistor corners against the transistor corners, where the line is
 worst: 0.72% and 0.86 C (ss transistors, low resistors).
 
-The core is drawn (layout/core.tcl, 7,392 um2; doc/core_layout.png is written from its GDS by `make plot`). It is DRC clean and matches the
-schematic once the schematic's estimated wire capacitors are taken out, but its ring nodes carry 3.1
-to 4.6 fF of wire against the 2 fF estimate, and the extracted ring's state widths are 0.57 to 0.88 ns
-off. So the sensor's benches above still simulate the schematic core, and the core's LVS stands in
-`signoff/pending`. Design notes with the block figures are in doc/notes/, the faults found in the plan
-in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+The core is drawn (layout/core.tcl, 8,385 um2; doc/core_layout.png is written from its GDS by `make plot`).
+It is DRC clean, matches the schematic in LVS, and every bench of the sensor simulates its extraction
+(capacitance only); the tdl bench prints the core netlist's source beside its figures and fails on a
+schematic core. The ring nodes carry 3.6 to 3.75 fF of extracted load. The state widths meet 0.3 ns with
+twice that load at every corner (row state_widths), but miss by up to 0.1 ns at ff with the load as
+drawn (row state_widths_drawn, pending). The drawn ring runs free 17 to 18% slower than the schematic,
+which carries no wire, against a 5% budget (pending). Design notes with the block figures are in doc/notes/,
+the faults found in the plan in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## Using it
 

@@ -26,63 +26,51 @@ The bias takes 34.5 uW from VDD at tt and 27 C, plus 10.6 uW that IBIAS delivers
 
 ## Ring and injection
 
-The ring has three current-starved inverters on internal nodes n0, n1 and n2, with the starving devices at the rails (NMOS width `0.5 * wosc`, PMOS width `kp * wosc`, both at L = 0.5 um). One minimum inverter per node drives the port (p0 from n0, p1 from n1, p2 from n2). The ring nodes therefore carry only short internal wires and the inverter gates, and the port wire and the clkbuf_4 behind it load the inverter outputs instead. REF is inverted once inside `ilo` before the injection inverter, so n0 follows REF and p0 still rises about half a period after REF rises. The ports keep the sampler's order (p0 rise, p1 fall, p2 rise, p0 fall, p1 rise, p2 fall), and the lag moved only from 4.32 to about 4.41 ns at tt and 27 C, so register A keeps its edge.
+Each of the three stages is a current-starved inverter whose output node (n0, n1, n2) ramps at a mirrored current into about 40 fF. The node is read by the phase inverter, which drives the port (p0 from n0 and so on), and a second minimum inverter squares the edge up again for the next stage's switches. Each stage therefore switches when its slow node crosses an ordinary inverter's switching point (0.81 to 0.91 V over tt, ss and ff), not when it reaches the next starved stage's threshold, and the rise and fall delays stay together over the corners. REF is inverted once inside `ilo` before the injection inverter, so n0 follows REF and p0 rises about half a period after REF rises. The ports keep the sampler's order (p0 rise, p1 fall, p2 rise, p0 fall, p1 rise, p2 fall).
 
-| parameter | default | sets |
+| device | size (um) | sets |
 |---|---|---|
-| `winj` | 4 | injection NMOS width (L = 1 um), the injection strength |
-| `ki` | 2.5 | injection PMOS width over `winj` |
-| `wosc` | 1.5 | ring starving width, in units of the 0.5/0.5 bias diode |
-| `kp` | 2.5 | ring PMOS starving width over `wosc`, the rise against the fall delay |
-| `cnode` | 2 fF | wire on each ring node, estimated for about 10 um inside the ring and its coupling to the next node |
-| `cport` | 4 fF | wire on each port, estimated for 20 to 40 um to the core's edge |
+| starving NMOS, `xma4` and its copies | 7/0.5 | the fall current, 3.5 units of the 2/0.5 voscp replica |
+| starving PMOS, `xma1` and its copies | 27/0.5 | the rise current, equal to the fall current through the 6/0.5 PMOS diode |
+| node capacitors, `xcn1`/`xcp1` and copies | 2/2 nfet to vss, 2/2 pfet to vdd | most of the node's 40 fF, so a doubled wire moves the delay by about 7% |
+| injection NMOS `xmi4`, PMOS `xmi1` | 11/1, 26/1 | the injection strength; the PMOS carries about 1.2 times the NMOS current |
+| injection dummies `xmd1p`..`xmd2n` | as `xmi2`, `xmi3` | the same drain load on n1 and n2 as the injection puts on n0 |
 
-We keep the starving devices on the rail side on purpose. With them next to the output, their drain and overlap capacitance slowed the ring to about 43 MHz and doubling `wosc` barely helped. Moving only the PMOS starving device next to the output held the free-running frequency within 3% over temperature, but the ring ran at 67 to 80 MHz whatever the current and its edges came out of order when locked.
+The three ring copies of the bias current are matched on purpose in an unusual way. The voscn diode `xmn4` stays 0.5/0.5 um, and its narrow-width effect lifts voscn at ss and lowers it at ff, which holds the stage delay over the MOS corner. The replica for voscp (`xmn6`, 2/0.5 um) is wide like the ring's own NMOS, so the PMOS copy carries the same width effect and the rise current equals the fall current at every corner. With a 0.5 um replica the ring's NMOS carried 1.3 to 2.3 times the PMOS current over the corners and the widths parted by up to 0.75 ns. With a wide diode as well, the free-running frequency spread from 62 to 95 MHz between ss and ff.
 
-voscn stays a diode on a copy of the bench current and vinjn a ratio tap near 0.93 V. With voscn as a 0.80 V ratio tap and `wosc=0.84`, the free-running frequency held within 8.5% over temperature at tt, but it fell to 57 to 80 MHz at ss and the ring lost lock at ss below 45 C. The diode keeps the ring locked at every corner and at both crossings of resistors against transistors.
+The free-running frequency with REF held high and the injection cut (bench `free_run`, which ties the core's inner net vinjp to vdd) is 109.5 to 127.9 MHz at tt, ss and ff on the extracted core and drifts by at most 2.2% over -20 to 100 C (`signoff sim` of `free_run` at each corner); the rows free_f0_low, free_f0_high and free_f0_drift hold it to the plan's 100 to 150 MHz (125 MHz +-20%) and a stage delay within +-10%. The first cut's ring fell by about 30% over the same range, because each stage waited for its slow input to reach the next PMOS switch's threshold near 1 V.
 
-The ring was sized at `cnode=2f` and `cport=4f`, which is now the default, because the widths move by about 0.3 ns for each fF on a ring node. The first drawing of the core found 3.7 to 5.2 fF of wire on the first cut's ring nodes, so 1 fF was too low an estimate. The figures below come from the scratch lock deck `FIN` in `build/scratch/ring` (REF through 100 ohm into a clkbuf_4, a clkbuf_4 with 5 fF on each phase, the previous bias generator, 1.0 to 1.55 us window). The run `NB` repeated tt, ss and ff with the ladder bias and gave widths within 0.30, 0.31 and 0.36 ns and lags of 4.39 to 4.54 ns.
+In the scratch lock runs with 4.5 and 9 fF on each ring node (run `p1`, tt, ss and ff at -20, 27 and 100 C) the largest width error is 0.19 and 0.29 ns, and the lag stays at 4.52 to 4.76 ns. Mismatch still moves the widths: over eight seeds at tt and 27 C with 4 fF per node (run `sd`) the largest width error ranges from 0.18 to 0.73 ns, while the lag stays within 4.58 to 4.65 ns. The narrow diode that holds the corners sets all three stages' current, and four diode fingers in parallel did not narrow the spread in a scratch run.
 
-| corner | lag (ns) | largest width error (ns) | ring power (uW) | free-running f0, REF low (MHz) |
-|---|---|---|---|---|
-| tt | 4.42 to 4.44 | 0.26 | 23 to 34 | 125, 112, 89 |
-| ss | 4.51 to 4.53 | 0.35 | 20 to 26 | 116, 115, 97 |
-| ff | 4.37 | 0.34 | 29 to 46 | 124, 109, 88 |
-| ss, low resistors | 4.51 to 4.53 | 0.49 | 22 to 26 | 147, 150, 133 |
-| ff, high resistors | 4.36 to 4.37 | 0.67 | 30 to 54 | 89, 78, 63 |
-| tt, `cnode=1f cport=3f`, half the default (run `FIN1`) | 4.40 to 4.43 | 0.59 | 21 to 30 | 170, 146, 111 |
-
-Temperature runs over -20, 0, 45, 90 and 100 C for the lock figures and -20, 27 and 100 C for f0. The ring power covers the ring, the injection, the REF inverter and the phase inverters. At tt the ring follows REF with all six edges in order at 5.93 and 12.3 ns (169 and 81 MHz, a lock range of +-35%) at -20, 27 and 100 C (run `LR`, at most 19 ppm). From 1.78 to 1.82 V at tt (runs `V178` and `V182`) the lag moves by 24 ps at most and the widths stay within 0.27 ns.
-
-Note that the ring's own stage delay still grows with temperature. With REF held low the free-running frequency falls by about 30% from -20 to 100 C at every corner, and the edge that follows a slow falling input slows most (1.28 to 1.73 ns at tt). That edge has to pull its PMOS switch about 1 V below the supply before the switch conducts, because the pfet_01v8 threshold is near 1 V. The injection hides it while locked, because each REF edge restarts the ring at n0, so the locked widths stay within 0.3 ns at tt, ss and ff. Wider or body-tied PMOS switches, a higher `kp` and a resistor in series with the bias diode did not reduce the drift.
-
-Mismatch moves the widths far more than the lag. Over eight seeds at tt (run `SD`, nominal load, -20, 45 and 100 C) the lag stays between 4.39 and 4.47 ns, but the largest width error reaches 1.42 ns. In that seed voscn sits 34 mV above its nominal value (previous bias generator, and the ladder bias keeps the same diode), because the 0.5/0.5 bias diode and its 0.5/0.5 replica for voscp set the current of all three stages. Their area has to grow, with the ring's starving devices at the same length. A ring with all starving devices and the diode at L = 1 um cut that voscn shift to 12 mV, but it was not tuned to even widths. With the diode and the voscp replica at 2/2 um (the PMOS diode at 12/2 um) and the ring at `wosc=3 kp=0.5`, the shift fell to 6 mV and the worst seed to 0.70 ns (runs `BQ`, twice the load). That ring stays within 0.24 ns over temperature at tt, but reaches 0.52 ns at ss and ff and 0.64 ns at ff with high resistors (run `BC`), so neither sizing meets the widths at every corner and seed.
+The ring, the injection and the inverters draw about 45 uA at tt, against about 12 uA in the previous ring, because the node capacitors carry most of the node's charge.
 
 ## Results
 
-The lock bench with the whole core as built (`signoff sim signoff/nelta_ilo.toml lock --corner tt,ss,ff`, schematic, default loads) gives:
+Every bench of the sensor's configuration now simulates the extracted core (capacitance only). The lock bench on it (`signoff sim signoff/nelta_ilo.toml lock --corner C --at temp=-20,27,100`) and the same bench with the ring nodes' extracted load doubled (`lock_load`) give:
 
-| corner | T (C) | freq_err_ppm | lag (ns) | width0..5 (ns) | largest width error (ns) |
+| corner | T (C) | freq_err_ppm | lag (ns) | largest width error, as drawn (ns) | with twice the node load (ns) |
 |---|---|---|---|---|---|
-| tt | -20 | 2.3 | 4.454 | 1.23 1.23 1.52 1.51 1.32 1.19 | 0.19 |
-| tt | 27 | 8.5 | 4.447 | 1.19 1.26 1.55 1.47 1.30 1.24 | 0.22 |
-| tt | 100 | 4.1 | 4.435 | 1.15 1.41 1.44 1.41 1.39 1.20 | 0.19 |
-| ss | -20 | 3.2 | 4.560 | 1.56 1.12 1.35 1.60 1.45 0.92 | 0.41 |
-| ss | 27 | 2.5 | 4.539 | 1.40 1.16 1.48 1.51 1.42 1.02 | 0.31 |
-| ss | 100 | 6.2 | 4.523 | 1.36 1.24 1.45 1.40 1.47 1.07 | 0.26 |
-| ff | -20 | 0.92 | 4.377 | 1.07 1.25 1.65 1.44 1.20 1.39 | 0.32 |
-| ff | 27 | 9.8 | 4.383 | 1.00 1.41 1.56 1.42 1.20 1.40 | 0.34 |
-| ff | 100 | 2.6 | 4.374 | 1.05 1.55 1.39 1.36 1.34 1.31 | 0.29 |
+| tt | -20 | 4.1 | 4.66 | 0.21 | 0.13 |
+| tt | 27 | 5.2 | 4.64 | 0.23 | 0.12 |
+| tt | 100 | 7.2 | 4.61 | 0.26 | 0.12 |
+| ss | -20 | 18.5 | 4.78 | 0.07 | 0.23 |
+| ss | 27 | 9.4 | 4.77 | 0.08 | 0.13 |
+| ss | 100 | 26.1 | 4.76 | 0.18 | 0.07 |
+| ff | -20 | 4.6 | 4.56 | 0.33 | 0.17 |
+| ff | 27 | 1.3 | 4.56 | 0.32 | 0.17 |
+| ff | 100 | 1.6 | 4.58 | 0.40 | 0.21 |
 
-The lag stays between 4.37 and 4.56 ns, so register A keeps ring edge 0 and its capture sits 4.2 to 4.6 ns after REF at the logic clock. The widths meet 1.333 +- 0.3 ns at tt but not at ss and ff (row `state_widths`, still open). Each lock run takes about 15 s of CPU.
+The lag stays between 4.55 and 4.83 ns, so register A keeps ring edge 0. With twice the node load the widths meet 1.333 +- 0.3 ns everywhere (row `state_widths`). As drawn, the ring runs about 5% fast at ff, and the two edges at n0 stretch to 1.5 to 1.7 ns (row `state_widths_drawn`, open). Each lock run takes about 20 s of CPU.
 
-The same benches at the crossings (`make crossings`, schematic) stay locked everywhere (13.7 ppm at worst, ff with high resistors at 27 C) with the lag between 4.38 and 4.59 ns. The largest width error is 0.41 ns at ss and -20 C, 0.31 ns at ff at 1.78 V, 0.24 ns at ss with low resistors and 0.37 ns at ff with high resistors.
+At the crossings of resistors against transistors (scratch lock runs on the schematic with 4 fF on each ring node, runs `xs` and `xf`) the ring stays locked, with widths within 0.40 ns (ss with low resistors, 100 C) and 0.23 ns (ff with high resistors).
 
-The bias settles (every node within 2% of its final value, startup bench) 1.36 to 1.38 us after the supply ramp at tt when IBIAS arrives 0.2 us late, and within 0.07 us when IBIAS is there first (`signoff sim signoff/nelta_ilo.toml startup --corner tt`). The ladder holds about 100 kohm behind `vbn`, so the line's gate load sets that time. At the crossings the late case takes up to 1.51 us (ff with high resistors at -20 C), inside the 2 us row. From 1.78 to 1.82 V at 27 C `vbn` moves by 1.6e-6 % (bias_supply bench, tt).
+The bias settles (every node within 2% of its final value, startup bench) 1.36 to 1.38 us after the supply ramp at tt when IBIAS arrives 0.2 us late, and within 0.07 us when IBIAS is there first. The ladder holds about 100 kohm behind `vbn`, so the line's gate load sets that time.
 
 ## Lag against temperature
 
-With the default strong injection the lag is flat. The scratch run `FIN` (twice the estimated load) gives these lags, with the bow taken about the 0/90 C chord:
+With the strong injection the lag is flat. On the extracted core (`signoff sim signoff/nelta_ilo.toml lag_temp --corner C`) it runs from 4.78 ns at -20 C to 4.76 ns at 100 C at ss and from 4.55 to 4.58 ns at ff, with bows of 12 ps or less about the 0/90 C chord. Against the schematic (`--schematic`) the extraction moves the lag by 0.14 ns at ss and 0.11 ns at ff, and its bow by 12 and 6 ps. The lag_temp deck now runs to 2.1 us and measures from 1.5 us, because at ss and -20 C the larger ring was still settling at 1.55 us (158 ppm).
+
+The previous ring gave these lags in the scratch run `FIN` (twice the estimated load), with the bow taken about the 0/90 C chord:
 
 | corner | -20 C | 0 C | 45 C | 90 C | 100 C | bow at 45 C (ps) |
 |---|---|---|---|---|---|---|
@@ -107,16 +95,20 @@ vinjn below the NMOS zero-temperature-coefficient point (about 0.95 V for the 1/
 
 ## Layout
 
-layout/core.tcl draws the core with Magic's device generators, placed by hand and wired by explicit paths (`make gds`, then `make layout` for DRC, LVS, extraction and the core's lock row through signoff/core.toml). The ladder is four snaking rows of 2.85 um bars, one bar for each schematic unit, with dummies at the row ends and metal1 links, and the voscn replica's degeneration resistor sits in the same array. The ring is inside a guard ring: the REF inverter and the injection beside stage c, the stages ordered c, a, b, and each phase inverter fed straight from the stage that drives its node. p0..p2 leave the bottom edge on equal metal3 wires. The core is 7,392 um2.
+layout/core.tcl draws the core with Magic's device generators, placed by hand and wired by explicit paths (`make gds`, then `make layout` for DRC, LVS, extraction and the core's lock row through signoff/core.toml). The ladder is four snaking rows of 2.85 um bars, one bar for each schematic unit, with dummies at the row ends and metal1 links, and the voscn replica's degeneration resistor sits in the same array. The ring is a 52.7 by 12.8 um band under the bias, inside a substrate-tap guard ring: the REF inverter and the injection beside stage c, the stages in the order c, a, b and drawn alike. Each node runs on a short local-interconnect band with its switch drains, its injection switches or dummies, both node capacitors and the phase inverter. p0..p2 leave the bottom edge on identical drops, and the bias lines come down a channel on the left. The ring's device widths and finger counts are variables at the top of the script. The core is 8,385 um2.
 
 ![core layout](../core_layout.png)
 
 doc/core_layout.png is written by `make plot` (layout/plot.py) from the GDS.
 
-In a scratch run with the blocks' estimated wire capacitors removed, the drawing passes the kit's KLayout deck and Magic's full rules with no violation, and LVS matches 120 devices and 8 ports. The extraction (capacitance only) adds 301.5 fF of wire. The ring nodes carry the most that matters:
+The drawing passes the kit's KLayout deck and Magic's full rules with no violation, and LVS matches 136 devices and 8 ports (signoff/core.toml). The extraction adds 393 fF of wire in all. Summed over every coupling, the nets that matter carry:
 
-| node | n0 | n1 | n2 | p0 | p1 | p2 | vbn | vinjn | voscn | vinjp | voscp |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| extracted wire (fF) | 4.55 | 3.07 | 4.08 | 1.69 | 1.68 | 1.37 | 26.1 | 17.2 | 18.5 | 16.7 | 12.8 |
+| net | n0 | n1 | n2 | p0 | p1 | p2 | r0 | r1 | r2 | vbn |
+|---|---|---|---|---|---|---|---|---|---|---|
+| extracted (fF) | 3.75 | 3.64 | 3.61 | 2.09 | 2.10 | 2.09 | 2.18 | 2.18 | 6.14 | 26.1 |
 
-The extracted core locks at tt, ss and ff (8.8, 28 and 13 ppm in the core's lock bench), but its state widths are 0.68, 0.88 and 0.57 ns off, against 0.22, 0.41 and 0.29 ns on the schematic with 2 fF per ring node. On the schematic the ring loses lock at ss with 4 fF on every node, so the drawn n0 sits near that edge. The ring has to be resized for 3 to 4.5 fF per node before the sensor's benches can take the extracted core.
+Of the 3.6 to 3.75 fF on a ring node, about 1.2 fF is the node capacitors' own poly ends and contacts and 0.95 fF the switch and dummy strips, so the wire itself is about 1.1 fF. r2 carries more because its return wire runs over the PMOS row, which moves the ss widths by only 0.02 ns.
+
+The schematic carries the fingers as drawn, because the kit's models shift the threshold of narrow fingers more at ss and ff. With the ring's single 7 um devices replaced by 4 x 1.75 um fingers, the extracted widths moved by up to 0.3 ns.
+
+The drawn core's own budgets against the schematic are in the pending list (core-drawn-budgets), because the schematic no longer carries the wire estimates that LVS refuses. With REF held high and the injection cut, the extracted ring runs 17 to 18% slower than the schematic without any wire (119 to 122 MHz against 145 to 147 MHz at tt, `free_run`, extracted and `--schematic`).

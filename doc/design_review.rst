@@ -97,8 +97,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
        and at tt a 0.20 ns line bow with a 0.30 ns lag bow leaves 50%.
      - serious
      - Line bow 0.25 to 0.4 ns of one sign at every corner and seed, and the lag within 0.1 ns of it.
-       Neither part reaches that: the line's 45 C bows are -1.15, +1.24 and +0.12 ns at tt, ss and ff,
-       and the locked lag bows by -0.09 to +0.06 ns at most. Compensation stays open with its record
+       Neither part reaches that: in the clean-clone CI run of commit c3e04b7 the line's 45 C bows are
+       -1.31, +0.83 and -0.33 ns at tt, ss and ff, and the locked lag bows by -0.009 to +0.020 ns. Compensation stays open with its record
        in the design failures, and the line meets nonlinearity and temperature error on its own.
      - tdl (``line_bow_ns``, ``lag_bow_ns``, ``ratio_pct``) at tt, ss and ff and eight seeds.
    * - R13
@@ -136,7 +136,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
        by -16 to +20% and moves L by about 0.8 ns.
      - serious
      - A ratio tap for ``voscn`` left the ring unlocked at ss below 45 C, so ``voscn`` stays a diode
-       fed by a copy of a replica of the line's starving device. With the strong injection the lag
-       spans 4.36 to 4.56 ns over corners, crossings, supply and seeds.
+       fed by a copy of a replica of the line's starving device. With the redrawn ring on the extracted
+       core, register A's capture spans 4.49 to 4.76 ns over tt, ss, ff and eight seeds each (clean-clone
+       CI run of commit c3e04b7); the crossings were not run again on this ring.
      - own rows ``capture_early`` and ``capture_late`` over eight seeds at every corner; the
        crossings run (make crossings).

@@ -27,36 +27,43 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 
 ## Results
 
-Every figure below is from the schematic, from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run`
-on a fresh clone of commit 9581133, which ended SIGNOFF OPEN in 39 minutes on 8 cores. The limits are
-the specification's, and each unmet row stands in `signoff/pending`. Mismatch rows use eight fixed
-seeds at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C, low resistors).
+Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
+commit c3e04b7, which ended SIGNOFF OPEN in 35 minutes on 8 cores (190 CPU-minutes). Every bench that
+holds the oscillator core simulates its extraction from the drawn layout (capacitance only); the line,
+the output inverter and the boundary cells are schematic. Signoff's own table labels these figures "on
+the schematic", as the line is not drawn. vbn_supply simulates the schematic bias alone. The limits are
+the specification's, and each unmet row stands in `signoff/pending`. Mismatch rows use eight fixed seeds
+at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C, low resistors).
 
-| row | limit | result | corner | status |
-|---|---|---|---|---|
-| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.48, 0.15, 0.50 at -20, 27, 100 C | tt | met |
-| function_corners | at most 1 LSB | worst 0.50 | tt, 100 C | met |
-| conversion_rate | at least 500 kS/s | 504.02 to 504.03 | every corner | met |
-| nonlinearity | at most 1% of span | 0.248 / 0.188 / 0.177 | tt / ss / ff | met on the schematic |
-| compensation | at most 40% | 100.3 to 100.6 | every corner | unmet; analysis and three recorded attempts show it out of reach |
-| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.386 | tt, seed 5 | met, stretch met |
-| resolution | at most 0.8 C/LSB | 0.335 / 0.291 / 0.422 | tt / ss / ff | met |
-| supply_shift (stretch 3 C) | at most 8 C | worst 2.44 | ff | met, stretch met |
-| power | at most 500 uW | 238 | tt | met |
-| ring_lock | at most 100 ppm | worst 9.8 | ff, 27 C | met |
-| bias_start, IBIAS before and after VDDA | at most 2 us | worst 1.58 | ss, -20 C, IBIAS late | met |
-| model_agreement, logic_bench, logic_reset, flow_slack, flow_routed | | not built yet | | pending |
-| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.30 to 4.53 ns over every seed | ff / ss | met |
-| state_widths (own row) | at most 0.3 ns | 0.22 / 0.41 / 0.34 | tt / ss / ff | unmet at ss and ff |
-| vbn_supply (own row) | at most 0.05% | 4.0e-6 worst | ss | met |
+| row | limit | result | corner | netlist | status |
+|---|---|---|---|---|---|
+| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.52, 0.39, 0.56 at -20, 27, 100 C | tt | extracted core | met |
+| function_corners | at most 1 LSB | 0.38 to 0.39 / 0.07 to 0.29 | ss / ff | extracted core | met |
+| conversion_rate | at least 500 kS/s | 504.03 to 504.05 | every corner | extracted core | met |
+| nonlinearity | at most 1% of span | 0.274 / 0.225 / 0.167 | tt / ss / ff | extracted core | met |
+| compensation | at most 40% | 100.1 / 100.7 / 100.6 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
+| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.374 | tt, seed 6 | extracted core | met, stretch met |
+| resolution | at most 0.8 C/LSB | 0.336 / 0.292 / 0.423 | tt / ss / ff | extracted core | met |
+| supply_shift (stretch 3 C) | at most 8 C | 0.81 / 0.97 / 2.41 | tt / ss / ff | extracted core | met, stretch met |
+| power | at most 500 uW | 350 | tt | extracted core | met |
+| ring_lock | at most 100 ppm | worst 26.1 | ss, 100 C | extracted core | met |
+| bias_start, IBIAS before and after VDDA | at most 2 us | 1.73 / 1.94 / 1.51 | tt / ss / ff, IBIAS late | extracted core | met |
+| model_agreement, logic_bench, logic_reset, flow_slack, flow_routed | | not built yet | | | pending |
+| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.49 to 4.76 ns over every seed | ff / ss | extracted core | met |
+| state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | 0.13 / 0.23 / 0.21 | tt / ss / ff | extracted core, load doubled | met |
+| state_widths_drawn, load as drawn (own row) | at most 0.3 ns | 0.26 / 0.18 / 0.40 | tt / ss / ff | extracted core | unmet at ff |
+| free_f0_low / free_f0_high, REF held, injection cut (own rows) | 100 to 150 MHz | 109.5 to 127.9 MHz | ss / ff | extracted core | met |
+| free_f0_drift over -20 to 100 C (own row) | at most 10% | 1.2 / 2.2 / 0.5 | tt / ss / ff | extracted core | met |
+| vbn_supply (own row) | at most 0.05% | 4.1e-6 worst | ss | schematic bias | met |
 
-`make corners`, run on the blocks of that commit, gives codes of 928/936, 788/794 and 572/577 at -20, 27 and 100 C at
-tt (two conversions each), and the interval falls from 1239 ns at -20 C to 763 ns at 100 C, about
--4.0 ns/C. The line's own bow is -1.16 ns at 45 C at tt, +1.03 ns at ss and -0.13 ns at ff, and the
-lag bends by less than 15 ps, so the ring compensates nothing. The line is straight enough on its own:
-the worst of the 27 tdl runs (three corners, nominal and eight seeds each) is 0.32% of span and
-0.39 C. `make crossings` puts the resistor corners against the transistor corners, where the line is
-worst: 0.72% and 0.86 C (ss transistors, low resistors).
+In the same run the interval falls from 1239 ns at -20 C to 764 ns at 100 C at tt, about -4.0 ns/C
+(spans over 0 to 90 C of -357, -412 and -284 ns at tt, ss and ff). The line's own bow at 45 C is -1.31,
++0.83 and -0.33 ns at tt, ss and ff, and the locked lag (4.65 to 4.95 ns) bends by at most 0.02 ns, so
+the ring compensates nothing and the line is straight enough on its own. `make corners` and
+`make crossings` were last run on the blocks of commit 9581133, before the ring was redrawn, and not
+again since: their figures then were codes of 928/936, 788/794 and 572/577 at -20, 27 and 100 C at tt,
+0.32% and 0.39 C at worst over the 27 tdl runs, and 0.72% and 0.86 C at the worst crossing (ss
+transistors, low resistors).
 
 The core is drawn (layout/core.tcl, 8,385 um2; doc/core_layout.png is written from its GDS by `make plot`).
 It is DRC clean, matches the schematic in LVS, and every bench of the sensor simulates its extraction

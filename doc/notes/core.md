@@ -60,11 +60,11 @@ Every bench of the sensor's configuration now simulates the extracted core (capa
 | ff | 27 | 1.3 | 4.56 | 0.32 | 0.17 |
 | ff | 100 | 1.6 | 4.58 | 0.40 | 0.21 |
 
-The lag stays between 4.55 and 4.83 ns, so register A keeps ring edge 0. With twice the node load the widths meet 1.333 +- 0.3 ns everywhere (row `state_widths`). As drawn, the ring runs about 5% fast at ff, and the two edges at n0 stretch to 1.5 to 1.7 ns (row `state_widths_drawn`, open). Each lock run takes about 20 s of CPU.
+The lag stays between 4.55 and 4.83 ns, so register A keeps ring edge 0. With twice the node load the widths meet 1.333 +- 0.3 ns everywhere (row `state_widths`). As drawn, the ring runs about 5% fast at ff, and the two edges at n0 stretch to 1.5 to 1.7 ns (row `state_widths_drawn`, open). Each lock run takes 20 to 35 s of CPU.
 
 At the crossings of resistors against transistors (scratch lock runs on the schematic with 4 fF on each ring node, runs `xs` and `xf`) the ring stays locked, with widths within 0.40 ns (ss with low resistors, 100 C) and 0.23 ns (ff with high resistors).
 
-The bias settles (every node within 2% of its final value, startup bench) 1.36 to 1.38 us after the supply ramp at tt when IBIAS arrives 0.2 us late, and within 0.07 us when IBIAS is there first. The ladder holds about 100 kohm behind `vbn`, so the line's gate load sets that time.
+The bias settles (every node within 2% of its final value, startup bench, clean-clone CI run of commit c3e04b7) 1.70 to 1.73 us after the supply ramp at tt when IBIAS arrives 0.2 us late, 1.92 to 1.94 us at ss and 1.50 to 1.51 us at ff, and within 0.37, 0.61 and 0.13 us when IBIAS is there first. The ladder holds about 100 kohm behind `vbn`, so the line's gate load sets that time. The ss case leaves 3% of the 2 us limit, against 1.58 us in the CI run of commit 9581133 before the ring was redrawn; which of the changed bias devices added the time was not measured.
 
 ## Lag against temperature
 

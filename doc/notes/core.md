@@ -60,9 +60,11 @@ Every bench of the sensor's configuration now simulates the extracted core (capa
 | ff | 27 | 1.3 | 4.56 | 0.32 | 0.17 |
 | ff | 100 | 1.6 | 4.58 | 0.40 | 0.21 |
 
-The lag stays between 4.55 and 4.83 ns, so register A keeps ring edge 0. With twice the node load the widths meet 1.333 +- 0.3 ns everywhere (row `state_widths`). As drawn, the ring runs about 5% fast at ff, and the two edges at n0 stretch to 1.5 to 1.7 ns (row `state_widths_drawn`, open). Each lock run takes 20 to 35 s of CPU.
+The lag stays between 4.55 and 4.83 ns, so register A keeps ring edge 0. With twice the node load the widths meet 1.333 +- 0.3 ns everywhere (row `state_widths`). As drawn, the free stages run fast at ff, and the two widths at n0 stretch to 1.56 to 1.73 ns (row `state_widths_drawn`, open). Each lock run takes 20 to 35 s of CPU.
 
-At the crossings of resistors against transistors (scratch lock runs on the schematic with 4 fF on each ring node, runs `xs` and `xf`) the ring stays locked, with widths within 0.40 ns (ss with low resistors, 100 C) and 0.23 ns (ff with high resistors).
+At the crossings (`make crossings` on commit c3e04b7's blocks, extracted core) the ring stays locked, at most 43.7 ppm (ff with high resistors, 27 C). Its widths are within 0.15 ns at ff with high resistors, 0.27 to 0.41 ns at ss with low resistors and 0.34 to 0.41 ns at ff at 1.78 V; the lag stays within 4.56 to 4.83 ns and register A's capture within 4.51 to 4.74 ns. The bias settles within 1.95 us at worst (ff with high resistors, -20 C, IBIAS late), 2.5% inside the limit.
+
+The width error follows the ring's own speed. In the CI run of commit c3e04b7 the largest error as drawn is 0.07 to 0.18 ns at ss, where the ring runs free at 109.5 to 114.4 MHz, 0.21 to 0.26 ns at tt (118.9 to 121.8 MHz) and 0.32 to 0.40 ns at ff (126.8 to 127.9 MHz). In every case that misses, the two widths that end and start at an n0 edge are the long ones (1.55 to 1.74 ns) and the four others short (1.09 to 1.32 ns): the free stages run fast and the injected stage takes the rest. Doubling the node load slows the ring, which mends ff (0.21 ns) and costs ss at -20 C (0.23 ns). A ring whose free-running frequency stays near 115 to 120 MHz at every corner, rather than spreading by +-8% between ss and ff, is the next attempt.
 
 The bias settles (every node within 2% of its final value, startup bench, clean-clone CI run of commit c3e04b7) 1.70 to 1.73 us after the supply ramp at tt when IBIAS arrives 0.2 us late, 1.92 to 1.94 us at ss and 1.50 to 1.51 us at ff, and within 0.37, 0.61 and 0.13 us when IBIAS is there first. The ladder holds about 100 kohm behind `vbn`, so the line's gate load sets that time. The ss case leaves 3% of the 2 us limit, against 1.58 us in the CI run of commit 9581133 before the ring was redrawn; which of the changed bias devices added the time was not measured.
 

@@ -120,16 +120,16 @@ Both miss the line's own 0.7% by a little, and both stay inside the specificatio
 
 ## Crossings
 
-`make crossings` runs tdl, lock and startup once at the crossings of the specification's ranges (benches/crossings.toml, which adds three corners to the sensor's configuration; ss is slow and cold itself). The tdl figures, schematic, from that run:
+`make crossings` runs tdl, lock and startup once at the crossings of the specification's ranges (benches/crossings.toml, which adds three corners to the sensor's configuration; ss is slow and cold itself). The tdl figures of its run on commit c3e04b7's blocks (the line schematic, the oscillator core extracted):
 
 | corner | span (ns) | nl_pct | temp_err_c | line_bow_ns | res_c_per_lsb |
 |---|---|---|---|---|---|
-| ss (1.78 V, resistors high) | -412.2 | 0.188 | 0.225 | +1.03 | 0.291 |
-| ff at 1.78 V, resistors low | -286.2 | 0.263 | 0.316 | -1.00 | 0.419 |
-| ss, resistors low, 1.78 V | -348.7 | 0.717 | 0.857 | +3.31 | 0.344 |
-| ff, resistors high, 1.82 V | -332.9 | 0.528 | 0.633 | -2.35 | 0.360 |
+| ss (1.78 V, resistors high) | -411.6 | 0.225 | 0.269 | +0.83 | 0.292 |
+| ff at 1.78 V, resistors low | -285.5 | 0.357 | 0.428 | -1.35 | 0.420 |
+| ss, resistors low, 1.78 V | -348.4 | 0.733 | 0.875 | +3.12 | 0.344 |
+| ff, resistors high, 1.82 V | -331.9 | 0.569 | 0.684 | -2.53 | 0.362 |
 
-The resistor crossings are the line's worst cases, because the degeneration follows the resistor corner while the threshold follows the MOS corner. They stay inside the specification's 1% and 2 C, and ss with low resistors misses the line's own 0.7% budget by a little, as in the line-alone runs above.
+The resistor crossings are the line's worst cases, because the degeneration follows the resistor corner while the threshold follows the MOS corner. They stay inside the specification's 1% and 2 C, and ss with low resistors misses the line's own 0.7% budget by a little, as in the line-alone runs above. The same run gave 0.717% and 0.857 C there on the blocks of commit 9581133, before the ring was redrawn.
 
 ## Running
 

@@ -28,7 +28,8 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 ## Results
 
 Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
-commit c3e04b7, which ended SIGNOFF OPEN in 35 minutes on 8 cores (190 CPU-minutes). Every bench that
+commit c3e04b7, which ended SIGNOFF OPEN in 35 minutes on 8 cores (190 CPU-minutes); the run on commit
+ca65f5d, which changed only the core's lock deck and the notes, gave the same figures in 37 minutes. Every bench that
 holds the oscillator core simulates its extraction from the drawn layout (capacitance only); the line,
 the output inverter and the boundary cells are schematic. Signoff's own table labels these figures "on
 the schematic", as the line is not drawn. vbn_supply simulates the schematic bias alone. The limits are

@@ -64,7 +64,7 @@ The lag stays between 4.55 and 4.83 ns, so register A keeps ring edge 0. With tw
 
 At the crossings (`make crossings` on commit c3e04b7's blocks, extracted core) the ring stays locked, at most 43.7 ppm (ff with high resistors, 27 C). Its widths are within 0.15 ns at ff with high resistors, 0.27 to 0.41 ns at ss with low resistors and 0.34 to 0.41 ns at ff at 1.78 V; the lag stays within 4.56 to 4.83 ns and register A's capture within 4.51 to 4.74 ns. The bias settles within 1.95 us at worst (ff with high resistors, -20 C, IBIAS late), 2.5% inside the limit.
 
-The width error follows the ring's own speed. In the CI run of commit c3e04b7 the largest error as drawn is 0.07 to 0.18 ns at ss, where the ring runs free at 109.5 to 114.4 MHz, 0.21 to 0.26 ns at tt (118.9 to 121.8 MHz) and 0.32 to 0.40 ns at ff (126.8 to 127.9 MHz). In every case that misses, the two widths that end and start at an n0 edge are the long ones (1.55 to 1.74 ns) and the four others short (1.09 to 1.32 ns): the free stages run fast and the injected stage takes the rest. Doubling the node load slows the ring, which mends ff (0.21 ns) and costs ss at -20 C (0.23 ns). A ring whose free-running frequency stays near 115 to 120 MHz at every corner, rather than spreading by +-8% between ss and ff, is the next attempt.
+The width error follows the ring's own speed. In the CI run of commit c3e04b7 the largest error as drawn is 0.07 to 0.18 ns at ss, where the ring runs free at 109.5 to 114.4 MHz, 0.21 to 0.26 ns at tt (118.9 to 121.8 MHz) and 0.32 to 0.40 ns at ff (126.8 to 127.9 MHz). In every case that misses, the two widths that end and start at an n0 edge are the long ones (1.55 to 1.74 ns) and the four others short (1.09 to 1.32 ns): the free stages run fast and the injected stage takes the rest. Doubling the node load slows the ring, which mends ff (0.21 ns) and costs ss at -20 C (0.23 ns). The schematic core, which carries no wire, bears this out: it runs free at 134 to 153 MHz and its widths are 0.49 to 0.73 ns off at tt, ss and ff (`signoff sim signoff/nelta_ilo.toml lock free_run --schematic --corner tt,ss,ff`, after commit ca65f5d). A ring whose free-running frequency stays near 115 to 120 MHz at every corner, rather than spreading by +-8% between ss and ff, is the next attempt.
 
 The bias settles (every node within 2% of its final value, startup bench, clean-clone CI run of commit c3e04b7) 1.70 to 1.73 us after the supply ramp at tt when IBIAS arrives 0.2 us late, 1.92 to 1.94 us at ss and 1.50 to 1.51 us at ff, and within 0.37, 0.61 and 0.13 us when IBIAS is there first. The ladder holds about 100 kohm behind `vbn`, so the line's gate load sets that time. The ss case leaves 3% of the 2 us limit, against 1.58 us in the CI run of commit 9581133 before the ring was redrawn; which of the changed bias devices added the time was not measured.
 

@@ -32,7 +32,7 @@ commit c3e04b7, which ended SIGNOFF OPEN in 35 minutes on 8 cores (190 CPU-minut
 ca65f5d, which changed only the core's lock deck and the notes, gave the same figures in 37 minutes. Every bench that
 holds the oscillator core simulates its extraction from the drawn layout (capacitance only); the line,
 the output inverter and the boundary cells are schematic. Signoff's own table labels these figures "on
-the schematic", as the line is not drawn. vbn_supply simulates the schematic bias alone. The limits are
+the schematic", though 73 of its 76 run folders hold the extracted core. vbn_supply simulates the schematic bias alone. The limits are
 the specification's, and each unmet row stands in `signoff/pending`. Mismatch rows use eight fixed seeds
 at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C, low resistors).
 

@@ -227,7 +227,7 @@ Ring for the drawn load
 44. **Lag bench measured before lock** (benches, lag_temp). With the ring of attempt 13 on the extracted
     core, lag_temp at ss failed with "not locked at -20 C" (158 ppm, 178 ppm on the schematic): its
     window began at 1.0 us, while the larger ring and its bias were still settling. The deck now runs to
-    2.1 us and the window is 1.5 to 2.05 us, as in the lock bench.
+    2.1 us and the window is 1.5 to 2.05 us, late in the run as in the lock bench (1.45 to 2.45 us).
 
 Power deck
 ----------

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from tsense.edges import crossings
+from tsense.lock import mean_frequency
 from tsense.measure import MeasureError, print_figures
 from tsense.raw import RawError, load
 
@@ -19,9 +20,7 @@ def frequency_mhz(waves, window=WINDOW):
     level = float(np.max(waves["v(p0b)"])) / 2
     rises = crossings(time, waves["v(p0b)"], level, "rise")
     rises = rises[(rises >= window[0]) & (rises <= window[1])]
-    if len(rises) < 3:
-        raise MeasureError(f"only {len(rises)} rising p0 edges in the window: the ring does not run")
-    return (len(rises) - 1) / (rises[-1] - rises[0]) / 1e6
+    return mean_frequency(rises) / 1e6
 
 
 def figures(frequencies):

@@ -20,11 +20,15 @@ VECTORS = ("v(refin)", "v(p0b)", "v(p1b)", "v(p2b)")
 STATE_ORDER = [("p1", "fall"), ("p2", "rise"), ("p0", "fall"), ("p1", "rise"), ("p2", "fall"), ("p0", "rise")]
 
 
-def frequency_error_ppm(p0_rises):
+def mean_frequency(p0_rises):
+    """Mean frequency in Hz over the rising p0 edges of a window."""
     if len(p0_rises) < 3:
         raise MeasureError(f"only {len(p0_rises)} rising p0 edges in the window")
-    frequency = (len(p0_rises) - 1) / (p0_rises[-1] - p0_rises[0])
-    return abs(frequency / REF_FREQUENCY - 1) * 1e6
+    return (len(p0_rises) - 1) / (p0_rises[-1] - p0_rises[0])
+
+
+def frequency_error_ppm(p0_rises):
+    return abs(mean_frequency(p0_rises) / REF_FREQUENCY - 1) * 1e6
 
 
 def lags(ref_rises, p0_rises, period=REF_PERIOD):

@@ -66,13 +66,16 @@ again since: their figures then were codes of 928/936, 788/794 and 572/577 at -2
 0.32% and 0.39 C at worst over the 27 tdl runs, and 0.72% and 0.86 C at the worst crossing (ss
 transistors, low resistors).
 
-The core is drawn (layout/core.tcl, 8,385 um2; doc/core_layout.png is written from its GDS by `make plot`).
-It is DRC clean, matches the schematic in LVS, and every bench of the sensor simulates its extraction
-(capacitance only); the tdl bench prints the core netlist's source beside its figures and fails on a
-schematic core. The ring nodes carry 3.6 to 3.75 fF of extracted load. The state widths meet 0.3 ns with
-twice that load at every corner (row state_widths), but miss by up to 0.1 ns at ff with the load as
-drawn (row state_widths_drawn, pending). The drawn ring runs free 17 to 18% slower than the schematic,
-which carries no wire, against a 5% budget (pending). Design notes with the block figures are in doc/notes/,
+The core is drawn (layout/core.tcl, 8,385 um2 in the `signoff run signoff/core.toml` of the same CI runs;
+doc/core_layout.png is written from its GDS by `make plot`). That run finds it DRC clean, matching the
+schematic in LVS (166 devices, 8 ports) and 393 fF of extracted wiring, and every bench of the sensor
+simulates its extraction (capacitance only); the tdl bench prints the core netlist's source beside its
+figures and fails on a schematic core. The ring nodes carry 3.6 to 3.75 fF of extracted load
+(as lock_load prints it in the CI runs). The state widths meet 0.3 ns with twice that load at every corner (row
+state_widths), but miss by up to 0.1 ns at ff with the load as drawn (row state_widths_drawn, pending),
+both in the CI runs above. The drawn ring runs free 17 to 18% slower than the schematic, which carries no
+wire, against a 5% budget (pending; the CI runs' free_run rows against `signoff sim ... free_run
+--schematic --corner tt,ss,ff`, 134 to 153 MHz). Design notes with the block figures are in doc/notes/,
 the faults found in the plan in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## Using it

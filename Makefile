@@ -10,7 +10,7 @@ CORE := signoff/core.toml
 GDS := build/gds/core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv rtl gds typ test check corners crossings layout drc lvs lpe plot model sweep-long clean
+.PHONY: all venv rtl gds typ test check corners crossings layout drc lvs lpe plot model sweep-long flow plots clean
 
 all: check
 
@@ -71,9 +71,24 @@ lpe: gds
 plot: gds
 	python3 layout/plot.py $(GDS) doc/core_layout.png
 
-model sweep-long:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# the model's fit at every corner, copied to model/, and its codes against the transistors
+# A missed agreement row still leaves the fitted files, so they are copied and the table printed.
+model: venv rtl
+	-signoff sim $(CONFIG) model --corner tt,ss,ff --out build/model
+	$(PY) -m tsense.model params build/model model
+	$(PY) -m tsense.model table build/model
+
+# the model at 1 C steps at every corner, and the whole sensor at 10 C steps at tt, into runs/
+sweep-long: venv rtl
+	$(PY) -m tsense.sweep --work build/sweep --out runs
+
+# the datasheet's curves, from the sweep results kept in runs/
+plots: venv
+	$(PY) -m tsense.plots runs doc/plots
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
 
 clean:
 	rm -rf build

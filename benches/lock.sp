@@ -25,11 +25,11 @@ cp2 p2b 0 5f
 * line bias load: the line's starving gates and decoupling, about 280 um2 of gate
 xlineload 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-.save v(refin) v(p0b) v(p1b) v(p2b)
+.save i(vdd) v(vdd) v(refin) v(p0b) v(p1b) v(p2b)
 .tran 100p {tstop}
 .control
 run
 rusage totcputime
-write lock.raw v(refin) v(p0b) v(p1b) v(p2b)
+write lock.raw i(vdd) v(vdd) v(refin) v(p0b) v(p1b) v(p2b)
 .endc
 .end

@@ -20,13 +20,13 @@ rrst_n rst_n_src rst_n_a 100
 ven en_src 0 {vdd}
 ren en_src en_a 100
 
-.save v(refin) v(start_d) v(stop_s) v(p0_s) v(valid) v(ovf) v(code_0) v(code_1) v(code_2) v(code_3)
+.save i(vdd) v(refin) v(start_d) v(stop_s) v(p0_s) v(valid) v(ovf) v(code_0) v(code_1) v(code_2) v(code_3)
 + v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9) v(code_10)
 .tran 100p 4.06u
 .control
 set num_threads=1
 run
 rusage time
-write sensor.raw v(refin) v(start_d) v(stop_s) v(p0_s) v(valid) v(ovf) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9) v(code_10)
+write sensor.raw i(vdd) v(refin) v(start_d) v(stop_s) v(p0_s) v(valid) v(ovf) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9) v(code_10)
 .endc
 .end

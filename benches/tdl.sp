@@ -16,10 +16,11 @@ xibias bandgap ibias bench_ibias
 vref refsrc 0 pulse(0 @VDD@ 0 100p 100p 3.9n 8n)
 rref refsrc refin 100
 
-* START stands for the REF-clocked register: launch edge plus 0.6 ns
-vstart startsrc 0 pwl(0 0 @LAUNCH@ 0 '@LAUNCH@+100p' @VDD@)
+* START and the line reset stand for the logic's registers: each launch edge plus 0.6 ns, and
+* with a primed run the reset as START's inverse from cycle 243 of the first frame
+vstart startsrc 0 pwl(@START@)
 rstart startsrc start_d 100
-vrst rstsrc 0 pwl(0 @VDD@ 40n @VDD@ 40.1n 0)
+vrst rstsrc 0 pwl(@RESET@)
 rrst rstsrc rst_d 100
 
 * logic inputs, estimated
@@ -33,8 +34,12 @@ cref ref_clk 0 5f
 .tran 100p @TSTOP@
 .control
 set num_threads=1
-stop when v(stop_s) > @STOPLEVEL@
+* A primed run's first STOP is not the measured one, so the stop is armed at the measured launch.
+stop when time > @ARM@
 run
+delete all
+stop when v(stop_s) > @STOPLEVEL@
+resume
 rusage time
 write @RAW@ v(refin) v(ref_clk) v(p0_s) v(p1_s) v(p2_s) v(stop_s)
 .endc

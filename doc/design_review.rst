@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below comes from working concrete cases through the plan by hand, before any design
+Each finding below comes from concrete cases worked through the plan on paper, before any design
 work: its failing case, its severity, the fix that went into the design, and the test or run that now
 covers it. Findings 9 to 11 come from a second reading of the plan and the specification, and R12 to R16 from a reading of the first cut's circuits and figures. A run named here is a bench of ``signoff/nelta_ilo.toml``.
 
@@ -39,7 +39,9 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - Register A is clocked on the ring edge that lands 2.0 to 7.0 ns after REF (``K_EDGE`` in the
        RTL). The lock bench prints the lag's range.
      - lock bench (``lag_min_ns``, ``lag_max_ns``); own rows ``capture_early`` and ``capture_late`` on
-       tdl; the logic bench and flow slack are not built yet.
+       tdl; the logic bench around the model with register A's capture swept over 2 to 7 ns in 101
+       steps (row ``logic_bench``); the flow's SDC gives the ring clock REF's period and a 2.0 to 7.0 ns
+       source latency, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate (row ``flow_slack``).
    * - R4
      - The locking phase alone gives 0.5 to 1 ns of bow, far less than the line bow the plan allowed.
      - serious
@@ -85,7 +87,9 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - During reset and while en is low, lrst is held high and START low; after release the logic starts
        with the line-reset cycles, with the seen flag cleared and no valid strobe.
-     - Icarus self-check in ``tb/`` (reset and en dropped in mid-frame).
+     - Icarus self-check in ``tb/`` (reset and en dropped in mid-frame); the logic bench around the
+       model, with 56 drops of rst_n or en inside a frame and every output checked for X or Z from
+       reset through the first frame (rows ``logic_bench`` and ``logic_reset``).
    * - 11
      - No run checked register A's capture window with mismatch, so a seed could shorten the lag by
        1.3 ns and put A's capture on the counter's change.
@@ -116,7 +120,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - The bench reference is 94 units of the ladder's own 2.85 by 10 um unit (0.04% a seed). The
        first cut's source stays as a listed case. A 1% IBIAS change after trim reads 9.2 C off at 27 C
-       (tt), so the datasheet asks IBIAS to hold within about 0.01% from trim to use.
+       (tt), so the datasheet asks IBIAS to hold within about 0.01% from trim to use (datasheet, section
+       "IBIAS").
      - ibias_error bench (``ibias_err_c``); the listed small-source run in the line notes (worst of
        eight seeds 0.81 C, line alone, tt).
    * - R15

@@ -239,3 +239,43 @@ Power deck
     trials on an intermediate drawing (bypass with reltol 3e-3: 749 s; with a 200 ps time-step cap as
     well: 534 s) ran without a default-options run of that drawing, so they show the time saved but not
     the error. The deck keeps ngspice's defaults and power-time stays open.
+
+Model
+-----
+
+46. **Model fitted on first conversions** (model, attempt 1). The first model bench fitted D and L on
+    block transients launched once from a line held idle since power-up, as the tdl bench launches
+    it. Its codes met the whole sensor's first conversion within 1 LSB at every corner, but the
+    second conversion read 7, 20 and 3 LSB higher at tt, ss and ff (worst of -20, 27 and 100 C,
+    ``make model`` on the blocks of commit a620303). The cause is in the circuit: every stage that
+    switches kicks ``vbn`` through its starving device's gate, and the ladder (about 100 kohm behind
+    ``vbn``, a few pF on it) needs about a microsecond to recover. In a scratch run of the model
+    bench's sensor deck over five frames at ss and -20 C, ``vbn`` sat at 999.6 mV before the first
+    launch, rose to about 1016 to 1020 mV early in each conversion and fell to 982 to 985 mV just
+    before the next launch. The five conversions read 1162.2, 1181.9, 1183.05, 1183.12 and 1183.12 in
+    Tm/LSB, so every conversion after the first carries the previous frame's kick and is about 1.8%
+    longer at ss and -20 C, and the second already sits within 1.3 LSB of the later ones.
+47. **Primed block transients** (model, attempt 2). The model bench now launches the line once in
+    cycle 10, resets it from cycle 243 as the logic does and measures the next frame's launch, so the
+    block runs give both the later conversions' D and the first conversion's. The model carries two
+    delay cubics and takes the first one for a launch from a line that has idled for a whole frame.
+    In ``make model`` (three corners of the model bench, about 1,370 s of CPU each) the model meets
+    every conversion within 1 LSB at tt, ss and ff. The first conversion is 3 to 27 ns shorter than
+    the later ones over the corners and temperatures (27 ns at ss and -20 C, 7 to 10 ns at tt).
+    The tdl and supply benches still launch once, so their rows describe the first conversion.
+
+Flow
+----
+
+48. **Milder Liberty views** (flow, attempt 1). The first flow timed ss_n40C_1v76 and ff_100C_1v95 as
+    the views nearest the sensor's own ss and ff corners, and met (0.174 ns). At 1.8 V the kit's cells
+    are slower hot than cold, so those views don't bound the range. With the kit's standard corners
+    (ss_100C_1v60, ff_n40C_1v95) setup missed by 0.054 ns on coarse_a to sample_a at slow: the ring
+    wire's tree came out 0.37 ns later than STOP's, because CTS put the sampler's own phase pin behind
+    an extra clkbuf_16 and repair_clock_inverters copied the shared B inverter eight times.
+49. **Ring wire without a tree** (flow, attempts 2 to 5). With no tree on the ring wire and no
+    insertion-delay balancing the slack became +0.103 ns, limited by an input buffer on p[1]; with
+    the inputs unbuffered, 0.174 ns. Keeping the one B inverter (dont_touch before
+    repair_clock_inverters) and a setup margin of 0.3 ns gave 0.294 ns, and 45% utilisation 0.311 ns
+    at slow with 0.2065 ns of hold at fast, which the flow keeps. The ring port then drives its ten
+    loads directly through the kit clkbuf_4 at the boundary, 0.3 to 0.4 ns of slew at slow.

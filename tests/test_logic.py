@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -50,3 +51,98 @@ def test_build_refuses_a_mismatched_clock_wire(tmp_path):
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "K_EDGE": "2", "TMPDIR": "/tmp"})
     assert done.returncode != 0
     assert "ctrl_clock_wire" in done.stderr
+
+
+# logic bench around the model
+CASES = ROOT / "tests" / "cases"
+PATH_ONLY = {"PATH": "/usr/local/bin:/usr/bin:/bin"}
+
+
+def run_bench(root, work, *arguments):
+    return subprocess.run(["bash", str(root / "tb" / "run_bench.sh"), *map(str, arguments)], capture_output=True,
+                          text=True, cwd=root, env={**PATH_ONLY, "SIGNOFF_DIR": str(work)})
+
+
+def run_model_codes(tmp_path, params, temp):
+    binary = tmp_path / "model_codes.vvp"
+    if not binary.exists():
+        sources = ["rtl/clock_cells.sv", "rtl/tsense_ctrl.sv", "model/tsense_model.sv", "model/model_codes.sv"]
+        subprocess.run(["iverilog", "-g2012", "-s", "model_codes", "-o", str(binary), *sources], cwd=ROOT,
+                       check=True, capture_output=True)
+    return subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+temp={temp}", "+frames=2"],
+                          capture_output=True, text=True)
+
+
+def test_logic_bench_clean(tmp_path):
+    done = run_bench(ROOT, tmp_path, CASES / "logic_even.params")
+    assert done.returncode == 0, done.stderr[-2000:]
+    assert figures(done.stdout) == {"failures": 0, "unknowns": 0}
+    assert len(done.stdout.splitlines()) == 2
+    detail = figures((tmp_path / "logic_tb.log").read_text())
+    assert detail["conversions"] > 2000
+    assert detail["overflows"] > 100
+    assert figures((tmp_path / "reset_tb.log").read_text())["samples"] > 1000
+
+
+def test_logic_bench_missing_params(tmp_path):
+    done = run_bench(ROOT, tmp_path, tmp_path / "absent.params")
+    assert done.returncode != 0
+    assert "absent.params is missing" in done.stderr
+    assert "failures" not in done.stdout
+
+
+@pytest.mark.parametrize("change", [("width_5 1.3333334", "width_5 1.34"), ("lag_c1 0.002", "lag_c1 0.002x"),
+                                    ("delay_c3 0\n", "")])
+def test_logic_bench_bad_params(tmp_path, change):
+    params = tmp_path / "bad.params"
+    text = (CASES / "logic_even.params").read_text()
+    assert change[0] in text
+    params.write_text(text.replace(*change))
+    done = run_bench(ROOT, tmp_path, params)
+    assert done.returncode != 0
+    assert "tsense_model" in (tmp_path / "logic_tb.log").read_text()
+    assert "logic_tb exited" in done.stderr
+
+
+def test_logic_bench_catches_planted_fault(tmp_path):
+    copy = tmp_path / "project"
+    for folder in ["rtl", "model", "tb", "tests/cases", "tests/faults"]:
+        shutil.copytree(ROOT / folder, copy / folder)
+    subprocess.run(["patch", "-p1", "-i", str(copy / "tests/faults/decode_b_offset.patch")], cwd=copy, check=True,
+                   capture_output=True)
+    done = run_bench(copy, tmp_path / "run", CASES / "logic_even.params")
+    assert done.returncode == 0, done.stderr[-2000:]
+    assert figures(done.stdout)["failures"] > 0
+
+
+@pytest.mark.parametrize("temp", [-20, 27.5, 100])
+def test_model_codes_track_interval(tmp_path, temp):
+    done = run_model_codes(tmp_path, CASES / "logic_even.params", temp)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[-2] == "model done"
+    found = [re.fullmatch(r"model temp=(\S+) frame=(\d+) code=(\d+) ovf=([01]) tm_ns=(\S+)", line)
+             for line in lines[:-2]]
+    assert len(found) == 2 and all(found)
+    for match in found:
+        tm_ns = float(match[5])
+        assert match[4] == "0"
+        assert int(match[3]) == int(tm_ns // (8 / 6))
+
+
+def test_model_codes_refuse_missing_params(tmp_path):
+    done = run_model_codes(tmp_path, tmp_path / "absent.params", 27)
+    assert done.returncode != 0
+    assert "can't open parameter file" in done.stdout + done.stderr
+
+
+def test_logic_bench_build_failure(tmp_path):
+    copy = tmp_path / "project"
+    for folder in ["rtl", "model", "tb", "tests/cases"]:
+        shutil.copytree(ROOT / folder, copy / folder)
+    with open(copy / "model" / "tsense_model.sv", "a") as model:
+        model.write("module broken (\n")
+    done = run_bench(copy, tmp_path / "run", CASES / "logic_even.params")
+    assert done.returncode != 0
+    assert "building logic_tb failed" in done.stderr
+    assert "failures" not in done.stdout

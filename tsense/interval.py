@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from tsense import edges, raw
 from tsense.measure import LAG_CYCLES, LOCK_SPREAD_NS, REF_PERIOD_NS
 
@@ -17,6 +19,14 @@ RTL = ROOT / "rtl" / "tsense_ctrl.sv"
 LAUNCH_CYCLE = 40
 LAUNCH_DELAY_NS = 0.6
 WINDOW_NS = 1950.0
+
+# A primed run launches the line once in cycle 10 and resets it from cycle 243, as the logic does,
+# and measures the launch of the next frame: vbn then carries the first conversion's kick.
+PRIME_CYCLE = 10
+FRAME_CYCLES = 248
+RESET_CYCLE = 243
+RESET_RELEASE_NS = 40.0
+EDGE_NS = 0.1
 
 # ring edge order from p0 rising: (wire, edge)
 RING_EDGES = [("p0_s", "rise"), ("p1_s", "fall"), ("p2_s", "rise"),
@@ -35,6 +45,8 @@ class Interval:
     delay_ns: float       # D: REF pin at launch to STOP at the sampler clock pin
     lag_ns: float         # L: REF pin to p0 rising, over the ring cycles before STOP
     capture_ns: tuple     # register A's ring edge after REF at the logic clock: min, max
+    stop_ns: float = None
+    first_delay_ns: float = None   # a primed run's first conversion, launched from a settled line
 
     @property
     def interval_ns(self):
@@ -74,14 +86,38 @@ def signoff_file(variable):
     return Path(value)
 
 
-def write_deck(folder, name, temp, vdd, netlist=None):
+def launches_ns(primed=False):
+    """Launch times at START's source: the measured launch last."""
+    if not primed:
+        return [LAUNCH_CYCLE * REF_PERIOD_NS + LAUNCH_DELAY_NS]
+    first = PRIME_CYCLE * REF_PERIOD_NS + LAUNCH_DELAY_NS
+    return [first, first + FRAME_CYCLES * REF_PERIOD_NS]
+
+
+def source_waves(vdd, primed=False):
+    """PWL points of START and of the line reset."""
+    def points(pairs):
+        return " ".join(f"{time:.4f}n {level:g}" for time, level in pairs)
+
+    launches = launches_ns(primed)
+    start = [(0.0, 0.0), (launches[0], 0.0), (launches[0] + EDGE_NS, vdd)]
+    reset = [(0.0, vdd), (RESET_RELEASE_NS, vdd), (RESET_RELEASE_NS + EDGE_NS, 0.0)]
+    if primed:
+        fall = launches[0] + RESET_CYCLE * REF_PERIOD_NS
+        start += [(fall, vdd), (fall + EDGE_NS, 0.0), (launches[1], 0.0), (launches[1] + EDGE_NS, vdd)]
+        reset += [(fall, 0.0), (fall + EDGE_NS, vdd), (launches[1], vdd), (launches[1] + EDGE_NS, 0.0)]
+    return points(start), points(reset)
+
+
+def write_deck(folder, name, temp, vdd, netlist=None, primed=False):
     header = signoff_file("SIGNOFF_HEADER")
     netlist = netlist or signoff_file("SIGNOFF_NETLIST")
-    launch_ns = LAUNCH_CYCLE * REF_PERIOD_NS + LAUNCH_DELAY_NS
+    launch_ns = launches_ns(primed)[-1]
+    start, reset = source_waves(vdd, primed)
     values = {
         "HEADER": str(header), "NETLIST": str(netlist), "ROOT": str(ROOT),
-        "TEMP": f"{temp:g}", "VDD": f"{vdd:g}",
-        "LAUNCH": f"{launch_ns:g}n", "TSTOP": f"{launch_ns + WINDOW_NS:g}n",
+        "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "START": start, "RESET": reset,
+        "ARM": f"{launch_ns:g}n", "TSTOP": f"{launch_ns + WINDOW_NS:g}n",
         "STOPLEVEL": f"{0.8 * vdd:g}", "RAW": f"{name}.raw",
     }
     text = TEMPLATE.read_text()
@@ -106,20 +142,35 @@ def run_deck(deck):
     return log
 
 
-def simulate(folder, name, temp, vdd, netlist=None):
+def simulate(folder, name, temp, vdd, netlist=None, primed=False):
     """Run one transient; fail loudly on any ngspice error."""
-    run_deck(write_deck(folder, name, temp, vdd, netlist))
+    run_deck(write_deck(folder, name, temp, vdd, netlist, primed))
     return Path(folder) / f"{name}.raw"
 
 
-def measure(rawfile, temp, vdd, edge_k):
+def measure(rawfile, temp, vdd, edge_k, primed=False):
     try:
-        return measure_waves(raw.load(rawfile, SAVED), temp, vdd, edge_k)
+        return measure_waves(raw.load(rawfile, SAVED), temp, vdd, edge_k, primed)
     except BenchError as error:
         raise BenchError(f"{rawfile}: {error}") from error
 
 
-def measure_waves(waves, temp, vdd, edge_k):
+def conversion_delays(ref_pin, stops, launches):
+    """Each launch's REF pin edge to the first STOP after it, and that STOP."""
+    found = []
+    for number, launch_ns in enumerate(launches):
+        launch = ref_pin[(ref_pin <= launch_ns) & (ref_pin > launch_ns - REF_PERIOD_NS)]
+        if launch.size != 1:
+            raise BenchError(f"no single REF edge before launch {number + 1}")
+        later = launches[number + 1] if number + 1 < len(launches) else np.inf
+        stop = stops[(stops > launch[0]) & (stops < later)]
+        if stop.size == 0:
+            raise BenchError(f"STOP never rose after launch {number + 1}")
+        found.append((float(stop[0] - launch[0]), float(stop[0])))
+    return found
+
+
+def measure_waves(waves, temp, vdd, edge_k, primed=False):
     time_ns = waves["time"] * 1e9
     half = vdd / 2
 
@@ -130,12 +181,8 @@ def measure_waves(waves, temp, vdd, edge_k):
     stops = cross("stop_s")
     if stops.size == 0:
         raise BenchError("STOP never rose")
-    stop = stops[0]
-    launch_ns = LAUNCH_CYCLE * REF_PERIOD_NS + LAUNCH_DELAY_NS
-    launch = ref_pin[(ref_pin <= launch_ns) & (ref_pin > launch_ns - REF_PERIOD_NS)]
-    if launch.size != 1:
-        raise BenchError("no single REF edge before the launch")
-    delay = stop - launch[0]
+    conversions = conversion_delays(ref_pin, stops, launches_ns(primed))
+    delay, stop = conversions[-1]
 
     # lag over the ring cycles before STOP
     try:
@@ -154,8 +201,9 @@ def measure_waves(waves, temp, vdd, edge_k):
         after = [edges.since_latest(capture, clock) for capture in captures]
     except edges.LagError as error:
         raise BenchError(str(error)) from error
-    return Interval(temp, vdd, float(delay), lag, (min(after), max(after)))
+    first = conversions[0][0] if primed else None
+    return Interval(temp, vdd, float(delay), lag, (min(after), max(after)), stop, first)
 
 
-def run(folder, name, temp, vdd, edge_k, netlist=None):
-    return measure(simulate(folder, name, temp, vdd, netlist), temp, vdd, edge_k)
+def run(folder, name, temp, vdd, edge_k, netlist=None, primed=False):
+    return measure(simulate(folder, name, temp, vdd, netlist, primed), temp, vdd, edge_k, primed)

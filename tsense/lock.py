@@ -15,6 +15,7 @@ REF_PERIOD = 1 / REF_FREQUENCY
 WINDOW = (1.45e-6, 2.45e-6)
 RAWFILE = "lock.raw"
 VECTORS = ("v(refin)", "v(p0b)", "v(p1b)", "v(p2b)")
+SUPPLY = "i(vdd)"
 
 # edges that follow a rising p0 in one ring cycle
 STATE_ORDER = [("p1", "fall"), ("p2", "rise"), ("p0", "fall"), ("p1", "rise"), ("p2", "fall"), ("p0", "rise")]
@@ -100,6 +101,19 @@ def figures(waves, window=WINDOW, level=None):
     return result
 
 
+def supply_uw(waves, window=WINDOW):
+    """Mean power drawn from vdd over the window: the core with its REF and phase buffers."""
+    time = waves["time"]
+    start, stop = window
+    if time[-1] < stop:
+        raise MeasureError(f"run ends at {time[-1]:.3e} s, before the window ends at {stop:.3e} s")
+    grid = np.linspace(start, stop, 100001)
+    vdd = np.interp(grid, time, waves["v(vdd)"])
+    # the source's current flows out of its positive node, so the load draws minus it
+    current = -np.interp(grid, time, waves[SUPPLY])
+    return float(np.trapezoid(vdd * current, grid) / (stop - start) * 1e6)
+
+
 def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -109,6 +123,7 @@ def main(argv=None):
     path = Path(argv[0]) if argv else run_folder() / RAWFILE
     try:
         result = figures(load(path, VECTORS))
+        result["supply_uw"] = supply_uw(load(path, (SUPPLY, "v(vdd)")))
     except (RawError, MeasureError) as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tsense import edges, raw
+from tsense import edges, power, raw
 from tsense.measure import LAG_CYCLES, LOCK_SPREAD_NS, LSB_NS, MeasureError, code_error_lsb
 
 RAWFILE = "sensor.raw"
@@ -86,11 +86,15 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     waves = raw.load(folder / RAWFILE, NODES)
     found = conversions(waves, vdd)
+    supply = raw.load(folder / RAWFILE, [power.SUPPLY, power.FRAME_MARK])
     for number, conversion in enumerate(found):
         print(f"conversion {number}: code {conversion.code}, Tm {conversion.interval_ns:.3f} ns, "
               f"L {conversion.lag_ns:.3f} ns, Tm/LSB {conversion.interval_ns / LSB_NS:.3f}")
     print(f"code_err_lsb = {code_error_lsb([c.code for c in found], [c.interval_ns for c in found]):.6g}")
     print(f"rate_ksps = {rate_ksps(found):.6g}")
+
+    # the logic runs in d_cosim and draws nothing from vdd, so this is the analog part of the power
+    print(f"analog_uw = {power.frame_power_uw(supply, vdd):.6g}")
 
 
 if __name__ == "__main__":

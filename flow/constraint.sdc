@@ -1,0 +1,94 @@
+# tsense_ctrl constraints: REF, the ring wire that clocks the count copies, and STOP
+
+source /opt/signoff/sdc.tcl
+
+set period 8.0
+set ring_port [get_ports "p\[$::env(TSENSE_RING_WIRE)\]"]
+set phase_ports {}
+foreach wire {0 1 2} {
+  if {$wire != $::env(TSENSE_RING_WIRE)} { lappend phase_ports [get_ports "p\[$wire\]"] }
+}
+set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+
+# clocks
+create_clock -name ref -period $period [get_ports ref_clk]
+create_clock -name ring -period $period $ring_port
+
+# STOP rises once a frame. REF's period stands in for it, which is pessimistic for the only
+# path it times on its own, from the seen flag to the sampler's enable.
+create_clock -name stop -period $period [get_ports stop]
+
+# The ring is locked to REF, so its wire has REF's period and lags REF by 2.0 to 7.0 ns at
+# the ports, the window the transistor benches hold register A's edge to. The trees inside
+# are added to it.
+set ring_early 2.0
+set ring_late 7.0
+set_clock_latency -source -early $ring_early [get_clocks ring]
+set_clock_latency -source -late $ring_late [get_clocks ring]
+
+if {$tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# boundary
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports {ref_clk p[*] stop}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en}]
+set_load 0.005 [get_ports {start lrst}]
+set_load 0.010 [get_ports {code[*] valid ovf}]
+set_max_transition 1.5 [current_design]
+
+# MCU on REF: a quarter of the period each way, counted from the registers' mean clock
+# arrival. start and lrst go to the line's buffers instead and get the same budget.
+set mcu_inputs [get_ports {rst_n en}]
+set mcu_outputs [get_ports {code[*] valid ovf start lrst}]
+set outside [at_mean_arrival ref]
+set_input_delay {*}$outside -max 2.0 $mcu_inputs
+set_input_delay {*}$outside -min 0.2 $mcu_inputs
+set_output_delay {*}$outside -max 2.0 $mcu_outputs
+set_output_delay {*}$outside -min 0.0 $mcu_outputs
+
+# registers
+set sampler [get_cells -quiet {phase* sample_a* sample_b*}]
+set seen_flag [get_cells -quiet {seen?_DFF*}]
+foreach {name group} [list sampler $sampler seen $seen_flag] {
+  if {![llength $group]} { error "constraint.sdc: no $name registers in the netlist" }
+}
+
+# Register A takes the count on the ring edge 2 to 7 ns after the same REF edge, not on the
+# next one. Hold stays one period earlier, so the ring edge at 7 ns is checked against the
+# count's next change.
+set_multicycle_path 0 -setup -from [get_clocks ref] -to [get_clocks ring]
+
+# STOP is asynchronous to the ring. The decode reads the copy (A or B) that changed at least
+# 1.7 ns before STOP, and the ring edge's late source latency is added to that bound because
+# the path starts at it. No hold check, because the copy it reads doesn't change again for
+# several nanoseconds and the other one is discarded.
+set_max_delay [expr {$ring_late + 1.7}] -from [get_clocks ring] -to $sampler
+set_false_path -hold -from [get_clocks ring] -to $sampler
+
+# The sampler takes the ring phases as they stand at STOP, so the other two wires are referred
+# to STOP. Each phase may reach its flop at most 0.5 ns (setup included) after STOP does,
+# under half an LSB. The ring wire's own path starts at its clock's late source latency,
+# which is added to the bound.
+set_input_delay 0.0 -clock stop $phase_ports
+set_max_delay 0.5 -from $phase_ports -to $sampler
+set_max_delay [expr {$ring_late + 0.5}] -from $ring_port -to $sampler
+set_false_path -hold -from [get_ports {p[*]}] -to $sampler
+
+# The REF domain reads the sampler in cycle 243, at least 32 ns after any STOP, and the
+# sampler holds until the next frame's STOP, so there is no hold check.
+set_max_delay 32.0 -from $sampler -to [get_clocks ref]
+set_false_path -hold -from $sampler -to [get_clocks ref]
+
+# The seen flag crosses into REF through two flops, so one REF period bounds its first stage.
+set_max_delay $period -ignore_clock_latency -from $seen_flag -to [get_clocks ref]
+set_false_path -hold -from $seen_flag -to [get_clocks ref]
+
+# The line reset clears the seen flag in cycles 243 to 247, while STOP is low, and must
+# settle within the cycle.
+set_max_delay $period -ignore_clock_latency -from [get_clocks ref] -to [get_clocks stop]
+set_false_path -hold -from [get_clocks ref] -to [get_clocks stop]
+
+# 5% on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

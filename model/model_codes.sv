@@ -1,0 +1,53 @@
+`timescale 1ns / 1fs
+
+// Model codes at one temperature: vvp -n OUT +params=FILE +temp=27 +frames=2
+module model_codes;
+
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic en = 1'b1;
+  logic [10:0] code;
+  logic valid;
+  logic ovf;
+  logic start;
+  logic lrst;
+
+  tsense_model model (
+      .ref_clk(ref_clk),
+      .rst_n(rst_n),
+      .en(en),
+      .code(code),
+      .valid(valid),
+      .ovf(ovf),
+      .start(start),
+      .lrst(lrst)
+  );
+
+  always #4.0 ref_clk = ~ref_clk;
+
+  initial begin : run
+    real temp;
+    int frames;
+    int frame;
+
+    if (!$value$plusargs("temp=%f", temp)) $fatal(1, "model_codes: give +temp=<C>");
+    if (!$value$plusargs("frames=%d", frames)) $fatal(1, "model_codes: give +frames=<N>");
+    model.temp_c = temp;
+
+    // reset for a few cycles, released clear of the REF edge
+    rst_n = 1'b0;
+    #21.0 rst_n = 1'b1;
+
+    frame = 0;
+    while (frame < frames) begin
+      @(posedge valid);
+      #1.0;
+      frame++;
+      $display("model temp=%0g frame=%0d code=%0d ovf=%0d tm_ns=%0.6f", temp, frame, code, ovf,
+               model.delay_ns - model.lag_ns);
+    end
+    $display("model done");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,128 @@
+`timescale 1ns / 1fs
+
+// Reset test: every output of the logic, through the model, known from reset through the first frame
+module reset_tb;
+
+  localparam real PERIOD = 8.0;
+  localparam int COPIES = 8;
+  localparam int FIRST_FRAME_CYCLES = 600;
+  localparam int AFTER_VALID_CYCLES = 8;
+
+  logic ref_clk = 1'b0;
+
+  always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+  int failures = 0;
+  int unknowns = 0;
+  int samples = 0;
+  int finished = 0;
+
+  // Icarus 13 gets $isunknown wrong on a concatenation, so reduce instead
+  function automatic bit has_unknown(logic [14:0] bits);
+    return (^bits) === 1'bx;
+  endfunction
+
+  // Copy 0 has rst_n low from power-up with no edge, the others assert it at odd times. Some
+  // raise en only after the release, one never sees a STOP.
+  for (genvar i = 0; i < COPIES; i++) begin : copy
+    localparam real ASSERT_AT = 0.7 + 5.3 * i;
+    localparam int HOLD_CYCLES = 1 + i % 4;
+    localparam int EN_LATE_CYCLES = (i % 3 == 2) ? 3 + i : 0;
+    localparam real TEMP = -20.0 + 120.0 * i / (COPIES - 1);
+    localparam real CAPTURE = 2.0 + 5.0 * ((3 * i) % COPIES) / (COPIES - 1);
+
+    logic rst_n = (i == 0) ? 1'b0 : 1'b1;
+    logic en = (EN_LATE_CYCLES == 0) ? 1'b1 : 1'b0;
+    logic [10:0] code;
+    logic valid;
+    logic ovf;
+    logic start;
+    logic lrst;
+    bit checking = 1'b0;
+    bit done = 1'b0;
+
+    tsense_model model (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .en(en),
+        .code(code),
+        .valid(valid),
+        .ovf(ovf),
+        .start(start),
+        .lrst(lrst)
+    );
+
+    initial begin : steps
+      #0.001;
+      model.temp_c = TEMP;
+      model.lag_shift_ns = CAPTURE - model.lag_at(TEMP);
+      model.stop_enabled = (i != COPIES - 1);
+
+      // assert, then start checking
+      if (i == 0) begin
+        @(posedge ref_clk);
+      end else begin
+        #(ASSERT_AT - $realtime) rst_n = 1'b0;
+      end
+      #0.001 checking = 1'b1;
+
+      // release clear of the edges, en late on some copies
+      repeat (HOLD_CYCLES) @(posedge ref_clk);
+      #(0.3 + 0.9 * i);
+      rst_n = 1'b1;
+      if (EN_LATE_CYCLES > 0) begin
+        repeat (EN_LATE_CYCLES) @(posedge ref_clk);
+        #2.5 en = 1'b1;
+      end
+
+      // through the first frame
+      fork
+        begin
+          @(posedge valid);
+          repeat (AFTER_VALID_CYCLES) @(posedge ref_clk);
+          #0.001;
+        end
+        begin
+          repeat (FIRST_FRAME_CYCLES) @(posedge ref_clk);
+          $display("%t copy %0d: no valid strobe in %0d cycles", $realtime, i,
+                   FIRST_FRAME_CYCLES);
+          failures++;
+        end
+      join_any
+      disable fork;
+      checking = 1'b0;
+      done = 1'b1;
+      finished++;
+    end
+
+    // on both REF edges, just after the logic has settled, and on every output change
+    task automatic check(string where);
+      if (!checking) return;
+      samples++;
+      if (has_unknown({start, lrst, code, valid, ovf})) begin
+        $display("%t copy %0d %s: start=%b lrst=%b code=%b valid=%b ovf=%b", $realtime, i, where,
+                 start, lrst, code, valid, ovf);
+        unknowns++;
+      end
+      if (!rst_n && {start, lrst, code, valid, ovf} !== {1'b0, 1'b1, 11'd0, 1'b0, 1'b0}) begin
+        $display("%t copy %0d: outputs not idle in reset", $realtime, i);
+        failures++;
+      end
+    endtask
+
+    always @(posedge ref_clk) #0.001 check("after rising REF");
+
+    always @(negedge ref_clk) #0.001 check("after falling REF");
+
+    always @(start or lrst or code or valid or ovf) #0 check("on a change");
+  end
+
+  initial begin : summary
+    wait (finished == COPIES);
+    $display("samples = %0d", samples);
+    $display("failures = %0d", failures);
+    $display("unknowns = %0d", unknowns);
+    $finish;
+  end
+
+endmodule

@@ -32,11 +32,14 @@ typ: venv rtl
 test: venv
 	$(PY) -m pytest -q
 
+# The core's run is short and independent, so it runs beside the sensor's and its log follows.
 check: test rtl gds
-	signoff run $(CONFIG)
-	signoff run $(CORE)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	signoff run $(CORE) > build/core-signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); sensor=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/core-signoff.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	test $$sensor -eq 0 && test $$drawn -eq 0
 
 # whole sensor at every corner, and the line plus ring with eight seeds at every corner
 # A missed row still leaves its runs, so the table is printed; a run with no figure fails it.

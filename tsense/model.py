@@ -2,6 +2,7 @@
 
 import csv
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import resource
 import subprocess
@@ -34,6 +35,10 @@ SENSOR_DECK = ROOT / "benches" / "sensor.sp"
 COSIM = ROOT / "rtl" / "cosim.inc"
 VVP = ROOT / "build" / "rtl" / "tsense_ctrl.vvp"
 SENSOR_FRAMES = 2
+
+# Three ngspice runs at once, each in its own folder: the bench comes late in a sign-off run, when
+# most cores are free, and its eight runs would otherwise take about 23 minutes one after another.
+JOBS = 3
 
 
 class BenchError(RuntimeError):
@@ -163,23 +168,28 @@ def ring_widths(waves, stop_ns, vdd):
     return list(lock.state_widths(found))
 
 
-def block_runs(folder, vdd, netlist):
-    """Primed line-plus-ring transients: the first conversion, then the next frame's, which is measured."""
-    edge_k = interval.capture_edge()
-    results = []
-    for temp in FIT_C:
-        name = f"tdl_{temp:+.0f}"
-        rawfile = interval.simulate(folder, name, temp, vdd, netlist, primed=True)
-        result = interval.measure(rawfile, temp, vdd, edge_k, primed=True)
-        waves = raw.load(rawfile, interval.SAVED)
-        try:
-            widths = ring_widths(waves, result.stop_ns, vdd)
-        except MeasureError as error:
-            raise BenchError(f"{rawfile}: {error}") from error
-        print(f"block run {temp:+.0f} C: D {result.delay_ns:.3f} ns (first conversion {result.first_delay_ns:.3f} ns), "
+def run_folder(folder, name):
+    path = Path(folder) / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def block_run(folder, temp, vdd, netlist, edge_k):
+    name = f"tdl_{temp:+.0f}"
+    rawfile = interval.simulate(run_folder(folder, name), name, temp, vdd, netlist, primed=True)
+    result = interval.measure(rawfile, temp, vdd, edge_k, primed=True)
+    waves = raw.load(rawfile, interval.SAVED)
+    try:
+        widths = ring_widths(waves, result.stop_ns, vdd)
+    except MeasureError as error:
+        raise BenchError(f"{rawfile}: {error}") from error
+    return result, widths
+
+
+def report_block_runs(results):
+    for result, widths in results:
+        print(f"block run {result.temp:+.0f} C: D {result.delay_ns:.3f} ns (first conversion {result.first_delay_ns:.3f} ns), "
               f"L {result.lag_ns:.3f} ns, widths {' '.join(f'{w:.3f}' for w in widths)} ns")
-        results.append((result, widths))
-    return results
 
 
 # model codes
@@ -259,8 +269,9 @@ def sensor_deck(folder, name, temp, vdd, header, netlist):
 
 def sensor_run(folder, temp, vdd, header, netlist):
     name = f"sensor_{temp:+.0f}"
+    folder = run_folder(folder, name)
     interval.run_deck(sensor_deck(folder, name, temp, vdd, header, netlist))
-    rawfile = Path(folder) / f"{name}.raw"
+    rawfile = folder / f"{name}.raw"
     try:
         found = sensor.conversions(raw.load(rawfile, sensor.NODES), vdd)
     except (raw.RawError, MeasureError) as error:
@@ -336,8 +347,17 @@ def bench():
     # the model is built first, so a missing source costs no simulation
     program = build_model(folder)
 
+    # The whole-sensor runs go first, since they are the longest, and the primed block runs
+    # (line plus ring, the first conversion and the next frame's) fill in beside them.
+    edge_k = interval.capture_edge()
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        sensor_jobs = [pool.submit(sensor_run, folder, temp, vdd, header, netlist) for temp in CHECK_C]
+        block_jobs = [pool.submit(block_run, folder, temp, vdd, netlist, edge_k) for temp in FIT_C]
+        results = [job.result() for job in block_jobs]
+        runs = [job.result() for job in sensor_jobs]
+    report_block_runs(results)
+
     # fit
-    results = block_runs(folder, vdd, netlist)
     params = fit([r.temp for r, _ in results], [r.delay_ns for r, _ in results],
                  [r.first_delay_ns for r, _ in results], [r.lag_ns for r, _ in results], [w for _, w in results])
     for label, coefficients, key in (("D", params.delay, "delay_ns"), ("first D", params.first_delay, "first_delay_ns"),
@@ -354,8 +374,7 @@ def bench():
 
     # codes at the check temperatures
     pairs = []
-    for temp in CHECK_C:
-        transistor = sensor_run(folder, temp, vdd, header, netlist)
+    for temp, transistor in zip(CHECK_C, runs):
         model = model_codes(program, params_file, temp, len(transistor), folder / f"model_{temp:+.0f}.log")
         pairs += pair(transistor, model)
     write_comparison(folder / COMPARISON_FILE, pairs)

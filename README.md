@@ -28,13 +28,15 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 ## Results
 
 Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
-commit c3e04b7, which ended SIGNOFF OPEN in 35 minutes on 8 cores (190 CPU-minutes); the run on commit
-ca65f5d, which changed only the core's lock deck and the notes, gave the same figures in 37 minutes. Every bench that
-holds the oscillator core simulates its extraction from the drawn layout (capacitance only); the line,
-the output inverter and the boundary cells are schematic. Signoff's own table labels these figures "on
-the schematic", though 73 of its 76 run folders hold the extracted core. vbn_supply simulates the schematic bias alone. The limits are
-the specification's, and each unmet row stands in `signoff/pending`. Mismatch rows use eight fixed seeds
-at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C, low resistors).
+commit 253a3e1, which ended SIGNOFF OPEN (22 of 24 spec items, 3 of 3 planted faults) beside SIGNOFF
+PASS for the drawn core, in 52.5 minutes on 8 cores (309 CPU-minutes). Every bench that holds the
+oscillator core simulates its extraction from the drawn layout (capacitance only); the line, the output
+inverter and the boundary cells are schematic. Signoff's own table labels these figures "on the
+schematic", though most of its run folders hold the extracted core. vbn_supply simulates the schematic
+bias alone. The limits are the specification's, and each unmet row stands in `signoff/pending`.
+Mismatch rows use eight fixed seeds at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C,
+low resistors). The datasheet (doc/datasheet.md) gives the same figures with the pins, timing, IBIAS,
+noise, power split and area.
 
 | row | limit | result | corner | netlist | status |
 |---|---|---|---|---|---|
@@ -49,7 +51,11 @@ at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C, low resistors).
 | power | at most 500 uW | 350 | tt | extracted core | met |
 | ring_lock | at most 100 ppm | worst 26.1 | ss, 100 C | extracted core | met |
 | bias_start, IBIAS before and after VDDA | at most 2 us | 1.73 / 1.94 / 1.51 | tt / ss / ff, IBIAS late | extracted core | met |
-| model_agreement, logic_bench, logic_reset, flow_slack, flow_routed | | not built yet | | | pending |
+| model_agreement, every conversion | at most 1 LSB | 1 / 1 / 1 | tt / ss / ff | model against extracted core | met |
+| logic_bench, around the model | 0 failures | 0 | one run | RTL and model in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | one run | RTL and model in Icarus | met |
+| flow_slack, setup and hold, 5% derate | at least 0 ns | 0.207 (hold at fast; setup 0.311 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
+| flow_routed: router DRC, opens, antennas | 0 | 0 | one run | routed logic | met |
 | capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.49 to 4.76 ns over every seed | ff / ss | extracted core | met |
 | state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | 0.13 / 0.23 / 0.21 | tt / ss / ff | extracted core, load doubled | met |
 | state_widths_drawn, load as drawn (own row) | at most 0.3 ns | 0.26 / 0.18 / 0.40 | tt / ss / ff | extracted core | unmet at ff |
@@ -89,7 +95,10 @@ the faults found in the plan in doc/design_review.rst, and the failures met on t
 | `make crossings` | tdl, lock and startup once at the crossings of the ranges (slow and cold, fast and hot at 1.78 V, resistors against transistors), outside CI |
 | `make layout` | the core's GDS from layout/core.tcl, then DRC, LVS, extraction and the core's lock row (`signoff run signoff/core.toml`); `make drc`, `lvs`, `lpe` and `plot` run the parts |
 
-`make model` and `make sweep-long` stop with "not built yet" while they stand in `signoff/pending`.
+| `make model` | the model bench at tt, ss and ff (primed line-plus-ring transients, the fit, the model's codes against the whole sensor's at -20, 27 and 100 C), the fitted files copied to model/, and the table of codes (about 23 CPU-minutes a corner, three ngspice runs at once) |
+| `make sweep-long` | the model at 1 C steps at every corner and the whole sensor at 10 C steps at tt, kept in runs/ as CSV with failures as rows (about 20 minutes on 4 cores), outside CI |
+| `make plots` | the datasheet's curves in doc/plots/ from the CSV files in runs/ |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd, with the worst setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 (5% derate) and the router's DRC, open-net and antenna counts |
 
 The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Yosys with read_slang, Magic
 and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command. Python
@@ -110,9 +119,12 @@ prints. While working, one bench at one corner runs with
 | blocks/ | SPICE blocks: dline, ilo, bias, core, outbuf, and the analog top tsense |
 | layout/ | the core's layout script (Magic) and its plot |
 | rtl/ | conversion control in SystemVerilog, the build script, the d_cosim fragment |
-| tb/ | Icarus self-checks of the RTL and the netlist, and the d_cosim smoke deck |
+| model/ | the real-number model around the RTL, its codes top, and the parameters fitted by `make model` |
+| tb/ | the logic bench around the model, the reset test, Icarus self-checks of the RTL and the netlist, and the d_cosim smoke deck |
+| flow/ | the stock OpenROAD flow of the logic: configuration, SDC, hooks, script and report reader |
+| runs/ | the kept results of `make sweep-long` |
 | benches/ | ngspice decks, the tdl deck template, the bench IBIAS and the crossings configuration |
 | tsense/ | Python measurement: rawfiles in, figures out |
 | tests/ | pytest, with inputs in tests/cases/ |
 | signoff/ | the configurations (the sensor and the drawn core), the locked limits and the pending list |
-| doc/ | design notes, design review, design failures |
+| doc/ | the datasheet, design notes, design review, design failures, plots |

@@ -117,3 +117,33 @@ The RTL self-check (tb/tsense_ctrl_tb.sv) runs every `K_EDGE` from -4 to 5 side 
 tb/run_gates.sh runs the same bench on the synthesised netlist with the kit's Verilog models, for the `K_EDGE` of that build. It is run with zero delays, because with unit delays the stop clock reaches the sampler 50 ps after the phases and a stop just before an edge then reads the next state.
 
 The synthesised netlist also ran at transistor level at tt for 100 ns (scratch deck, ideal sources). The first launch came at 72.2 ns as the RTL predicts, and the mean supply current with the counter and ring registers running and no stop was 66 uA (119 uW). That run took 256 s of CPU for 100 ns.
+
+## Logic bench around the model
+
+tb/logic_tb.sv drives the real-number model (model/tsense_model.sv), which places the ring's six edges
+at L(T) plus the fitted state widths after every REF edge and STOP at D(T) after the launch, around the
+unchanged `tsense_ctrl`. The bench computes each expected code from the model's own event times (the
+launch, STOP and the ring edges), not from the decode. It sweeps the temperature from -20 to 100 C,
+moves register A's capture over 2 to 7 ns after REF in 101 steps, places STOP 2 ps inside both ends
+of every fine state and at both ends of the stop window, leaves STOP out for `ovf`, and drops `rst_n`
+or `en` inside a frame 56 times. tb/reset_tb.sv checks every output for X or Z from power-up through
+the first frame. tb/run_bench.sh runs both with model/tt.params and once more with state widths
+0.2 ns apart (tests/cases/logic_skewed.params), and prints `failures` and `unknowns` for the rows
+logic_bench and logic_reset. One run takes about 18 s of CPU.
+
+The bench runs at zero delay, so it can't see a wrong choice between A and B as long as the offsets
+stay consistent. That choice is held by the capture rows on transistors and by the flow's timing of
+the A-to-sampler paths.
+
+## Flow
+
+flow/ runs the stock OpenROAD flow on sky130hd (flow/run.sh, bench `flow`). The SDC declares REF at
+125 MHz, the ring wire p[0] with REF's period and a source latency of 2.0 to 7.0 ns (register A's
+window), and STOP as a clock of its own. Its exceptions follow the decode: the count-to-A path is
+checked against the ring edge after the same REF edge, the copy that the sampler reads must change at
+least 1.7 ns before STOP, the phases reach the sampler within 0.5 ns of STOP, and the REF domain reads
+the sampler 32 ns later. Timing uses ss_100C_1v60 and ff_n40C_1v95, which are slower and faster than
+any point of the sensor's range, with a 5% derate. The ring wire gets no clock tree: CTS put the
+sampler's own phase pin behind an extra buffer level and made the ring tree 0.37 ns later than STOP's,
+which broke the 1.7 ns budget. The ring port drives its ten loads directly from the clkbuf_4 at the
+boundary.

@@ -1,0 +1,246 @@
+# nelta-ilo temperature sensor
+
+nelta-ilo is a time-domain temperature sensor for a general-purpose MCU on SKY130 (nfet_01v8 and
+pfet_01v8 only). It runs from the MCU's analog rail, 1.78 to 1.82 V, over -20 to 100 C, and returns an
+11-bit count at 504 kS/s from a 125 MHz reference. Firmware trims the count with a two-point fit at 0 and
+90 C. After that trim the count stays within 0.33% of its span of a straight line at every corner, and
+reads temperature within 0.45 C (eight mismatch seeds on the first conversion, the model at 1 C
+steps for later ones).
+
+A START edge runs down a current-starved inverter line whose delay D falls by about 4 ns/C. A
+three-stage ring, injection-locked to the reference, splits each 8 ns reference period into six states,
+so one LSB is 1.333 ns. The logic counts whole ring cycles and the ring's state when STOP leaves the
+line, so the count measures Tm = D - L, where L is the ring's lag behind the reference (about 4.7 ns).
+
+## Block diagram
+
+```
+ IBIAS 10 uA --> bias (ladder) --vinjn vinjp voscn voscp--> ilo (injection + 3-stage ring) --p0 p1 p2--+
+                  | vbn (ladder tap)            ^ REF 125 MHz                                          |
+                  v                             |                                                      v
+ START --> dline (8 starved stages, reset) --> outbuf --STOP--------------------> tsense_ctrl: sampler, decode,
+   ^  LRST                                                                        counter, frame, code[10:0]
+   +------------------------------------ tsense_ctrl (REF domain) <-------------------------------+
+```
+
+| block | what it is | view |
+|---|---|---|
+| `core` (`bias` + `ilo`) | resistor-ladder bias and the injection-locked ring, drawn by hand (layout/core.tcl) | extracted layout |
+| `dline` | eight degenerated current-starved stages and three sharpening inverters | schematic |
+| `outbuf` | one inverter, STOP on its rising edge | schematic |
+| `tsense_ctrl` | conversion control in SystemVerilog, synthesised to sky130_fd_sc_hd | RTL, kit cells |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| `refin` | in | 125 MHz reference (the chip's shared DLL), also the logic clock after a clkbuf_4 |
+| `ibias` | in | bias current, 10 uA, set by 1.20 V across a res_high_po resistor (see IBIAS) |
+| `rst_n` | in | reset, asserted asynchronously and released on the reference |
+| `en` | in | enable, synchronised on the reference |
+| `code[10:0]` | out | result, held for a whole frame |
+| `valid` | out | one-cycle strobe when `code` is loaded |
+| `ovf` | out | no STOP came in the window (`code` is then 0) |
+| `vdd`, `vss` | supply | analog rail, 1.78 to 1.82 V |
+
+Between the analog top and the logic, the boundary is kit cells: clkbuf_4 on the reference, on p0, p1, p2
+and on STOP, and buf_2 on the line's launch and reset.
+
+## Operation
+
+The logic runs in frames of 248 reference cycles (1.984 us). `start` rises at the reference edge where
+the frame counter wraps to 0. The first rising STOP in cycles 0 to 240 clocks the sampler, which takes
+the three ring phases and two ring-clocked copies of the counter. At cycle 243 the REF domain loads
+`code = 6n + f`, where n is the number of ring cycles since the launch and f (0 to 5) the ring state, and
+pulses `valid`. Cycles 243 to 247 reset the line.
+
+| cycle | event |
+|---|---|
+| 0 | `start` rises (the launch edge) |
+| 0 to 240 | stop window: a STOP before the reference edge that starts cycle 241 is converted |
+| 243 | `code`, `ovf` loaded, `valid` high for one cycle, `start` falls and the line resets |
+| 247 | last line reset cycle |
+
+After `rst_n` is released or `en` rises, the frame resumes at the line reset, so the first `valid` comes
+after one whole measured frame (at most 250 cycles, 2.0 us). Dropping `en` or asserting `rst_n` inside a
+frame clears the line and reports nothing for that frame. The count is Tm/LSB rounded down:
+`code = floor(Tm / 1.333 ns)`, so the error of one conversion is judged at the code's centre,
+abs(code + 0.5 - Tm/LSB).
+
+### Trim
+
+The firmware converts a code to temperature with the line through its two trim codes:
+
+    T = 90 C x (code - code0) / (code90 - code0)
+
+where code0 and code90 are read at 0 and 90 C. The count falls with temperature (code90 < code0). At tt,
+code0 is about 876 and code90 about 607 for later conversions (runs/sweep_transistor_tt.csv), so one
+LSB is about 0.33 C.
+
+## Characteristics
+
+Every figure below comes from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh
+clone of commit 253a3e1 (SIGNOFF OPEN, 22 of 24 spec items and 3 of 3 planted faults passed), and the
+core's own row and checks from `signoff run signoff/core.toml` in the same run. "Extracted" means the
+oscillator core is its extraction from the drawn layout (capacitance only) while the line, the output
+inverter and the boundary cells are schematic. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
+high resistors and capacitors) and ff (1.82 V, 100 C, low resistors and capacitors); rows with a
+temperature list run at those temperatures as well.
+
+| row | limit | figure | corner | netlist |
+|---|---|---|---|---|
+| nonlinearity, % of the -20 to 100 C span | at most 1 | 0.274 / 0.225 / 0.167 | tt / ss / ff | extracted core |
+| temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.374 / 0.232 / 0.327 worst | tt (seed 6) / ss / ff | extracted core |
+| resolution | at most 0.8 C/LSB | 0.336 / 0.292 / 0.423 | tt / ss / ff | extracted core |
+| conversion rate | at least 500 kS/s | 504.03 to 504.05 | every corner | extracted core |
+| supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 0.81 / 0.97 / 2.41 | tt / ss / ff | extracted core |
+| power with logic, 500 kS/s | at most 500 uW | 350 | tt | extracted core, logic as kit cells |
+| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.56 / 0.39 / 0.29 worst | tt / ss / ff | extracted core, logic in d_cosim |
+| ring lock at -20, 27, 100 C | at most 100 ppm | 26.1 worst | ss, 100 C | extracted core |
+| bias start, IBIAS before and after VDD | at most 2 us | 1.73 / 1.94 / 1.51 | tt / ss / ff | extracted core |
+| model against transistors, every conversion | at most 1 LSB | 1 / 1 / 1 | tt / ss / ff | model against extracted core |
+| logic bench around the model | 0 failures | 0 (3,414 conversions, 244 with no STOP) | one run | RTL and model, Icarus |
+| reset test | 0 unknown outputs | 0 | one run | RTL and model, Icarus |
+| logic slack, setup and hold, 5% derate | at least 0 ns | 0.207 worst (hold at fast; setup 0.311 at slow, 0.487 at fast; hold 0.236 at slow) | ss_100C_1v60 and ff_n40C_1v95 | routed logic |
+| router DRC, opens and antennas | 0 | 0 | one run | routed logic |
+| compensation against a plain line | at most 40% | 100.1 / 100.7 / 100.6 | tt / ss / ff | extracted core, unmet |
+| register A's capture after REF (own rows) | 2.0 to 7.0 ns | 4.49 to 4.76 over 8 seeds | every corner | extracted core |
+| ring state widths, twice the ring-node load (own row) | within 0.3 ns of 1.333 | 0.13 / 0.23 / 0.21 | tt / ss / ff | extracted core, load doubled |
+| ring state widths as drawn (own row) | within 0.3 ns | 0.26 / 0.18 / 0.40 | tt / ss / ff | extracted core, unmet at ff |
+| free-running ring, REF held (own rows) | 100 to 150 MHz, drift 10% | 109.5 to 127.9 MHz, drift 2.2% worst | ss / ff | extracted core |
+| vbn change for 1.78 to 1.82 V (own row) | at most 0.05% | 4.1e-6 % worst | ss | schematic bias |
+
+The compensation row is unmet and out of reach, and the state widths as drawn miss at ff; both stand
+in `signoff/pending` with their reasons (see Open rows). Nonlinearity, temperature error, resolution
+and supply change come from the tdl and supply benches, which launch the line once from a settled
+line, so they describe the first conversion after reset or enable (see First conversion).
+
+## First conversion
+
+Every stage of the line kicks `vbn` through its starving device's gate when it switches, and the
+ladder behind `vbn` needs about a microsecond to recover. A conversion that follows another one
+therefore starts while `vbn` still carries the previous frame's kick, and reads longer than the first
+conversion after reset or enable, which starts from a settled line.
+
+| corner | later minus first conversion | later conversions: nonlinearity | temperature error at five temperatures | at 1 C steps (model) |
+|---|---|---|---|---|
+| tt | 6.6 to 10.4 ns (5 to 8 LSB) | 0.325% | 0.39 C | 0.44 C |
+| ss | 14.4 to 27.0 ns (11 to 20 LSB) | 0.076% | 0.09 C | 0.10 C |
+| ff | 2.9 to 5.1 ns (2 to 4 LSB) | 0.315% | 0.38 C | 0.33 C |
+
+The figures come from the model bench's primed block runs in `make model` (each transient converts
+once, resets the line as the logic does and measures the next frame), at the nominal point with no
+mismatch, and the last column from runs/sweep_model.csv before rounding to a code. Every later conversion is the same within 1.3 LSB (a scratch run of the sensor deck over
+five frames at ss and -20 C). Firmware must trim on later conversions and discard the first code
+after reset or enable. The rows above that come from the tdl and supply benches describe the first
+conversion, because those benches launch the line once.
+
+## IBIAS
+
+`vbn`, the line's gate bias, is IBIAS times a ladder resistance, so IBIAS goes straight into the
+starving current. An offset of IBIAS that is present at trim does little harm (the bow moves by at most
+0.6 ns), but a change after trim does.
+
+| IBIAS | value |
+|---|---|
+| nominal | 10.0 uA: 1.20 V across 94 units of the ladder's res_high_po unit (2.85 by 10 um), the pin at about 1.06 V |
+| temperature error for 1% IBIAS change after trim | 11.6, 9.2 and 5.8 C at -20, 27 and 100 C (tt), up to 13.1 C at ss and -20 C |
+| needed for 0.1 C | the ratio of the 1.20 V source to its resistor held within about 0.01% from trim to use |
+
+The reference resistor must be the ladder's unit so that its temperature coefficient cancels in the
+ratio, and the 1.20 V source's own drift enters in full. The figures come from the ibias_error bench
+(`signoff sim signoff/nelta_ilo.toml ibias_error --corner tt,ss,ff`, line and bias alone, schematic),
+which trims at nominal IBIAS and reads the temperature with IBIAS 1% high.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of a
+conversion is an estimate from two `.noise` analyses (benches/noise.sp, run by
+`signoff sim signoff/nelta_ilo.toml noise --corner tt,ss,ff` on the blocks of commit a620303, which later commits leave unchanged; the bench
+has no row, so the sign-off run leaves it out). The delay is a
+fixed charge over the starved current, so a relative current change moves D by the same share.
+
+| source | how | tt | ss | ff |
+|---|---|---|---|---|
+| `vbn` | `.noise` of v(vbn) over 10 Hz to 1 GHz (uV rms), times the branch current's sensitivity | 78 uV, 258 ppm | 72 uV, 264 ppm | 88 uV, 254 ppm |
+| line | `.noise` of one starving branch's current over 10 Hz to 2 MHz, one of four independent slow edges | 217 ppm | 220 ppm | 220 ppm |
+| total | share of D (ppm rms) | 337 | 344 | 336 |
+
+At tt and 27 C, D of a later conversion is about 1065 ns, so the estimate is 0.36 ns rms of Tm, 0.27 LSB or 0.09 C. Quantization adds 0.385 ns rms (LSB over the square
+root of 12), so a single conversion scatters by about 0.40 LSB rms (0.13 C). The estimate leaves out the
+reference's jitter and the ring's phase noise, which the injection suppresses.
+
+## Power
+
+The power row is the whole sensor with the logic as synthesised kit cells at transistor level, over one
+frame at tt and 27 C. The split comes from two other benches of the same sign-off run, at tt and 27 C.
+
+| part | uW | from |
+|---|---|---|
+| whole sensor | 350 | power bench (`total_uw`) |
+| analog part: core, line, output inverter, boundary cells | 246 | sensor bench (`analog_uw`), logic in d_cosim drawing nothing from vdd |
+| core with the REF and phase clkbuf_4 cells | 193 | lock bench (`supply_uw`), 5 fF on each phase |
+| line, output inverter, START, reset and STOP buffers, phase wires | 53 | analog part minus the core's |
+| logic | 104 | whole sensor minus the analog part |
+
+IBIAS delivers another 10.6 uW into its pin from the MCU's reference.
+
+## Area
+
+| block | area (um2) | from |
+|---|---|---|
+| core (bias and ring), drawn | 8,384.8 | layout/core.tcl, `signoff run signoff/core.toml` |
+| line and output inverter | about 830 of gate and resistor area | device area estimate, not drawn |
+| logic, placed and routed | 7,806 (88.35 by 88.35 um die, 3,498 um2 of cells at 45% core utilisation) | flow bench (ORFS, sky130hd) |
+
+## Changes from the ILO paper
+
+The design follows the ILO-linearized time-domain temperature sensor paper (sections II and III), with
+these changes:
+
+| paper | here | why |
+|---|---|---|
+| 130 nm CMOS at 1.2 V | SKY130 nfet_01v8 and pfet_01v8 at 1.78 to 1.82 V | the MCU's analog rail |
+| V_INJ_N 850 mV and V_OSC_N 760 mV | `vinjn` 0.93 V, a tap of one res_high_po ladder, and `voscn` 0.72 to 0.82 V, a diode on a copy of the line's starving current | the 1.2 V points don't carry over, and a ratio tap holds the bias over resistor corner and temperature |
+| 500 MHz reference from the system's DLL, divided by 32 (15.6 MS/s) | 125 MHz reference, a 248-cycle frame | the MCU's shared DLL runs at 125 MHz, and 248 cycles give 504 kS/s, clear of the 500 kS/s minimum |
+| counter and decoder on the DLL's multi-phase clocks | a coarse counter on REF and a fine decoder on the six edges of the IP's own locked ring | the ring's phases give the 1.333 ns LSB, and its lag L enters the count, Tm = D - L |
+| ring lag that bends against the line's delay | the lag bends by 0.02 ns at most, and the line is made straight on its own | locked at 125 MHz the lag bends far too little (compensation is unmet) |
+| inverter delay line | eight current-starved stages whose timed edge is the slow fall of the four odd nodes, each starving device degenerated by 100 kohm | the degenerated falling edge follows `vbn` four times less, which keeps the bow small over corners and seeds |
+| 8-bit code | 11-bit code, 6n + f | the interval reaches about 1575 ns (1180 LSB) at ss and -20 C |
+
+The lag's bend comes from the injection's phase against the ring's own frequency. At 125 MHz the
+locked ring's lag moves by less than 0.1 ns over temperature, against the line's 0.3 to 1.3 ns of bow,
+so the ring's compensation stays out of reach (the compensation row is printed as unmet, with three
+recorded attempts and the analysis in the design failures, section "Corners and mismatch", failures 27 and 32). The
+line's source degeneration and its bias from a resistor ladder keep its own nonlinearity within
+0.33% of the span.
+
+## Plots
+
+The curves come from `make sweep-long` (runs/sweep_model.csv, the model at 1 C steps with each
+corner's fitted parameters; runs/sweep_transistor_tt.csv, the whole sensor on transistors with the
+extracted core at 10 C steps at tt) and are drawn by `make plots` (tsense/plots.py). Each shows the
+later conversions (frame 2) unless it says otherwise.
+
+![Code against temperature at tt, with the trim line](plots/code_tt.png)
+
+![Residual after the 0/90 C trim at every corner, before rounding](plots/trim_error.png)
+
+![Model code minus transistor code at tt](plots/model_agreement.png)
+
+At the thirteen transistor temperatures of the sweep the model's code is the transistor code or one
+above it, for the first conversion and the later one.
+
+![The drawn core, 8,384.8 um2](core_layout.png)
+
+## Open rows
+
+| item | figure | reason |
+|---|---|---|
+| compensation | 100.1 to 100.7% against 40% | locked at 125 MHz the lag bends by 0.02 ns at most, and the line's own bows are of mixed sign; out of reach by analysis and three recorded attempts |
+| state widths as drawn | 0.40 ns at ff against 0.3 | the widths follow the ring's free-running speed; met with twice the extracted node load |
+| drawn-core budget | free-running f0 17 to 18% below the wire-free schematic's, against 5% | the schematic carries no ring-node wire, which LVS refuses |
+| power deck time | 1200 s of CPU for one frame against 900 s | a faster solver setting moved the figure by 2.7% |
+| first conversion | later conversions read 3 to 27 ns longer | the tdl and supply rows time the first conversion; priming every tdl run would about double its CPU in CI |
+
+Each is recorded with its attempts in the project's design failures.

@@ -29,7 +29,9 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 
 Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
 commit 253a3e1, which ended SIGNOFF OPEN (22 of 24 spec items, 3 of 3 planted faults) beside SIGNOFF
-PASS for the drawn core, in 52.5 minutes on 8 cores (309 CPU-minutes). Every bench that holds the
+PASS for the drawn core, in 52.5 minutes on 8 cores (309 CPU-minutes); the run on commit 3274993, which
+ran the model bench's simulations three at a time, gave the same figures in 55.0 minutes. Both are over
+the 50-minute bound, which stands open in `signoff/pending` (ci-time). Every bench that holds the
 oscillator core simulates its extraction from the drawn layout (capacitance only); the line, the output
 inverter and the boundary cells are schematic. Signoff's own table labels these figures "on the
 schematic", though most of its run folders hold the extracted core. vbn_supply simulates the schematic

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tsense import power
 from tsense.edges import crossings
 from tsense.measure import MeasureError, print_figures
 from tsense.raw import RawError, load
@@ -107,11 +108,7 @@ def supply_uw(waves, window=WINDOW):
     start, stop = window
     if time[-1] < stop:
         raise MeasureError(f"run ends at {time[-1]:.3e} s, before the window ends at {stop:.3e} s")
-    grid = np.linspace(start, stop, 100001)
-    vdd = np.interp(grid, time, waves["v(vdd)"])
-    # the source's current flows out of its positive node, so the load draws minus it
-    current = -np.interp(grid, time, waves[SUPPLY])
-    return float(np.trapezoid(vdd * current, grid) / (stop - start) * 1e6)
+    return power.mean_power_uw(time, waves[SUPPLY], start, stop, 100001, waves["v(vdd)"])
 
 
 def run_folder():

@@ -14,17 +14,22 @@ SUPPLY = "i(vdd)"
 FRAME_MARK = "v(start_d)"
 
 
+def mean_power_uw(time, source_current, begin, end, points, voltage):
+    """Mean power drawn from a supply source between two times, in uW; voltage is a number or a wave on time."""
+    grid = np.linspace(begin, end, points)
+    volts = np.interp(grid, time, voltage) if np.ndim(voltage) else voltage
+    # the source's current flows out of its positive node, so the load draws minus it
+    current = -np.interp(grid, time, source_current)
+    return float(np.trapezoid(volts * current, grid) / (end - begin) * 1e6)
+
+
 def frame_power_uw(waves, vdd):
     """Mean of vdd times the supply current between the last two START rises."""
     time = waves["time"]
     starts = edges.crossings(time, waves[FRAME_MARK], vdd / 2, "rise")
     if starts.size < 2:
         raise MeasureError(f"power needs two START rises, found {starts.size}")
-    begin, end = starts[-2], starts[-1]
-    grid = np.linspace(begin, end, 200001)
-    # the source's current flows out of its positive node, so the load draws minus it
-    current = -np.interp(grid, time, waves[SUPPLY])
-    return float(vdd * np.trapezoid(current, grid) / (end - begin) * 1e6)
+    return mean_power_uw(time, waves[SUPPLY], starts[-2], starts[-1], 200001, vdd)
 
 
 def main():

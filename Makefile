@@ -1,4 +1,4 @@
-# nelta-ilo: make typ | test | check, and the targets still in signoff/pending
+# nelta-ilo: simulation, sign-off and layout targets; make check is what CI runs
 
 PYTHON ?= /usr/bin/python3
 VENV := .venv
@@ -25,7 +25,8 @@ venv: $(VENV)/.done
 rtl:
 	TMPDIR=/tmp rtl/build.sh build/rtl
 
-typ: venv rtl
+# Every simulation holds the extracted core, so each simulating target needs its GDS.
+typ: venv rtl $(GDS)
 	signoff sim $(CONFIG) sensor --corner tt
 	$(PY) -m tsense.codes $(TYP_DIR)
 
@@ -43,21 +44,30 @@ check: test rtl gds
 
 # whole sensor at every corner, and the line plus ring with eight seeds at every corner
 # A missed row still leaves its runs, so the table is printed; a run with no figure fails it.
-corners: venv rtl
+corners: venv rtl $(GDS)
 	-signoff sim $(CONFIG) sensor --corner tt,ss,ff --at temp=-20,27,100 --out $(CORNERS_DIR)/sensor
 	-signoff sim $(CONFIG) tdl --corner tt,ss,ff --samples 8 --out $(CORNERS_DIR)/tdl
 	$(PY) -m tsense.codes $(CORNERS_DIR)/sensor $(CORNERS_DIR)/tdl
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: venv rtl
+crossings: venv rtl $(GDS)
 	signoff sim benches/crossings.toml tdl lock startup --corner ss,ff_low_supply,ss_res_low,ff_res_high \
 		--samples 0 --out build/crossings
 
 # Magic exits 0 after a script error, so the GDS is removed first and must exist afterwards
-gds:
+define draw_core
+	mkdir -p $(dir $(GDS))
 	rm -f $(GDS)
 	$(MAGIC) layout/core.tcl $(GDS) </dev/null
 	test -s $(GDS)
+endef
+
+$(GDS): layout/core.tcl
+	$(draw_core)
+
+# always redrawn, so a patched layout script is drawn again
+gds:
+	$(draw_core)
 
 layout: venv gds
 	signoff run $(CORE)
@@ -76,13 +86,13 @@ plot: gds
 
 # the model's fit at every corner, copied to model/, and its codes against the transistors
 # A missed agreement row still leaves the fitted files, so they are copied and the table printed.
-model: venv rtl
+model: venv rtl $(GDS)
 	-signoff sim $(CONFIG) model --corner tt,ss,ff --out build/model
 	$(PY) -m tsense.model params build/model model
 	$(PY) -m tsense.model table build/model
 
 # the model at 1 C steps at every corner, and the whole sensor at 10 C steps at tt, into runs/
-sweep-long: venv rtl
+sweep-long: venv rtl $(GDS)
 	$(PY) -m tsense.sweep --work build/sweep --out runs
 
 # the datasheet's curves, from the sweep results kept in runs/
@@ -90,7 +100,7 @@ plots: venv
 	$(PY) -m tsense.plots runs doc/plots
 
 # the logic through the stock OpenROAD flow, timed at the slow and fast corners
-flow:
+flow: $(GDS)
 	signoff sim $(CONFIG) flow
 
 clean:

@@ -31,12 +31,18 @@ cstop stop_s 0 5f
 cref ref_clk 0 5f
 
 .save v(refin) v(ref_clk) v(p0_s) v(p1_s) v(p2_s) v(stop_s)
-.tran 100p @TSTOP@
+.tran 100p @TSTOP@ 0 @MAXSTEP@
 .control
 set num_threads=1
-* A primed run's first STOP is not the measured one, so the stop is armed at the measured launch.
-stop when time > @ARM@
+* A primed run's first STOPs are not the measured one, so the stop is armed at the measured launch,
+* and the priming frames run at the coarse tolerance.
+option @COARSE@
+stop when time > @FINEAT@
 run
+delete all
+option @FINE@
+stop when time > @ARM@
+resume
 delete all
 stop when v(stop_s) > @STOPLEVEL@
 resume

@@ -279,3 +279,32 @@ Flow
     repair_clock_inverters) and a setup margin of 0.3 ns gave 0.294 ns, and 45% utilisation 0.311 ns
     at slow with 0.2065 ns of hold at fast, which the flow keeps. The ring port then drives its ten
     loads directly through the kit clkbuf_4 at the boundary, 0.3 to 0.4 ns of slew at slow.
+
+Reported conversions
+--------------------
+
+The rows that come from the line are now judged on the conversion that follows the logic's two
+priming frames. The figures below are from scratch runs of the tdl deck (tsense/interval.py, extracted
+core) at tt and 0 C and at ss and -20 C, one run at a time, not kept; the CPU times are ngspice's
+analysis time with five to eight other runs on the machine.
+
+50. **Priming frames at the fine step** (benches, attempt 1). Two priming frames at the tdl deck's
+    100 ps step limit and ngspice's default tolerance took 112 s at tt, 0 C and 117 s at ss, -20 C,
+    against 32 s for one launch from a settled line at tt. Over the 135 transients of the tdl bench
+    that is about three times its CPU, more than CI's whole budget leaves for it. Fixed by the coarse
+    priming below.
+51. **Loose tolerance through both priming frames** (benches, attempt 2). With ``reltol=1e-2`` in the
+    priming frames and the measured frame at the default, a 1 ns step limit throughout, the transient
+    took 55 to 59 s, but the reported Tm moved by -0.27 ns at tt, 0 C (-0.21 LSB) and -0.14 ns at ss,
+    -20 C. The 1 ns limit alone moves it by only -0.05 ns. With the 100 ps limit kept, the same tolerance
+    moved Tm by -1.05 ns at ss, so more steps at a loose tolerance make it worse, as if each loose
+    step left a little charge on ``vbn``. A loose truncation tolerance
+    instead (``trtol`` 20 or 50, default ``reltol``) moved Tm by -0.32 ns, and ``reltol=3e-3`` by -0.32 ns.
+    Switching to the fine tolerance 45 ns before the measured launch (across the line reset, where the
+    kick is cut) did not help (-0.27 ns), nor 300 ns before it (-0.28 ns).
+52. **Fine from 600 ns before the measured launch** (benches, attempt 3, kept). The priming frames run
+    at ``reltol=1e-2`` up to 600 ns before the measured launch, which covers the end of the last
+    odd stage's discharge, and everything after at the default tolerance, with a 1 ns step limit
+    throughout. At tt, 0 C Tm moved by -0.057 ns (66 s); with the whole last priming frame fine,
+    by -0.05 ns (78 s). The prime_check bench compares the bench's steps with fine steps throughout at
+    all five temperatures of every corner (doc/notes/dline.md, "Primed runs").

@@ -50,7 +50,9 @@ set_output_delay {*}$outside -min 0.0 $mcu_outputs
 # registers
 set sampler [get_cells -quiet {phase* sample_a* sample_b*}]
 set seen_flag [get_cells -quiet {seen?_DFF*}]
-foreach {name group} [list sampler $sampler seen $seen_flag] {
+set run_sync [get_cells -quiet {run_sync*}]
+set results [get_cells -quiet {code* ovf*}]
+foreach {name group} [list sampler $sampler seen $seen_flag run $run_sync result $results] {
   if {![llength $group]} { error "constraint.sdc: no $name registers in the netlist" }
 }
 
@@ -88,6 +90,13 @@ set_false_path -hold -from $seen_flag -to [get_clocks ref]
 # settle within the cycle.
 set_max_delay $period -ignore_clock_latency -from [get_clocks ref] -to [get_clocks stop]
 set_false_path -hold -from [get_clocks ref] -to [get_clocks stop]
+
+# The release of rst_n is not timed at the run synchroniser or at code and ovf. A release too
+# close to REF can leave run_sync[0] metastable, and run_sync[1] gives it a cycle to settle
+# while its own input is still 0. The gated clock of code and ovf can't tick for hundreds of
+# cycles after the release, because rst_n also holds run low and the first load follows the
+# priming frames.
+set_false_path -from [get_ports rst_n] -to [concat $run_sync $results]
 
 # 5% on-chip variation
 set_timing_derate -early 0.95

@@ -3,6 +3,8 @@
 // Model codes at one temperature: vvp -n OUT +params=FILE +temp=27 +frames=2
 module model_codes;
 
+  localparam int FRAME = 248;
+
   logic ref_clk = 1'b0;
   logic rst_n = 1'b1;
   logic en = 1'b1;
@@ -38,9 +40,17 @@ module model_codes;
     rst_n = 1'b0;
     #21.0 rst_n = 1'b1;
 
+    // one line per valid, so frame 1 is the first after the priming frames
     frame = 0;
     while (frame < frames) begin
-      @(posedge valid);
+      fork
+        @(posedge valid);
+        begin
+          repeat ((model.ctrl.PRIME_FRAMES + 2) * FRAME) @(posedge ref_clk);
+          $fatal(1, "model_codes: no valid for frame %0d", frame + 1);
+        end
+      join_any
+      disable fork;
       #1.0;
       frame++;
       $display("model temp=%0g frame=%0d code=%0d ovf=%0d tm_ns=%0.6f", temp, frame, code, ovf,

@@ -5,9 +5,11 @@
 // with two ring-clocked copies of the cycle count. Three cycles after the stop window
 // closes, the sample is decoded into code = 6n + f and the line is reset. K_EDGE (-4 to 5)
 // picks the ring edge that clocks the count copy and must place that capture 2 to 7 ns
-// after a reference edge.
+// after a reference edge. After reset or enable the first PRIME_FRAMES frames only settle
+// the line's bias and raise no valid. code and ovf hold the last reported frame until rst_n.
 module tsense_ctrl #(
-    parameter int K_EDGE = 0
+    parameter int K_EDGE = 0,
+    parameter int PRIME_FRAMES = 2
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -59,12 +61,17 @@ module tsense_ctrl #(
   // run request, asserted by rst_n at once and released on the reference
   logic [1:0] run_sync;
   logic run;
+  logic run_next;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) run_sync <= '0;
     else run_sync <= {run_sync[0], en};
 
+  // run_next is run after the coming edge. When en falls, run drops on an edge and clears
+  // start and valid just after that edge has set them. Gating with run_next keeps both from
+  // pulsing, and keeps code from loading without a valid.
   assign run = run_sync[1];
+  assign run_next = run_sync[0];
 
   // frame counter and line control
   logic [7:0] count;
@@ -72,15 +79,15 @@ module tsense_ctrl #(
 
   assign count_next = count == 8'(FRAME - 1) ? '0 : count + 8'd1;
 
-  // Out of reset the frame resumes at the line reset, so a whole frame passes before
-  // the first valid and any edge left in the line is cleared first.
+  // Out of reset the frame resumes at the line reset, so any edge left in the line is
+  // cleared before the first launch.
   always_ff @(posedge ref_clk or negedge run)
     if (!run) count <= 8'(LINE_RESET);
     else count <= count_next;
 
   always_ff @(posedge ref_clk or negedge run)
     if (!run) start <= 1'b0;
-    else start <= count_next < 8'(LINE_RESET);
+    else start <= run_next && count_next < 8'(LINE_RESET);
 
   assign lrst = ~start;
 
@@ -154,20 +161,41 @@ module tsense_ctrl #(
   assign cycles = cycles_raw[7:3] == 5'b11111 ? {5'b0, cycles_raw[2:0]} : cycles_raw;
   assign code_next = {1'b0, cycles, 2'b0} + {2'b0, cycles, 1'b0} + {8'b0, fine};
 
-  // outputs, loaded once a frame
-  logic load;
-  logic output_clock;
+  // priming frames
+  // Every conversion leaves vbn with a kick that the next launch still sees, so the frames
+  // after a settled line read short and are dropped.
+  localparam int PRIME_BITS = PRIME_FRAMES > 0 ? $clog2(PRIME_FRAMES + 1) : 1;
 
-  assign load = count == 8'(LOAD);
+  logic load;
+  logic report;
+  logic [PRIME_BITS-1:0] primed;
+  logic prime_clock;
+
+  assign load = count == 8'(LOAD) && run_next;
+  assign report = primed == PRIME_BITS'(PRIME_FRAMES);
+
+  clock_gate prime_gate (
+      .clock(ref_clk),
+      .enable(load & ~report),
+      .gated_clock(prime_clock)
+  );
+
+  always_ff @(posedge prime_clock or negedge run)
+    if (!run) primed <= '0;
+    else primed <= primed + 1'b1;
+
+  // outputs, loaded in reported frames only
+  // They are cleared by rst_n alone, so a result stays readable after en falls.
+  logic output_clock;
 
   clock_gate output_gate (
       .clock(ref_clk),
-      .enable(load),
+      .enable(load & report),
       .gated_clock(output_clock)
   );
 
-  always_ff @(posedge output_clock or negedge run)
-    if (!run) begin
+  always_ff @(posedge output_clock or negedge rst_n)
+    if (!rst_n) begin
       code <= '0;
       ovf  <= 1'b0;
     end else begin
@@ -177,6 +205,6 @@ module tsense_ctrl #(
 
   always_ff @(posedge ref_clk or negedge run)
     if (!run) valid <= 1'b0;
-    else valid <= load;
+    else valid <= load & report;
 
 endmodule

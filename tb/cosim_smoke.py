@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import resource
 import subprocess
 import sys
@@ -20,6 +21,15 @@ PERIOD = 8e-9
 LSB = PERIOD / 6
 FRAME_CYCLES = 248
 BITS = [f"code_{index}" for index in range(11)]
+LOAD_CYCLE = 243
+
+
+def prime_frames():
+    """PRIME_FRAMES as the RTL sets it, which the build keeps."""
+    found = re.findall(r"parameter\s+int\s+PRIME_FRAMES\s*=\s*(\d+)", (ROOT / "rtl" / "tsense_ctrl.sv").read_text())
+    if len(found) != 1:
+        raise SystemExit("rtl/tsense_ctrl.sv: can't read PRIME_FRAMES")
+    return int(found[0])
 
 
 def prepare(folder, build):
@@ -43,7 +53,7 @@ def simulate(folder):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def measure(raw_path, vdd):
+def measure(raw_path, vdd, primes):
     names = ["ref_clk", "p0_s", "stop_s", "start_d", "valid", "ovf", *BITS]
     vectors = load(raw_path, [f"v({name})" for name in names])
     waves = {name: vectors[f"v({name})"] for name in names}
@@ -57,8 +67,16 @@ def measure(raw_path, vdd):
     if len(strobes) == 0:
         raise SystemExit("no valid strobe")
 
+    # every frame that ends in the run raises valid, except the priming frames
     failures = 0
     worst = 0
+    ended = int(np.sum(launches + LOAD_CYCLE * PERIOD < time[-1]))
+    unreported = int(np.sum(launches < strobes[0])) - 1
+    print(f"frames = {ended}")
+    print(f"unreported_frames = {unreported}")
+    if unreported != primes or len(strobes) != ended - primes:
+        print(f"expected {primes} unreported frames and {ended - primes} strobes, got {len(strobes)} strobes")
+        failures += 1
     for strobe in strobes:
         # result read in the middle of the strobe
         bits = [np.interp(strobe + PERIOD / 2, time, waves[name]) > 0.5 for name in BITS]
@@ -107,13 +125,14 @@ def main():
 
     if not (args.build / "tsense_ctrl.vvp").is_file():
         raise SystemExit(f"{args.build / 'tsense_ctrl.vvp'} is missing; run rtl/build.sh first")
+    primes = prime_frames()
     folder = args.work or Path(tempfile.mkdtemp(prefix="cosim_smoke_"))
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder, args.build.resolve())
     cpu = simulate(folder)
     print(f"cpu_s = {cpu:.2f}")
     try:
-        failures = measure(folder / "cosim_smoke.raw", args.vdd)
+        failures = measure(folder / "cosim_smoke.raw", args.vdd, primes)
     except RawError as error:
         raise SystemExit(str(error))
     return 1 if failures else 0

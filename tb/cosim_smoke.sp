@@ -1,4 +1,4 @@
-cosim smoke: tsense_ctrl in d_cosim over two frames with ideal stand-ins
+cosim smoke: tsense_ctrl in d_cosim over two priming and two reported frames with ideal stand-ins
 
 .param vdd=1.8
 .param period=8n
@@ -6,11 +6,16 @@ cosim smoke: tsense_ctrl in d_cosim over two frames with ideal stand-ins
 .param lag=3.3n
 .param edge=100p
 
-* launches at 72 ns and 2056 ns, so stops land 1000.3 ns and 523.7 ns after them
+* Launches every 1984 ns from 72 ns. The two priming frames stop at 700.1 and 1500.5 ns, the
+* reported ones 1000.3 and 523.7 ns after their launches.
 .param launch1=72n
 .param launch2=2056n
-.param stop1={launch1 + 1000.3n}
-.param stop2={launch2 + 523.7n}
+.param launch3=4040n
+.param launch4=6024n
+.param stop1={launch1 + 700.1n}
+.param stop2={launch2 + 1500.5n}
+.param stop3={launch3 + 1000.3n}
+.param stop4={launch4 + 523.7n}
 
 .include $ROOT/rtl/cosim.inc
 
@@ -29,14 +34,16 @@ ven en_a 0 {vdd}
 * stop rises at a known time and falls once the line reset has begun
 vstop stop_s 0 pwl(0 0
 + {stop1 - edge/2} 0 {stop1 + edge/2} {vdd} {launch1 + 1948n} {vdd} {launch1 + 1948n + edge} 0
-+ {stop2 - edge/2} 0 {stop2 + edge/2} {vdd} {launch2 + 1948n} {vdd} {launch2 + 1948n + edge} 0)
++ {stop2 - edge/2} 0 {stop2 + edge/2} {vdd} {launch2 + 1948n} {vdd} {launch2 + 1948n + edge} 0
++ {stop3 - edge/2} 0 {stop3 + edge/2} {vdd} {launch3 + 1948n} {vdd} {launch3 + 1948n + edge} 0
++ {stop4 - edge/2} 0 {stop4 + edge/2} {vdd} {launch4 + 1948n} {vdd} {launch4 + 1948n + edge} 0)
 
 .save ref_clk p0_s stop_s start_d rst_d valid ovf code_0 code_1 code_2 code_3 code_4 code_5
 + code_6 code_7 code_8 code_9 code_10
 
 .control
 set num_threads=1
-tran 20p 4.05u 0 20p
+tran 20p 8.05u 0 20p
 rusage time
 write cosim_smoke.raw
 .endc

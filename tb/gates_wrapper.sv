@@ -2,7 +2,9 @@
 
 // Synthesised netlist (renamed tsense_ctrl_gates) behind the RTL's interface
 module tsense_ctrl #(
-    parameter int K_EDGE = 2
+    parameter int K_EDGE = 2,
+    // the value the netlist was built with, for the bench to read
+    parameter int PRIME_FRAMES = `NETLIST_PRIME_FRAMES
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

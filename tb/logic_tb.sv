@@ -16,6 +16,10 @@ module logic_tb;
   // so a STOP before that edge is converted and a later one reads as ovf.
   localparam real WINDOW_END = 241 * PERIOD;
 
+  // After a release, en takes two edges through its synchroniser and the frame resumes at the
+  // line reset (cycle 243), so the first launch is on the seventh REF edge.
+  localparam int FIRST_LAUNCH_EDGE = 2 + FRAME - LOAD_CYCLE;
+
   logic ref_clk = 1'b0;
   logic rst_n = 1'b1;
   logic en = 1'b1;
@@ -45,6 +49,11 @@ module logic_tb;
   int overflows = 0;
   int near_edges = 0;
   int interrupted = 0;
+  int primes = 0;
+  int first_valids = 0;
+  int held_reads = 0;
+  int short_enables = 0;
+  int primes_cut = 0;
   int state_first[6];
   int state_last[6];
   int window_first = 0;
@@ -55,6 +64,10 @@ module logic_tb;
   real temp_low = 1.0e9;
   real temp_high = -1.0e9;
   bit checking = 1'b0;
+
+  // priming, from the logic's own parameter
+  int prime_frames;
+  int first_valid_edge;
 
   // ring edge offsets within a REF period, from the model's widths
   real offset[7];
@@ -76,6 +89,29 @@ module logic_tb;
     return (^bits) === 1'bx;
   endfunction
 
+  // REF edges since the logic was last released
+  // Edge 1 is the first with rst_n and en high after a stop. An edge that samples en low still
+  // counts in the old run, since the logic acts on it before run falls.
+  int edge_number = 0;
+  bit restart_pending = 1'b1;
+  bit reset_dropped = 1'b0;
+
+  always @(posedge ref_clk) begin
+    if (!rst_n) begin
+      edge_number = 0;
+      restart_pending = 1'b1;
+    end else if (reset_dropped || restart_pending) begin
+      edge_number = en === 1'b1 ? 1 : 0;
+      restart_pending = en !== 1'b1;
+    end else begin
+      edge_number++;
+      restart_pending = en !== 1'b1;
+    end
+    reset_dropped = 1'b0;
+  end
+
+  always @(negedge rst_n) reset_dropped = 1'b1;
+
   // frame record, taken at the launch
   real launch_time;
   real frame_lag;
@@ -84,12 +120,16 @@ module logic_tb;
   bit frame_stop;
   bit frame_live = 1'b0;
   bit frame_clean = 1'b0;
+  bit frame_reported = 1'b0;
+  int launches = 0;
   int since_launch = 0;
   int reset_cycles = 0;
   int idle_cycles = 0;
   bit start_before = 1'b0;
   bit en_low_at_edge = 1'b0;
   bit reset_seen = 1'b0;
+  logic [10:0] held_code = '0;
+  logic held_ovf = 1'b0;
   event frame_end;
 
   always @(posedge ref_clk) if (en !== 1'b1) en_low_at_edge = 1'b1;
@@ -97,10 +137,13 @@ module logic_tb;
   always @(negedge rst_n) reset_seen = 1'b1;
 
   // checks mid-cycle, clear of the edges
-  always @(negedge ref_clk) begin
-    if (!rst_n) reset_seen = 1'b1;
-    if (reset_seen || en_low_at_edge) frame_clean = 1'b0;
+  always @(negedge ref_clk) begin : checks
+    bit at_load;
+    bit expect_valid;
 
+    if (!rst_n) reset_seen = 1'b1;
+
+    // launch, counted in the run it belongs to
     if (start && !start_before) begin
       if (frame_live && frame_clean && since_launch != FRAME - 1) begin
         $display("%t: launch %0d cycles after the last", $realtime, since_launch + 1);
@@ -108,6 +151,12 @@ module logic_tb;
       end
       if (reset_cycles < LINE_RESET_CYCLES) begin
         $display("%t: launch after %0d line reset cycles", $realtime, reset_cycles);
+        failures++;
+      end
+      launches++;
+      if (checking && launches == 1 && edge_number != FIRST_LAUNCH_EDGE) begin
+        $display("%t: first launch on edge %0d after the release, not %0d", $realtime, edge_number,
+                 FIRST_LAUNCH_EDGE);
         failures++;
       end
       launch_time = model.launch_ns;
@@ -122,6 +171,7 @@ module logic_tb;
       since_launch = 0;
       frame_live = 1'b1;
       frame_clean = 1'b1;
+      frame_reported = launches > prime_frames;
     end else begin
       since_launch++;
     end
@@ -129,36 +179,66 @@ module logic_tb;
     reset_cycles = lrst ? reset_cycles + 1 : 0;
     start_before = start;
     idle_cycles = (!rst_n || !en) ? idle_cycles + 1 : 0;
+    at_load = frame_live && since_launch == LOAD_CYCLE;
+
+    // A reset clears valid at once. en sampled low on the load edge itself still leaves the
+    // strobe, because run falls only on the next edge.
+    expect_valid = at_load && frame_reported && frame_clean && !reset_seen;
+    if (reset_seen) begin
+      held_code = '0;
+      held_ovf = 1'b0;
+    end
 
     if (checking && has_unknown({start, lrst, code, valid, ovf})) begin
       $display("%t: unknown output", $realtime);
       unknowns++;
     end
 
-    // held in reset or disabled
-    if (checking && (!rst_n || idle_cycles > 2) &&
-        ({start, lrst, code, valid, ovf} !== {1'b0, 1'b1, 11'd0, 1'b0, 1'b0})) begin
-      $display("%t: outputs not idle while stopped", $realtime);
+    // line and strobe idle in reset or disabled
+    if (checking && (!rst_n || idle_cycles > 2) && {start, lrst, valid} !== 3'b010) begin
+      $display("%t: start=%b lrst=%b valid=%b while stopped", $realtime, start, lrst, valid);
       failures++;
     end
 
     if (checking) begin
-      if (frame_live && since_launch == LOAD_CYCLE) begin
-        if (valid === 1'b1) check_code();
-        else if (frame_clean) begin
-          $display("%t: no valid strobe for the frame launched at %0.3f ns", $realtime,
-                   launch_time);
-          failures++;
-        end else begin
-          interrupted++;
-        end
-      end else if (valid !== 1'b0) begin
-        $display("%t: valid=%b without a frame to report", $realtime, valid);
+      if (valid !== expect_valid) begin
+        if (valid === 1'b1)
+          $display("%t: valid=1 %0d cycles after launch %0d of the run", $realtime, since_launch,
+                   launches);
+        else
+          $display("%t: valid=%b, no strobe for frame %0d launched at %0.3f ns", $realtime, valid,
+                   launches, launch_time);
         failures++;
       end
+      if (valid === 1'b1) begin
+        check_code();
+        if (launches == prime_frames + 1) begin
+          first_valids++;
+          if (edge_number != first_valid_edge) begin
+            $display("%t: first valid on edge %0d after the release, not %0d", $realtime,
+                     edge_number, first_valid_edge);
+            failures++;
+          end
+        end
+        held_code = code;
+        held_ovf = ovf;
+      end else if ({code, ovf} !== {held_code, held_ovf}) begin
+        $display("%t: code %0d ovf %b without a valid, %0d ovf %b held", $realtime, code, ovf,
+                 held_code, held_ovf);
+        failures++;
+        held_code = code;
+        held_ovf = ovf;
+      end
+      if (at_load && !frame_reported && frame_clean && !reset_seen) primes++;
+      if (at_load && frame_reported && !expect_valid) interrupted++;
     end
 
-    if (frame_live && since_launch == LOAD_CYCLE) -> frame_end;
+    // a stop in this half cycle starts a new run
+    if (at_load) -> frame_end;
+    if (reset_seen || en_low_at_edge) begin
+      frame_clean = 1'b0;
+      launches = 0;
+    end
     en_low_at_edge = 1'b0;
     reset_seen = 1'b0;
   end
@@ -232,7 +312,7 @@ module logic_tb;
     end
   endtask
 
-  // watchdog-bounded wait for frame ends
+  // watchdog-bounded wait for frame ends, priming frames included
   task automatic run_frames(int frames);
     repeat (frames) begin
       fork
@@ -247,10 +327,21 @@ module logic_tb;
     end
   endtask
 
-  // sub-cycle offsets stay clear of both REF edges
+  // from a release through the first reported frame
+  task automatic run_primed();
+    run_frames(prime_frames + 1);
+  endtask
+
+  // sub-cycle offsets stay at least 0.1 ns clear of both REF edges
+  function automatic real mid_cycle();
+    real offset;
+    offset = 0.1 + $urandom_range(7600) * 1.0e-3;
+    return offset < PERIOD / 2 - 0.1 ? offset : offset + 0.2;
+  endfunction
+
   task automatic pause_cycles(int cycles);
     repeat (cycles) @(posedge ref_clk);
-    #(0.1 + $urandom_range(7800) * 1.0e-3);
+    #(mid_cycle());
   endtask
 
   // settings for the next frame, applied at a frame's end, five cycles before the launch
@@ -277,20 +368,24 @@ module logic_tb;
     return CAPTURE_EARLY + $urandom_range(5000) * 1.0e-3;
   endfunction
 
-  // drop rst_n or en in a chosen cycle of the next frame, then check the frames after it
+  // Drop rst_n or en in a chosen cycle of the next frame, then check the frames after it. That
+  // frame's STOP is moved by 1.5 LSB, so a code it loads can't pass for the one held.
+  localparam real INTERRUPTED_SHIFT = 2.0;
+
   int chosen_cycles[12] = '{0, 1, 100, 238, 239, 240, 241, 242, 243, 244, 246, 247};
 
   task automatic interrupt(bit use_reset, int at_cycle, int hold_cycles, real temp);
     settle(temp, random_capture());
     run_frames(1);
+    model.delay_shift_ns = INTERRUPTED_SHIFT;
     repeat (FRAME - LOAD_CYCLE + at_cycle) @(posedge ref_clk);
-    #(0.1 + $urandom_range(7800) * 1.0e-3);
+    #(mid_cycle());
     if (use_reset) rst_n = 1'b0;
     else en = 1'b0;
     pause_cycles(hold_cycles);
     rst_n = 1'b1;
     en = 1'b1;
-    run_frames(2);
+    run_primed();
   endtask
 
   // the cycle just before or just after STOP, so the edge is still in the line or has just left it
@@ -298,9 +393,76 @@ module logic_tb;
     real temp;
     int stop_cycle;
     temp = random_temp();
-    stop_cycle = int'($floor(model.delay_at(temp) / PERIOD));
+    stop_cycle = int'($floor((model.delay_at(temp) + INTERRUPTED_SHIFT) / PERIOD));
     interrupt(use_reset, after_stop ? stop_cycle + 1 : stop_cycle - 1, $urandom_range(12, 1), temp);
   endtask
+
+  // The MCU drops en soon after a valid and reads the result later. The per-cycle checks
+  // cover the hold as well, this one names the case.
+  task automatic read_after_stop(int after_cycles, int off_cycles, bit stop_enabled);
+    logic [10:0] reported;
+    logic reported_ovf;
+    settle(random_temp(), random_capture());
+    model.stop_enabled = stop_enabled;
+    fork
+      @(posedge valid);
+      begin
+        repeat ((prime_frames + 2) * FRAME) @(posedge ref_clk);
+        $display("%t: no valid to read back", $realtime);
+        failures++;
+      end
+    join_any
+    disable fork;
+    pause_cycles(after_cycles);
+    reported = code;
+    reported_ovf = ovf;
+    en = 1'b0;
+    model.stop_enabled = 1'b1;
+    pause_cycles(off_cycles);
+    held_reads++;
+    if ({code, ovf} !== {reported, reported_ovf}) begin
+      $display("%t: read %0d ovf %b with en low, %0d ovf %b was reported", $realtime, code, ovf,
+               reported, reported_ovf);
+      failures++;
+    end
+    en = 1'b1;
+    run_primed();
+  endtask
+
+  // en high for fewer cycles than reach a reported frame, then low again
+  task automatic short_enable(int high_cycles, int low_cycles);
+    pause_cycles(2);
+    en = 1'b0;
+    pause_cycles(3);
+    en = 1'b1;
+    if (high_cycles == 0) #0.05;
+    else pause_cycles(high_cycles);
+    en = 1'b0;
+    short_enables++;
+    pause_cycles(low_cycles);
+    en = 1'b1;
+    run_primed();
+  endtask
+
+  // rst_n or en dropped inside the priming frames
+  task automatic cut_priming(bit use_reset, int at_edge, int hold_cycles);
+    pause_cycles(2);
+    en = 1'b0;
+    pause_cycles(2);
+    en = 1'b1;
+    repeat (at_edge) @(posedge ref_clk);
+    #(mid_cycle());
+    if (use_reset) rst_n = 1'b0;
+    else en = 1'b0;
+    primes_cut++;
+    pause_cycles(hold_cycles);
+    rst_n = 1'b1;
+    en = 1'b1;
+    run_primed();
+  endtask
+
+  // en high for this many REF edges: none, a few, around the first launch and a frame
+  int short_highs[10] = '{0, 1, 2, 5, 6, 7, 8, 100, 246, 247};
 
   int seed = 20261223;
 
@@ -314,13 +476,15 @@ module logic_tb;
     void'($urandom(seed));
     #0.001;
     make_offsets();
+    prime_frames = model.ctrl.PRIME_FRAMES;
+    first_valid_edge = FIRST_LAUNCH_EDGE + prime_frames * FRAME + LOAD_CYCLE;
 
     rst_n = 1'b0;
     settle(27.0, capture_after_ref(model.lag_at(27.0)));
     #0.001 checking = 1'b1;
     pause_cycles(3);
     rst_n = 1'b1;
-    run_frames(2);
+    run_frames(prime_frames);
 
     // temperature range at the fitted lag and delay
     for (int step = 0; step <= 24; step++) begin
@@ -370,6 +534,27 @@ module logic_tb;
       interrupt($urandom_range(1), $urandom_range(FRAME - 1, 0), $urandom_range(12, 1),
                 random_temp());
 
+    // results read back after en falls, an overflow among them
+    for (int after = 0; after < 4; after++) read_after_stop(after, FRAME, 1'b1);
+    read_after_stop(1, FRAME, 1'b0);
+    read_after_stop(1, 2 * FRAME + 17, 1'b1);
+
+    // en pulses shorter than a frame, and some ending inside the priming frames
+    foreach (short_highs[i]) short_enable(short_highs[i], 1 + i % 4);
+    for (int trial = 0; trial < 6; trial++)
+      short_enable($urandom_range(FRAME - 1), $urandom_range(12, 1));
+    for (int trial = 0; trial < 4; trial++)
+      short_enable($urandom_range(first_valid_edge - 2, FRAME), $urandom_range(12, 1));
+
+    // rst_n or en inside the priming frames
+    for (int use_reset = 0; use_reset < 2; use_reset++) begin
+      cut_priming(use_reset, FIRST_LAUNCH_EDGE, 2);
+      cut_priming(use_reset, FIRST_LAUNCH_EDGE + FRAME, 1);
+      cut_priming(use_reset, first_valid_edge - 2, 3);
+      for (int trial = 0; trial < 4; trial++)
+        cut_priming(use_reset, $urandom_range(first_valid_edge - 2, 1), $urandom_range(12, 1));
+    end
+
     checking = 1'b0;
     coverage();
 
@@ -377,6 +562,11 @@ module logic_tb;
     $display("overflows = %0d", overflows);
     $display("near_edges = %0d", near_edges);
     $display("interrupted = %0d", interrupted);
+    $display("primes = %0d", primes);
+    $display("first_valids = %0d", first_valids);
+    $display("held_reads = %0d", held_reads);
+    $display("short_enables = %0d", short_enables);
+    $display("primes_cut = %0d", primes_cut);
     $display("failures = %0d", failures);
     $display("unknowns = %0d", unknowns);
     $finish;
@@ -403,6 +593,11 @@ module logic_tb;
     if (capture_low > CAPTURE_EARLY + 0.001 || capture_high < CAPTURE_LATE - 0.001 ||
         temp_low > -20.0 || temp_high < 100.0) begin
       $display("capture or temperature range not covered");
+      failures++;
+    end
+    $display("priming: %0d frames, %0d first valids, %0d cut", primes, first_valids, primes_cut);
+    if ((prime_frames > 0 && primes == 0) || first_valids == 0 || interrupted == 0) begin
+      $display("priming frames, first valids or interrupted frames not reached");
       failures++;
     end
   endtask

@@ -1,12 +1,16 @@
 `timescale 1ns / 1fs
 
-// Reset test: every output of the logic, through the model, known from reset through the first frame
+// Reset test: every output of the logic, through the model, known from reset through the first valid
 module reset_tb;
 
   localparam real PERIOD = 8.0;
   localparam int COPIES = 8;
-  localparam int FIRST_FRAME_CYCLES = 600;
+  localparam int FRAME = 248;
   localparam int AFTER_VALID_CYCLES = 8;
+
+  // two synchroniser edges, the line reset cycles 243 to 247, the priming frames, then cycle 243
+  localparam int FIRST_LAUNCH_EDGE = 7;
+  localparam int LOAD_CYCLE = 243;
 
   logic ref_clk = 1'b0;
 
@@ -39,7 +43,9 @@ module reset_tb;
     logic start;
     logic lrst;
     bit checking = 1'b0;
-    bit done = 1'b0;
+    bit reported = 1'b0;
+    int edges = 0;
+    int first_valid_edge;
 
     tsense_model model (
         .ref_clk(ref_clk),
@@ -52,8 +58,12 @@ module reset_tb;
         .lrst(lrst)
     );
 
+    // REF edges with rst_n and en both high
+    always @(posedge ref_clk) edges = (rst_n === 1'b1 && en === 1'b1) ? edges + 1 : 0;
+
     initial begin : steps
       #0.001;
+      first_valid_edge = FIRST_LAUNCH_EDGE + model.ctrl.PRIME_FRAMES * FRAME + LOAD_CYCLE;
       model.temp_c = TEMP;
       model.lag_shift_ns = CAPTURE - model.lag_at(TEMP);
       model.stop_enabled = (i != COPIES - 1);
@@ -75,23 +85,28 @@ module reset_tb;
         #2.5 en = 1'b1;
       end
 
-      // through the first frame
+      // through the priming frames and the first reported one
       fork
         begin
           @(posedge valid);
+          reported = 1'b1;
+          if (edges != first_valid_edge) begin
+            $display("%t copy %0d: first valid on edge %0d after the release, not %0d", $realtime,
+                     i, edges, first_valid_edge);
+            failures++;
+          end
           repeat (AFTER_VALID_CYCLES) @(posedge ref_clk);
           #0.001;
         end
         begin
-          repeat (FIRST_FRAME_CYCLES) @(posedge ref_clk);
+          repeat (first_valid_edge + 16) @(posedge ref_clk);
           $display("%t copy %0d: no valid strobe in %0d cycles", $realtime, i,
-                   FIRST_FRAME_CYCLES);
+                   first_valid_edge + 16);
           failures++;
         end
       join_any
       disable fork;
       checking = 1'b0;
-      done = 1'b1;
       finished++;
     end
 
@@ -106,6 +121,10 @@ module reset_tb;
       end
       if (!rst_n && {start, lrst, code, valid, ovf} !== {1'b0, 1'b1, 11'd0, 1'b0, 1'b0}) begin
         $display("%t copy %0d: outputs not idle in reset", $realtime, i);
+        failures++;
+      end
+      if (!reported && {code, ovf} !== 12'd0) begin
+        $display("%t copy %0d: code %0d ovf %b before the first valid", $realtime, i, code, ovf);
         failures++;
       end
     endtask

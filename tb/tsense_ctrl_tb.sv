@@ -10,7 +10,11 @@ module tsense_ctrl_tb;
   localparam int COPIES = K_HIGH - K_LOW + 1;
   localparam int WINDOW_CYCLES = 240;
   localparam int LOAD_CYCLE = 243;
+  localparam int FRAME = 248;
   localparam real NEAR_EDGE = 0.001;
+
+  // two edges through the en synchroniser, then the line reset cycles 243 to 247
+  localparam int FIRST_LAUNCH_EDGE = 2 + FRAME - LOAD_CYCLE;
 
   // stimulus
   logic ref_clk = 1'b1;
@@ -35,6 +39,29 @@ module tsense_ctrl_tb;
   bit stop_sent = 1'b0;
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+  // REF edges since the logic was last released
+  // Edge 1 is the first with rst_n and en high after a stop. An edge that samples en low still
+  // counts in the old run, since the logic acts on it before run falls.
+  int edge_number = 0;
+  bit restart_pending = 1'b1;
+  bit reset_dropped = 1'b0;
+
+  always @(posedge ref_clk) begin
+    if (!rst_n) begin
+      edge_number = 0;
+      restart_pending = 1'b1;
+    end else if (reset_dropped || restart_pending) begin
+      edge_number = en === 1'b1 ? 1 : 0;
+      restart_pending = en !== 1'b1;
+    end else begin
+      edge_number++;
+      restart_pending = en !== 1'b1;
+    end
+    reset_dropped = 1'b0;
+  end
+
+  always @(negedge rst_n) reset_dropped = 1'b1;
 
   // Icarus 13 gets $isunknown wrong on a concatenation, so reduce instead
   function automatic bit has_unknown(logic [14:0] bits);
@@ -97,9 +124,18 @@ module tsense_ctrl_tb;
     int since_launch = 0;
     int idle_cycles = 0;
     int reset_cycles = 0;
+    int launches = 0;
+    int prime_frames;
     bit frame_live = 1'b0;
+    bit frame_clean = 1'b0;
+    bit frame_reported = 1'b0;
     bit start_before = 1'b0;
-    bit held = 1'b0;
+    bit en_low_at_edge = 1'b0;
+    bit reset_seen = 1'b0;
+    logic [10:0] held_code = '0;
+    logic held_ovf = 1'b0;
+
+    initial prime_frames = dut.PRIME_FRAMES;
 
     function automatic bit applies();
       real capture;
@@ -107,10 +143,20 @@ module tsense_ctrl_tb;
       return capture >= 2.0 && capture <= 7.0;
     endfunction
 
+    always @(posedge ref_clk) if (en !== 1'b1) en_low_at_edge = 1'b1;
+
+    always @(negedge rst_n) reset_seen = 1'b1;
+
     // bookkeeping mid-cycle, clear of the edges
-    always @(negedge ref_clk) begin
+    always @(negedge ref_clk) begin : checks
+      bit at_load;
+      bit expect_valid;
+
+      if (!rst_n) reset_seen = 1'b1;
+
+      // launch, counted in the run it belongs to
       if (start[i] && !start_before) begin
-        if (frame_live && !held && since_launch != 247) begin
+        if (frame_live && frame_clean && since_launch != FRAME - 1) begin
           $display("%t K=%0d: launch after %0d cycles", $realtime, K, since_launch + 1);
           failures++;
         end
@@ -118,41 +164,76 @@ module tsense_ctrl_tb;
           $display("%t K=%0d: launch after %0d line reset cycles", $realtime, K, reset_cycles);
           failures++;
         end
+        launches++;
+        if (checking && launches == 1 && edge_number != FIRST_LAUNCH_EDGE) begin
+          $display("%t K=%0d: first launch on edge %0d after the release", $realtime, K,
+                   edge_number);
+          failures++;
+        end
         since_launch = 0;
         frame_live = 1'b1;
-        held = 1'b0;
+        frame_clean = 1'b1;
+        frame_reported = launches > prime_frames;
       end else begin
         since_launch++;
       end
       if (!start[i] && since_launch < LOAD_CYCLE) frame_live = 1'b0;
       reset_cycles = lrst[i] ? reset_cycles + 1 : 0;
       start_before = start[i];
-
       idle_cycles = (!rst_n || !en) ? idle_cycles + 1 : 0;
-      if (!rst_n || !en) held = 1'b1;
-      if (!rst_n) frame_live = 1'b0;
+      at_load = frame_live && since_launch == LOAD_CYCLE;
+
+      // en sampled low on the load edge itself still leaves the strobe
+      expect_valid = at_load && frame_reported && frame_clean && !reset_seen;
+      if (reset_seen) begin
+        held_code = '0;
+        held_ovf = 1'b0;
+      end
 
       if (checking && has_unknown({start[i], lrst[i], code[i], valid[i], ovf[i]})) begin
         $display("%t K=%0d: unknown output", $realtime, K);
         unknowns++;
       end
 
-      // held in reset or disabled
+      // line and strobe idle in reset or disabled
       if (checking && (!rst_n || idle_cycles > 2) &&
-          ({start[i], lrst[i], code[i], valid[i], ovf[i]} !== {1'b0, 1'b1, 11'd0, 1'b0, 1'b0})) begin
-        $display("%t K=%0d: outputs not idle while stopped", $realtime, K);
+          {start[i], lrst[i], valid[i]} !== 3'b010) begin
+        $display("%t K=%0d: line or valid active while stopped", $realtime, K);
         failures++;
       end
 
-      if (checking && applies()) begin
-        if (valid[i] !== (frame_live && since_launch == LOAD_CYCLE)) begin
-          $display("%t K=%0d: valid=%b after %0d cycles (live %b)", $realtime, K, valid[i],
-                   since_launch, frame_live);
+      if (checking) begin
+        if (valid[i] !== expect_valid) begin
+          $display("%t K=%0d: valid=%b %0d cycles after launch %0d of the run", $realtime, K,
+                   valid[i], since_launch, launches);
           failures++;
-        end else if (valid[i] === 1'b1) begin
-          check_code();
+        end
+        if (valid[i] === 1'b1) begin
+          if (launches == prime_frames + 1 &&
+              edge_number != FIRST_LAUNCH_EDGE + prime_frames * FRAME + LOAD_CYCLE) begin
+            $display("%t K=%0d: first valid on edge %0d after the release", $realtime, K,
+                     edge_number);
+            failures++;
+          end
+          if (applies()) check_code();
+          held_code = code[i];
+          held_ovf = ovf[i];
+        end else if ({code[i], ovf[i]} !== {held_code, held_ovf}) begin
+          $display("%t K=%0d: code %0d ovf %b without a valid, %0d ovf %b held", $realtime, K,
+                   code[i], ovf[i], held_code, held_ovf);
+          failures++;
+          held_code = code[i];
+          held_ovf = ovf[i];
         end
       end
+
+      // a stop in this half cycle starts a new run
+      if (reset_seen || en_low_at_edge) begin
+        frame_clean = 1'b0;
+        launches = 0;
+      end
+      en_low_at_edge = 1'b0;
+      reset_seen = 1'b0;
     end
 
     task automatic check_code();
@@ -243,9 +324,12 @@ module tsense_ctrl_tb;
     repeat (frames) @(posedge valid[0] or posedge ovf[0]) @(negedge valid[0]);
   endtask
 
+  // sub-cycle offsets stay at least 0.1 ns clear of both REF edges
   task automatic pause_cycles(int cycles);
+    real offset;
     repeat (cycles) @(posedge ref_clk);
-    #($urandom_range(7999) * 1.0e-3);
+    offset = 0.1 + $urandom_range(7600) * 1.0e-3;
+    #(offset < PERIOD / 2 - 0.1 ? offset : offset + 0.2);
   endtask
 
   initial begin : schedule
@@ -270,8 +354,8 @@ module tsense_ctrl_tb;
       rst_n = 1'b1;
       run_frames(2);
 
-      // enable dropped inside a conversion
-      pause_cycles($urandom_range(1, 240));
+      // enable dropped at any cycle, first in cycles 238 to 245 around the load
+      pause_cycles(step < 8 ? FRAME - 6 + step : $urandom_range(0, FRAME - 1));
       en = 1'b0;
       pause_cycles($urandom_range(1, 12));
       en = 1'b1;

@@ -78,3 +78,59 @@ def test_a_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(interval.BenchError, match="SIGNOFF_NETLIST"):
         interval.write_deck(tmp_path, "x", 27.0, 1.8)
+
+
+def test_primed_launches_are_a_frame_apart():
+    launches = interval.launches_ns(2)
+    assert len(launches) == 3
+    assert np.diff(launches) == pytest.approx([interval.FRAME_CYCLES * 8.0] * 2)
+    assert interval.launches_ns(0) == [interval.LAUNCH_CYCLE * 8.0 + interval.LAUNCH_DELAY_NS]
+
+
+def test_primed_line_is_reset_at_the_logic_cycles():
+    start, reset = interval.source_waves(1.8, 2)
+    launches = interval.launches_ns(2)
+    fall = launches[0] + interval.RESET_CYCLE * 8.0
+    assert f"{fall:.4f}n 1.8 {fall + interval.EDGE_NS:.4f}n 0" in start
+    assert f"{fall:.4f}n 0 {fall + interval.EDGE_NS:.4f}n 1.8" in reset
+    levels = [float(word) for word in start.split()[1::2]]
+    rises = sum(1 for low, high in zip(levels, levels[1:]) if high > low)
+    assert rises == len(launches)
+
+
+def test_priming_frames_run_coarse_and_the_measured_one_fine(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    deck = interval.write_deck(tmp_path, "x", 27.0, 1.8, primes=2).read_text()
+    launch = interval.launches_ns(2)[-1]
+    lines = deck.splitlines()
+    step = interval.BENCH_STEP
+    coarse = lines.index(f"option {step.coarse}")
+    fine = lines.index(f"option {step.fine}")
+    assert coarse < lines.index(f"stop when time > {launch - step.fine_before_ns:g}n") < fine
+    assert fine < lines.index(f"stop when time > {launch:g}n")
+    assert f".tran 100p {launch + interval.WINDOW_NS:g}n 0 {step.max_step}" in deck
+
+
+def test_unprimed_run_is_fine_throughout(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    deck = interval.write_deck(tmp_path, "x", 27.0, 1.8).read_text()
+    assert f"option {interval.BENCH_STEP.coarse}" not in deck
+
+
+@pytest.mark.parametrize("text, error", [
+    ("module m #(parameter int K_EDGE = 0) ();", "0 PRIME_FRAMES"),
+    ("parameter int PRIME_FRAMES = 2,\nparameter int PRIME_FRAMES = 3", "2 PRIME_FRAMES"),
+    ("parameter int PRIME_FRAMES = -1", "not a count"),
+])
+def test_priming_frames_come_from_the_rtl(tmp_path, monkeypatch, text, error):
+    rtl = tmp_path / "tsense_ctrl.sv"
+    rtl.write_text(text)
+    monkeypatch.setattr(interval, "RTL", rtl)
+    with pytest.raises(interval.BenchError, match=error):
+        interval.prime_frames()
+
+
+def test_priming_frames_of_the_logic():
+    assert interval.prime_frames() == 2

@@ -81,6 +81,8 @@ def test_logic_bench_clean(tmp_path):
     detail = figures((tmp_path / "logic_tb.log").read_text())
     assert detail["conversions"] > 2000
     assert detail["overflows"] > 100
+    for case in ["primes", "first_valids", "held_reads", "short_enables", "primes_cut"]:
+        assert detail[case] > 0, case
     assert figures((tmp_path / "reset_tb.log").read_text())["samples"] > 1000
 
 
@@ -115,6 +117,10 @@ def test_logic_bench_catches_planted_fault(tmp_path):
     assert figures(done.stdout)["failures"] > 0
 
 
+def cubic_from(params, name, temp):
+    return sum(params[f"{name}_c{power}"] * temp ** power for power in range(4))
+
+
 @pytest.mark.parametrize("temp", [-20, 27.5, 100])
 def test_model_codes_track_interval(tmp_path, temp):
     done = run_model_codes(tmp_path, CASES / "logic_even.params", temp)
@@ -124,10 +130,51 @@ def test_model_codes_track_interval(tmp_path, temp):
     found = [re.fullmatch(r"model temp=(\S+) frame=(\d+) code=(\d+) ovf=([01]) tm_ns=(\S+)", line)
              for line in lines[:-2]]
     assert len(found) == 2 and all(found)
+    assert [int(match[2]) for match in found] == [1, 2]
+
+    # frame 1 follows the priming frames, so it takes the later-conversion delay
+    lines = (CASES / "logic_even.params").read_text().splitlines()
+    params = {name: float(value) for name, value in (line.split() for line in lines if line.strip() and line[0] != "#")}
+    later_tm_ns = cubic_from(params, "delay", temp) - cubic_from(params, "lag", temp)
     for match in found:
         tm_ns = float(match[5])
         assert match[4] == "0"
         assert int(match[3]) == int(tm_ns // (8 / 6))
+        assert tm_ns == pytest.approx(later_tm_ns, abs=1e-5)
+
+
+# Faults in the priming and the result hold, each planted in a copy of the RTL. A short lag
+# sweep keeps the runs quick, and the unchanged RTL must pass the same run.
+PRIMING_FAULTS = {
+    "none": ("", ""),
+    "valid in priming frames": ("else valid <= load & report;", "else valid <= load;"),
+    "code cleared with en": ("always_ff @(posedge output_clock or negedge rst_n)\n    if (!rst_n) begin",
+                             "always_ff @(posedge output_clock or negedge run)\n    if (!run) begin"),
+    "code loaded as en stops the frame": ("assign load = count == 8'(LOAD) && run_next;",
+                                          "assign load = count == 8'(LOAD);"),
+}
+
+
+@pytest.mark.parametrize("fault", list(PRIMING_FAULTS))
+def test_logic_bench_catches_priming_faults(tmp_path, fault):
+    old, new = PRIMING_FAULTS[fault]
+    rtl = (ROOT / "rtl" / "tsense_ctrl.sv").read_text()
+    assert old in rtl
+    (tmp_path / "tsense_ctrl.sv").write_text(rtl.replace(old, new) if old else rtl)
+    binary = tmp_path / "logic_tb.vvp"
+    sources = [ROOT / "rtl" / "clock_cells.sv", tmp_path / "tsense_ctrl.sv", ROOT / "model" / "tsense_model.sv",
+               ROOT / "tb" / "logic_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(binary), *map(str, sources)], check=True,
+                   capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={CASES / 'logic_even.params'}", "+steps=3"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    found = figures(done.stdout)
+    assert found["unknowns"] == 0
+    if fault == "none":
+        assert found["failures"] == 0, done.stdout[-2000:]
+    else:
+        assert found["failures"] > 0
 
 
 def test_model_codes_refuse_missing_params(tmp_path):

@@ -61,11 +61,26 @@ def test_main_reads_the_netlist_once_and_passes_it_down(monkeypatch, tmp_path, c
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     seen = []
 
-    def run(folder, name, temp, vdd, edge_k, given=None):
-        seen.append(given)
+    def run(folder, name, temp, vdd, edge_k, given=None, primes=0):
+        seen.append((given, primes))
         return results([(4.0, 4.0)] * 5)[TEMPS.index(temp)]
 
     monkeypatch.setattr(interval, "run", run)
     tdl.main()
-    assert seen == [netlist] * len(TEMPS)
+    assert seen == [(netlist, interval.prime_frames())] * len(TEMPS)
     assert "core netlist: extracted" in capsys.readouterr().out
+
+
+def test_every_run_measures_a_reported_conversion(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(Path(__file__).parent / "cases" / "lockload_extracted.spice"))
+    monkeypatch.setattr(interval, "prime_frames", lambda: 3)
+    seen = []
+
+    def run(folder, name, temp, vdd, edge_k, given=None, primes=0):
+        seen.append(primes)
+        return results([(4.0, 4.0)] * 5)[TEMPS.index(temp)]
+
+    monkeypatch.setattr(interval, "run", run)
+    tdl.main()
+    assert seen == [3] * len(TEMPS)

@@ -46,6 +46,7 @@ def tdl_rows(top):
     if not runs:
         raise MeasureError(f"{top}: no tdl runs")
     edge_k = interval.capture_edge()
+    primes = interval.prime_frames()
     rows = []
     for run in runs:
         corner, rest = split_run(run.name)
@@ -57,7 +58,7 @@ def tdl_rows(top):
                 rawfile = run / f"tdl_{temp:+.0f}.raw"
                 if not rawfile.is_file():
                     raise MeasureError(f"{rawfile.name}: missing (the run failed or STOP never rose)")
-                results.append(interval.measure(rawfile, temp, vdd, edge_k))
+                results.append(interval.measure(rawfile, temp, vdd, edge_k, primes))
             rows.append((corner, sample, results, tdl.figures(results)))
         except (raw.RawError, MeasureError, interval.BenchError) as error:
             rows.append((corner, sample, None, str(error)))

@@ -20,13 +20,31 @@ LAUNCH_CYCLE = 40
 LAUNCH_DELAY_NS = 0.6
 WINDOW_NS = 1950.0
 
-# A primed run launches the line once in cycle 10 and resets it from cycle 243, as the logic does,
-# and measures the launch of the next frame: vbn then carries the first conversion's kick.
+# A primed run launches the line in cycle 10 and in every following frame, resets it from cycle 243
+# as the logic does, and measures the launch after the priming frames: vbn then carries the kicks
+# of the conversions before it, as in every reported conversion.
 PRIME_CYCLE = 10
 FRAME_CYCLES = 248
 RESET_CYCLE = 243
 RESET_RELEASE_NS = 40.0
 EDGE_NS = 0.1
+
+
+
+@dataclass(frozen=True)
+class Step:
+    """Time step settings: the priming frames run at the coarse tolerance up to fine_before_ns ahead of
+    the measured launch, and the rest at the fine one."""
+    max_step: str
+    coarse: str
+    fine: str
+    fine_before_ns: float
+
+
+# The priming frames run at a loose tolerance, and the measured frame from 600 ns before its launch at
+# ngspice's default. The prime_check bench compares this with fine steps throughout.
+BENCH_STEP = Step(max_step="1n", coarse="reltol=1e-2", fine="reltol=1e-3", fine_before_ns=600.0)
+FINE_STEP = Step(max_step="100p", coarse="reltol=1e-3", fine="reltol=1e-3", fine_before_ns=0.0)
 
 # ring edge order from p0 rising: (wire, edge)
 RING_EDGES = [("p0_s", "rise"), ("p1_s", "fall"), ("p2_s", "rise"),
@@ -53,14 +71,27 @@ class Interval:
         return self.delay_ns - self.lag_ns
 
 
-def capture_edge():
-    """Register A's ring edge, read from the RTL so the bench judges the edge the logic uses."""
+def rtl_parameter(name):
+    """An integer parameter of the conversion logic, read from the RTL so the benches follow the logic."""
     if not RTL.is_file():
-        raise BenchError(f"{RTL}: missing, so register A's ring edge is unknown")
-    found = re.search(r"parameter\s+int\s+K_EDGE\s*=\s*(-?\d+)", RTL.read_text())
-    if not found:
-        raise BenchError(f"{RTL}: no K_EDGE parameter")
-    return int(found.group(1))
+        raise BenchError(f"{RTL}: missing, so {name} is unknown")
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)", RTL.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{RTL}: {len(found)} {name} parameters, not one")
+    return int(found[0])
+
+
+def capture_edge():
+    """Register A's ring edge."""
+    return rtl_parameter("K_EDGE")
+
+
+def prime_frames():
+    """Frames the logic converts without reporting after reset or enable."""
+    frames = rtl_parameter("PRIME_FRAMES")
+    if frames < 0:
+        raise BenchError(f"{RTL}: PRIME_FRAMES is {frames}, not a count")
+    return frames
 
 
 def core_source(netlist_text):
@@ -86,38 +117,40 @@ def signoff_file(variable):
     return Path(value)
 
 
-def launches_ns(primed=False):
-    """Launch times at START's source: the measured launch last."""
-    if not primed:
+def launches_ns(primes=0):
+    """Launch times at START's source, one a frame: the measured launch last."""
+    if primes == 0:
         return [LAUNCH_CYCLE * REF_PERIOD_NS + LAUNCH_DELAY_NS]
     first = PRIME_CYCLE * REF_PERIOD_NS + LAUNCH_DELAY_NS
-    return [first, first + FRAME_CYCLES * REF_PERIOD_NS]
+    return [first + frame * FRAME_CYCLES * REF_PERIOD_NS for frame in range(primes + 1)]
 
 
-def source_waves(vdd, primed=False):
+def source_waves(vdd, primes=0):
     """PWL points of START and of the line reset."""
     def points(pairs):
         return " ".join(f"{time:.4f}n {level:g}" for time, level in pairs)
 
-    launches = launches_ns(primed)
+    launches = launches_ns(primes)
     start = [(0.0, 0.0), (launches[0], 0.0), (launches[0] + EDGE_NS, vdd)]
     reset = [(0.0, vdd), (RESET_RELEASE_NS, vdd), (RESET_RELEASE_NS + EDGE_NS, 0.0)]
-    if primed:
-        fall = launches[0] + RESET_CYCLE * REF_PERIOD_NS
-        start += [(fall, vdd), (fall + EDGE_NS, 0.0), (launches[1], 0.0), (launches[1] + EDGE_NS, vdd)]
-        reset += [(fall, 0.0), (fall + EDGE_NS, vdd), (launches[1], vdd), (launches[1] + EDGE_NS, 0.0)]
+    for launch, following in zip(launches, launches[1:]):
+        fall = launch + RESET_CYCLE * REF_PERIOD_NS
+        start += [(fall, vdd), (fall + EDGE_NS, 0.0), (following, 0.0), (following + EDGE_NS, vdd)]
+        reset += [(fall, 0.0), (fall + EDGE_NS, vdd), (following, vdd), (following + EDGE_NS, 0.0)]
     return points(start), points(reset)
 
 
-def write_deck(folder, name, temp, vdd, netlist=None, primed=False):
+def write_deck(folder, name, temp, vdd, netlist=None, primes=0, step=BENCH_STEP):
     header = signoff_file("SIGNOFF_HEADER")
     netlist = netlist or signoff_file("SIGNOFF_NETLIST")
-    launch_ns = launches_ns(primed)[-1]
-    start, reset = source_waves(vdd, primed)
+    launch_ns = launches_ns(primes)[-1]
+    start, reset = source_waves(vdd, primes)
     values = {
         "HEADER": str(header), "NETLIST": str(netlist), "ROOT": str(ROOT),
         "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "START": start, "RESET": reset,
-        "ARM": f"{launch_ns:g}n", "TSTOP": f"{launch_ns + WINDOW_NS:g}n",
+        "ARM": f"{launch_ns:g}n", "TSTOP": f"{launch_ns + WINDOW_NS:g}n", "MAXSTEP": step.max_step,
+        "FINEAT": f"{max(launch_ns - step.fine_before_ns, 0.0):g}n",
+        "COARSE": step.coarse if primes else step.fine, "FINE": step.fine,
         "STOPLEVEL": f"{0.8 * vdd:g}", "RAW": f"{name}.raw",
     }
     text = TEMPLATE.read_text()
@@ -142,15 +175,15 @@ def run_deck(deck):
     return log
 
 
-def simulate(folder, name, temp, vdd, netlist=None, primed=False):
+def simulate(folder, name, temp, vdd, netlist=None, primes=0, step=BENCH_STEP):
     """Run one transient; fail loudly on any ngspice error."""
-    run_deck(write_deck(folder, name, temp, vdd, netlist, primed))
+    run_deck(write_deck(folder, name, temp, vdd, netlist, primes, step))
     return Path(folder) / f"{name}.raw"
 
 
-def measure(rawfile, temp, vdd, edge_k, primed=False):
+def measure(rawfile, temp, vdd, edge_k, primes=0):
     try:
-        return measure_waves(raw.load(rawfile, SAVED), temp, vdd, edge_k, primed)
+        return measure_waves(raw.load(rawfile, SAVED), temp, vdd, edge_k, primes)
     except BenchError as error:
         raise BenchError(f"{rawfile}: {error}") from error
 
@@ -170,7 +203,7 @@ def conversion_delays(ref_pin, stops, launches):
     return found
 
 
-def measure_waves(waves, temp, vdd, edge_k, primed=False):
+def measure_waves(waves, temp, vdd, edge_k, primes=0):
     time_ns = waves["time"] * 1e9
     half = vdd / 2
 
@@ -181,7 +214,7 @@ def measure_waves(waves, temp, vdd, edge_k, primed=False):
     stops = cross("stop_s")
     if stops.size == 0:
         raise BenchError("STOP never rose")
-    conversions = conversion_delays(ref_pin, stops, launches_ns(primed))
+    conversions = conversion_delays(ref_pin, stops, launches_ns(primes))
     delay, stop = conversions[-1]
 
     # lag over the ring cycles before STOP
@@ -201,9 +234,9 @@ def measure_waves(waves, temp, vdd, edge_k, primed=False):
         after = [edges.since_latest(capture, clock) for capture in captures]
     except edges.LagError as error:
         raise BenchError(str(error)) from error
-    first = conversions[0][0] if primed else None
+    first = conversions[0][0] if primes else None
     return Interval(temp, vdd, float(delay), lag, (min(after), max(after)), stop, first)
 
 
-def run(folder, name, temp, vdd, edge_k, netlist=None, primed=False):
-    return measure(simulate(folder, name, temp, vdd, netlist, primed), temp, vdd, edge_k, primed)
+def run(folder, name, temp, vdd, edge_k, netlist=None, primes=0, step=BENCH_STEP):
+    return measure(simulate(folder, name, temp, vdd, netlist, primes, step), temp, vdd, edge_k, primes)

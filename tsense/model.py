@@ -174,10 +174,10 @@ def run_folder(folder, name):
     return path
 
 
-def block_run(folder, temp, vdd, netlist, edge_k):
+def block_run(folder, temp, vdd, netlist, edge_k, primes):
     name = f"tdl_{temp:+.0f}"
-    rawfile = interval.simulate(run_folder(folder, name), name, temp, vdd, netlist, primed=True)
-    result = interval.measure(rawfile, temp, vdd, edge_k, primed=True)
+    rawfile = interval.simulate(run_folder(folder, name), name, temp, vdd, netlist, primes)
+    result = interval.measure(rawfile, temp, vdd, edge_k, primes)
     waves = raw.load(rawfile, interval.SAVED)
     try:
         widths = ring_widths(waves, result.stop_ns, vdd)
@@ -306,6 +306,13 @@ def code_error_lsb(pairs):
     return max(abs(model.code - transistor.code) for transistor, model in pairs)
 
 
+def interval_error_lsb(pairs):
+    """Largest distance of the model's Tm from the transistors' Tm of the same frame, before quantisation."""
+    if not pairs:
+        raise MeasureError("no conversion to compare")
+    return max(abs(model.tm_ns - transistor.tm_ns) for transistor, model in pairs) / LSB_NS
+
+
 def table_lines(pairs):
     lines = [f"{'temp C':>7} {'frame':>5} {'transistor':>10} {'model':>6} {'diff':>5} {'Tm/LSB transistor':>18} {'Tm/LSB model':>12}"]
     for transistor, model in pairs:
@@ -348,11 +355,12 @@ def bench():
     program = build_model(folder)
 
     # The whole-sensor runs go first, since they are the longest, and the primed block runs
-    # (line plus ring, the first conversion and the next frame's) fill in beside them.
+    # (line plus ring, the first conversion and the reported one after the priming frames) fill in beside them.
     edge_k = interval.capture_edge()
+    primes = max(interval.prime_frames(), 1)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         sensor_jobs = [pool.submit(sensor_run, folder, temp, vdd, header, netlist) for temp in CHECK_C]
-        block_jobs = [pool.submit(block_run, folder, temp, vdd, netlist, edge_k) for temp in FIT_C]
+        block_jobs = [pool.submit(block_run, folder, temp, vdd, netlist, edge_k, primes) for temp in FIT_C]
         results = [job.result() for job in block_jobs]
         runs = [job.result() for job in sensor_jobs]
     report_block_runs(results)
@@ -386,6 +394,7 @@ def bench():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the runs: {used.ru_utime + used.ru_stime:.0f} s")
     measure.print_figures(linearity([r for r, _ in results]))
+    print(f"tm_err_lsb = {interval_error_lsb(pairs):.6g}")
     print(f"code_err_lsb = {code_error_lsb(pairs):.6g}")
 
 
@@ -396,7 +405,7 @@ def table(top):
         raise MeasureError(f"{top}: no model bench runs")
     for path in runs:
         pairs = read_comparison(path)
-        print(f"corner {path.parent.name}: code_err_lsb {code_error_lsb(pairs)}")
+        print(f"corner {path.parent.name}: code_err_lsb {code_error_lsb(pairs)}, tm_err_lsb {interval_error_lsb(pairs):.3f}")
         print("\n".join(table_lines(pairs)))
 
 

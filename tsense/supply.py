@@ -1,4 +1,4 @@
-"""supply bench: movement of the interval from 1.78 to 1.82 V at 27 C, in degrees of the trimmed slope."""
+"""supply bench: movement of a reported conversion's interval from 1.78 to 1.82 V at 27 C, in degrees of the trimmed slope."""
 
 import os
 import sys
@@ -13,6 +13,7 @@ ROOM_C = 27.0
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     edge_k = interval.capture_edge()
+    primes = interval.prime_frames()
     cold, hot = measure.TRIM_C
     runs = {
         "cold": (cold, NOMINAL_V), "hot": (hot, NOMINAL_V),
@@ -20,7 +21,7 @@ def main():
     }
     tm = {}
     for name, (temp, vdd) in runs.items():
-        result = interval.run(folder, f"supply_{name}", temp, vdd, edge_k)
+        result = interval.run(folder, f"supply_{name}", temp, vdd, edge_k, primes=primes)
         tm[name] = result.interval_ns
         print(f"run {name}: {temp:+.0f} C, {vdd:.2f} V, Tm {result.interval_ns:.3f} ns")
     slope = (tm["hot"] - tm["cold"]) / (hot - cold)

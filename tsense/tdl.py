@@ -1,4 +1,4 @@
-"""tdl bench: the interval at five temperatures, and the linearity figures taken from it."""
+"""tdl bench: the interval of a reported conversion at five temperatures, and the linearity figures taken from it."""
 
 import os
 import sys
@@ -32,15 +32,18 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     edge_k = interval.capture_edge()
+    primes = interval.prime_frames()
     netlist = interval.signoff_file("SIGNOFF_NETLIST")
     source = interval.core_source(netlist.read_text())
     if interval.core_is_drawn() and source != "extracted":
         raise interval.BenchError("core is drawn, but the netlist holds its schematic")
     print(f"core netlist: {source}")
+    print(f"priming frames: {primes}")
     results = []
     for temp in TEMPS:
-        result = interval.run(folder, f"tdl_{temp:+.0f}", temp, vdd, edge_k, netlist)
-        print(f"run {temp:+.0f} C: D {result.delay_ns:.3f} ns, L {result.lag_ns:.3f} ns, "
+        result = interval.run(folder, f"tdl_{temp:+.0f}", temp, vdd, edge_k, netlist, primes)
+        first = "" if result.first_delay_ns is None else f" (first conversion {result.first_delay_ns:.3f} ns)"
+        print(f"run {temp:+.0f} C: D {result.delay_ns:.3f} ns{first}, L {result.lag_ns:.3f} ns, "
               f"Tm {result.interval_ns:.3f} ns, A after REF {result.capture_ns[0]:.3f}..{result.capture_ns[1]:.3f} ns")
         results.append(result)
     measure.print_figures(figures(results))

@@ -118,6 +118,35 @@ The degeneration resistors make the line follow the resistor corner, so the cros
 
 Both miss the line's own 0.7% by a little, and both stay inside the specification's 1% and 2 C.
 
+## Primed runs
+
+Every conversion kicks `vbn` through the starving devices' gate charge. The line reset at cycle 243
+cuts the last odd stage while it still discharges, 40 ns before the next launch, and the ladder keeps
+about 6% of a kick into the frame after next. So the tdl, supply and model benches launch the line in
+cycle 10 and in the two frames after it, reset it at the logic's cycles, and measure the third launch,
+which is the first conversion the logic reports. The line's fired state at an operating point is no
+substitute, because it carries no cut current.
+
+Two priming frames at the fine step would triple the benches' CPU, so the priming frames run at
+`reltol=1e-2` up to 600 ns before the measured launch, and the rest at ngspice's default tolerance,
+with a 1 ns step limit throughout (tsense/interval.py, `BENCH_STEP`; the attempts are in the design
+failures, section "Reported conversions"). The prime_check bench runs each temperature twice, at those
+steps and at fine steps throughout (100 ps limit, default tolerance), and prints the difference of the
+reported Tm. Its run, `signoff sim signoff/nelta_ilo.toml prime_check --corner tt,ss,ff` on the blocks
+of commit 9768ff7 (nominal, extracted core):
+
+| corner | -20 C | 0 C | 45 C | 90 C | 100 C | nl_pct fine / bench |
+|---|---|---|---|---|---|---|
+| tt | -0.105 | -0.043 | +0.008 | -0.073 | -0.022 | 0.333 / 0.320 |
+| ss | -0.277 | -0.171 | +0.031 | -0.005 | -0.007 | 0.088 / 0.084 |
+| ff | -0.013 | -0.134 | -0.033 | -0.139 | -0.005 | 0.313 / 0.360 |
+
+The differences are in LSB (bench minus fine), all within the 0.3 LSB that the priming step may
+move a reported conversion. A primed transient took 67 to 80 s at the bench's steps and 121 to
+149 s at fine steps, three at a time with other work on the machine. In the fine runs the reported conversion's D is
+longer than the first conversion's by 6.8 to 10.8 ns at tt, 15.1 to 28.7 ns at ss and 2.9 to 5.1 ns
+at ff, the largest at -20 C at tt and ss and at 100 C at ff.
+
 ## Crossings
 
 `make crossings` runs tdl, lock and startup once at the crossings of the specification's ranges (benches/crossings.toml, which adds three corners to the sensor's configuration; ss is slow and cold itself). The tdl figures of its run on commit c3e04b7's blocks (the line schematic, the oscillator core extracted):

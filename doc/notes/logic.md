@@ -9,7 +9,7 @@
 | 0 | `start` rises at the reference edge where `count` becomes 0 (the launch edge) |
 | 0 to 239 | stop window: the first rising edge of `stop` clocks the sampler and sets `seen` |
 | 240 to 242 | `seen` passes a two-flop synchroniser into the reference domain |
-| 243 | `start` falls and `lrst` rises, `code`, `ovf` and `valid` are loaded and `valid` is high for this cycle |
+| 243 | `start` falls and `lrst` rises; in a reported frame `code` and `ovf` are loaded and `valid` is high for this cycle |
 | 247 | last line reset cycle, and `lrst` falls at the next edge (the next launch) |
 
 The sampler is read at the edge that starts cycle 243, which is at least 24 ns after a stop at the very end of the window. A stop that the line can really produce (Tm at most 1.90 us plus the lag) arrives by cycle 238, so in practice the margin is 32 ns or more. `lrst` is the inverse of `start`, so the line is reset from cycle 243 to 247 and whenever the logic is held. `seen` is cleared by `lrst`, which is why a late stop during the line reset is ignored.
@@ -25,13 +25,15 @@ The sampler is read at the edge that starts cycle 243, which is at least 24 ns a
 | `stop` | in | delay line output after the output inverter and its boundary buffer |
 | `start` | out | launch into the delay line |
 | `lrst` | out | delay line reset |
-| `code[10:0]` | out | result, held for the whole frame |
-| `valid` | out | one-cycle strobe in cycle 243 |
+| `code[10:0]` | out | result of the last reported frame, held until the next one or `rst_n` |
+| `valid` | out | one-cycle strobe in cycle 243 of a reported frame |
 | `ovf` | out | no stop was seen in the window (`code` is then 0) |
 
 ### Reset and enable
 
-`rst_n` and `en` go through one two-flop synchroniser whose output `run` asynchronously resets every register of the reference domain. While `run` is low the logic holds `start` low and `lrst` high, so an edge already travelling in the line is cleared, and `code`, `valid` and `ovf` are 0. The counter is reset to 243, so after release (or after `en` rises) the frame resumes at the line reset. That gives five cycles of `lrst` before the first launch, and the first `valid` comes only after a whole frame has been measured. Dropping `en` takes effect two cycles later. A frame that completes in those two cycles is still reported, and correctly.
+`rst_n` and `en` go through one two-flop synchroniser whose output `run` asynchronously resets every register of the reference domain except `code` and `ovf`. While `run` is low the logic holds `start` low and `lrst` high, so an edge already travelling in the line is cleared, and `valid` is 0. The counter is reset to 243, so after release (or after `en` rises) the frame resumes at the line reset, which gives five cycles of `lrst` before the first launch. Dropping `en` takes effect two cycles later. A frame that completes in those two cycles is still reported, and correctly. The logic looks at the synchroniser's first flop as well, so an `en` that falls on the edge before cycle 243 stops `start` and the load together and never leaves a runt `valid` or a code loaded without one.
+
+Every conversion kicks the line's bias `vbn`, and the ladder needs more than a frame to forget it, so a conversion that follows a settled line reads short (at ss and -20 C the first five frames read 1162.2, 1181.9, 1183.05, 1183.12 and 1183.12 LSB in the scratch run of the design failures, section "Model"). The first `PRIME_FRAMES` frames after `run` rises (2 by default) are therefore converted but not reported: the counter `primed` counts them behind its own clock gate, and only a frame after them loads `code` and `ovf` and raises `valid`. The first `valid` comes on the 746th reference edge after the release, 5.97 us. `code` and `ovf` are cleared by `rst_n` alone, so an MCU that drops `en` on `valid` still reads the result a frame later, and while the logic primes it reads the last reported one.
 
 ### Coarse and fine code
 
@@ -54,16 +56,17 @@ Register A copies `count` on ring edge `K_EDGE`, and register B copies A on edge
 
 ### Clocking and power
 
-The output registers (`code`, `ovf`) change once a frame and sit behind a kit `sky130_fd_sc_hd__dlclkp_1` that is enabled in cycle 242. rtl/clock_cells.sv holds that gate and a single `sky130_fd_sc_hd__clkinv_2` for the ring register that runs on the inverted wire. Without it yosys gives every falling-edge flop its own inverter, since the kit has no plain falling-edge flop. Both modules fall back to behavioural code when `SYNTHESIS` is not defined.
+The output registers (`code`, `ovf`) change once a reported frame and sit behind a kit `sky130_fd_sc_hd__dlclkp_1` that is enabled in cycle 242 of a reported frame, and the priming counter has a gate of its own. rtl/clock_cells.sv holds that gate and a single `sky130_fd_sc_hd__clkinv_2` for the ring register that runs on the inverted wire. Without it yosys gives every falling-edge flop its own inverter, since the kit has no plain falling-edge flop. Both modules fall back to behavioural code when `SYNTHESIS` is not defined.
 
 | clock | flops | activity |
 |---|---|---|
 | `ref_clk` | 14 (run 2, count 8, start, seen synchroniser 2, valid) and the clock gate | every cycle |
 | ring phase wire | 16 (A and B) | every cycle |
-| gated `ref_clk` | 12 (`code`, `ovf`) | once a frame |
+| gated `ref_clk` | 12 (`code`, `ovf`) | once a reported frame |
+| gated `ref_clk` | 2 (`primed`) | once in each of the first two frames |
 | `stop` | 20 (`seen`, sampler 19) | once a frame |
 
-That makes 62 flops, 30 of them clocked every cycle. A, B and the sampler each need the whole 8-bit count, which is where most of the flops go.
+That makes 64 flops, 30 of them clocked every cycle. A, B and the sampler each need the whole 8-bit count, which is where most of the flops go.
 
 ## Build
 

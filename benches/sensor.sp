@@ -20,12 +20,27 @@ rrst_n rst_n_src rst_n_a 100
 ven en_src 0 {vdd}
 ren en_src en_a 100
 
+* The first launch follows the release at 72 ns and a frame takes 1984 ns. After the two priming
+* frames, the reported frames launch at 4040 and 6024 ns and strobe valid at 5984 and 7968 ns.
+* The run ends one cycle after the second valid.
 .save i(vdd) v(refin) v(start_d) v(stop_s) v(p0_s) v(valid) v(ovf) v(code_0) v(code_1) v(code_2) v(code_3)
 + v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9) v(code_10)
-.tran 100p 4.06u
+.tran 100p 7976n 0 1n
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit. Leave it there: set xtrtol=7 runs twice as fast
+* but reads Tm 0.5 ns (0.4 LSB) longer at tt and -20 C.
+
+* priming frames
+option reltol=1e-2
+stop when time > 3440n
 run
+delete all
+
+* both reported frames, from 600 ns before the first one's launch
+option reltol=1e-3
+resume
+
 rusage time
 write sensor.raw i(vdd) v(refin) v(start_d) v(stop_s) v(p0_s) v(valid) v(ovf) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9) v(code_10)
 .endc

@@ -3,7 +3,7 @@ Design review
 
 Each finding below comes from concrete cases worked through the plan on paper, before any design
 work: its failing case, its severity, the fix that went into the design, and the test or run that now
-covers it. Findings 9 to 11 come from a second reading of the plan and the specification, and R12 to R16 from a reading of the first cut's circuits and figures. A run named here is a bench of ``signoff/nelta_ilo.toml``.
+covers it. Findings 9 to 11 come from a second reading of the plan and the specification, R12 to R16 from a reading of the first cut's circuits and figures, and R17 to R20 from a reading of the circuits, waveforms and figures after every row was built. A run named here is a bench of ``signoff/nelta_ilo.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,18 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - IBIAS is the MCU's resistor-referred current (1.20 V across a res_high_po) and every gate
        voltage is a copy of it in a res_high_po, so the line's V_BN and vinjn are resistor ratios.
-     - tdl at tt (``span_ns``, ``res_c_per_lsb``). tdl at ss and ff once with ``signoff sim``
-       (``--samples 0``): span -409 and -255 ns, 0.29 and 0.47 C/LSB. The crossing run is not done
-       yet and is listed in ``signoff/pending``.
+     - tdl at tt, ss and ff in every sign-off run (``span_ns``, row resolution on ``res_c_per_lsb``,
+       on reported conversions), and the tdl runs of ``make crossings`` at the resistor-against-MOS
+       crossings (doc/notes/dline.md, "Crossings").
    * - R2
      - Plain mirrors move the line's current by about 0.4% for 1.78 to 1.82 V, which the starving
        device multiplies into about 25 C of code movement.
      - serious
-     - Cascoded PMOS copy and cascoded NMOS leg for idl, starving devices with L of 2 um or more,
-       bench IBIAS with 50 Mohm output resistance.
-     - supply bench (``shift_c``, 0.69 C at tt); bias_supply bench (``idl_change_pct``, 0.016% at
-       tt, own row ``idl_supply``).
+     - No mirror in the line's bias: ``vbn`` is a tap of the resistor ladder that carries IBIAS itself,
+       the starving devices are 20 um long with 100 kohm of degeneration, and the bench IBIAS has
+       50 Mohm of output resistance.
+     - supply bench (row supply_shift, ``shift_c`` on reported conversions at every corner);
+       bias_supply bench (own row vbn_supply, ``vbn_change_pct``).
    * - R3
      - At ss and -20 C a 0.6 ns lag puts register A's clock on top of the counter's change, so the code
        steps by 6 LSB and A can go metastable.
@@ -146,3 +147,45 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
        CI run of commit c3e04b7); the crossings were not run again on this ring.
      - own rows ``capture_early`` and ``capture_late`` over eight seeds at every corner; the
        crossings run (make crossings).
+   * - R17
+     - ss, -20 C: five frames from a settled line read 1162.2, 1181.9, 1183.05, 1183.12 and 1183.12
+       LSB, so a first reported code after one priming frame is 1.2 LSB short of the steady code, and
+       a trim taken in continuous mode is off by about 0.36 C for single conversions.
+     - serious
+     - Two priming frames (``PRIME_FRAMES`` in the RTL) after reset and after every rise of ``en``:
+       they convert but raise no ``valid``. The first reported conversion is the third.
+     - own row wake (bench wake: ``en`` dropped for a frame after a steady run, the first reported Tm
+       against the fifth frame's at every corner and at -20, 27 and 100 C, at most 0.5 LSB): @@WAKE@@
+       The logic bench checks that no ``valid`` comes in a priming frame and that the first one comes
+       746 cycles after the release.
+   * - R18
+     - ss, -20 C: the last odd stage still discharges when the reset cuts it at cycle 243, and that cut
+       current is the kick. A tdl bench launched from the line's fired state at an operating point
+       cuts nothing and reads close to the first conversion, 15 to 29 ns short at ss and 3 to 5 ns at ff.
+     - serious
+     - The tdl, supply and model benches prime in the same transient: two frames launched and reset at
+       the logic's cycles before the measured one, at a loose tolerance up to 600 ns before the
+       measured launch. The sensor deck runs through the logic's own priming frames.
+     - rows nonlinearity, temp_error, resolution, supply_shift, function_typ, function_corners and
+       model_agreement, all on reported conversions; the prime_check bench's recorded run against
+       fine steps at five temperatures and every corner, 0.28 LSB worst (doc/notes/dline.md,
+       "Primed runs"); CI's wall time @@CITIME@@.
+   * - R19
+     - tt, ``en`` low with REF running: the bias, the ring and 14 flops on the ungated reference keep
+       drawing 75 to 100 uW against a 5 uW off budget.
+     - serious
+     - Not built yet: the off state (``aen``, REF gated at the IP's input, the ladder pulled down) is
+       the next issue's work.
+     - none yet; a standby bench is planned with it.
+   * - R20
+     - tt, single conversion: the MCU drops ``en`` on ``valid``, ``code`` and ``ovf`` were cleared two
+       cycles later, and a read 16 ns on gave code 0, about 293 C after trim.
+     - serious
+     - ``code`` and ``ovf`` are loaded only in reported frames, held through ``en`` low and the priming
+       frames, and cleared only by ``rst_n``. ``en`` falling on the cycle before the load stops the
+       launch and the load together, so no runt ``valid`` and no code without one.
+     - logic bench (row logic_bench): ``en`` dropped in the ``valid`` cycle and up to three cycles
+       after, ``code`` read a frame and two frames later, ``en`` pulses shorter than a frame, drops
+       inside the priming frames; the reset test (row logic_reset); the planted fault
+       tests/faults/code_cleared_by_enable.patch, which that row must catch; the wake bench reads
+       ``code`` held through ``en`` low on transistors.

@@ -308,3 +308,16 @@ analysis time with five to eight other runs on the machine.
     throughout. At tt, 0 C Tm moved by -0.057 ns (66 s); with the whole last priming frame fine,
     by -0.05 ns (78 s). The prime_check bench compares the bench's steps with fine steps throughout at
     all five temperatures of every corner (doc/notes/dline.md, "Primed runs").
+53. **Whole-sensor decks at XSPICE's trtol** (benches, wake and sensor). Any XSPICE device makes
+    ngspice lower ``trtol`` from 7 to 1 for the whole circuit, so the whole-sensor decks cost about
+    0.06 s of CPU per simulated ns against 0.025 s for the line-plus-ring deck; about four fifths of
+    that is the lower ``trtol``. In scratch runs of the sensor deck at tt, ``set xtrtol=7`` halved the
+    CPU (140 against 331 to 348 s) but read the reported Tm 0.09, 0.52 and 0.20 ns longer at 27, -20
+    and 100 C, and 7 in the priming frames alone flipped one code at -20 C (937/936 against 937/937).
+    The sensor deck therefore keeps XSPICE's 1. The wake figure is the difference of two frames of one
+    run, so the wake deck runs at 7 throughout, as the line-plus-ring benches do: in
+    ``signoff sim signoff/nelta_ilo.toml wake --corner tt`` it read 0.0146, 0.0095 and 0.0010 LSB at
+    -20, 27 and 100 C in 300 to 306 s, against 0.0007, 0.0077 and 0.0024 LSB in 563 to 582 s at 1.
+    Note that the tdl, supply, model block and prime_check decks have no XSPICE device and run at 7,
+    so their Tm may sit a few tenths of a nanosecond long in the same way. That was not measured on
+    them.

@@ -201,13 +201,24 @@ def test_missing_parameter_file_fails_every_model_row(tmp_path):
 
 
 def test_a_missing_conversion_fails_the_bench(tmp_path, monkeypatch):
-    # the deck runs two frames, so one strobe means a conversion went missing
+    # the deck ends after the first reported frame, so two strobes mean the run went on too long
     monkeypatch.setattr(model.interval, "run_deck", lambda deck: None)
     monkeypatch.setattr(model, "sensor_deck", lambda *args: tmp_path / "sensor_+27.sp")
     monkeypatch.setattr(model.raw, "load", lambda path, names: {})
-    monkeypatch.setattr(model.sensor, "conversions", lambda waves, vdd: [model.sensor.Conversion(72.0, 1129.0, 4.8, 789, 2016.0)])
-    with pytest.raises(model.BenchError, match="1 of 2 conversions"):
+    conversions = [model.sensor.Conversion(4040.0, 5097.0, 4.8, 789, 5984.0),
+                   model.sensor.Conversion(6024.0, 7081.0, 4.8, 789, 7968.0)]
+    monkeypatch.setattr(model.sensor, "reported", lambda waves, vdd, primes: conversions)
+    with pytest.raises(model.BenchError, match="2 of 1 conversions"):
         model.sensor_run(tmp_path, 27.0, 1.8, tmp_path / "h", tmp_path / "n")
+
+
+def test_the_model_sensor_deck_ends_after_the_first_reported_frame(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "VVP", tmp_path / "ctrl.vvp")
+    (tmp_path / "ctrl.vvp").write_text("")
+    deck = model.sensor_deck(tmp_path, "s", 27.0, 1.8, "/h.spice", "/n.spice").read_text()
+    _, end, _ = model.sensor.tolerance_schedule(deck)
+    first_valid = 72.0 + (model.interval.prime_frames() + 1) * model.sensor.FRAME_NS - 40.0
+    assert first_valid < end < first_valid + model.sensor.FRAME_NS
 
 
 def test_linearity_of_later_and_first_conversions():

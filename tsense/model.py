@@ -34,7 +34,8 @@ MODEL_LINE = re.compile(r"model temp=(\S+) frame=(\d+) code=(\d+) ovf=([01]) tm_
 SENSOR_DECK = ROOT / "benches" / "sensor.sp"
 COSIM = ROOT / "rtl" / "cosim.inc"
 VVP = ROOT / "build" / "rtl" / "tsense_ctrl.vvp"
-SENSOR_FRAMES = 2
+# The model bench ends the sensor deck one frame early, after the first reported conversion.
+SENSOR_FRAMES = 1
 
 # Three ngspice runs at once, each in its own folder: the bench comes late in a sign-off run, when
 # most cores are free, and its eight runs would otherwise take about 23 minutes one after another.
@@ -259,6 +260,11 @@ def sensor_deck(folder, name, temp, vdd, header, netlist):
     body = replace_once(body, ".include $ROOT/rtl/cosim.inc\n", cosim, SENSOR_DECK)
     body = body.replace("$ROOT", str(ROOT))
     body = replace_once(body, f"write {sensor.RAWFILE} ", f"write {name}.raw ", SENSOR_DECK)
+    tran = re.findall(r"^\.tran 100p (\d+)n 0 1n$", body, flags=re.M)
+    if len(tran) != 1:
+        raise BenchError(f"{SENSOR_DECK}: expected one '.tran 100p <stop>n 0 1n' line")
+    stop_ns = int(tran[0]) - (sensor.REPORTED - SENSOR_FRAMES) * sensor.FRAME_NS
+    body = replace_once(body, f".tran 100p {tran[0]}n 0 1n\n", f".tran 100p {stop_ns:g}n 0 1n\n", SENSOR_DECK)
 
     title = f"* nelta-ilo model bench: whole sensor at {temp:g} C, {vdd:g} V, logic in d_cosim\n"
     lines = [f".include {header}", f".include {netlist}", f".temp {temp:g}"]
@@ -273,7 +279,7 @@ def sensor_run(folder, temp, vdd, header, netlist):
     interval.run_deck(sensor_deck(folder, name, temp, vdd, header, netlist))
     rawfile = folder / f"{name}.raw"
     try:
-        found = sensor.conversions(raw.load(rawfile, sensor.NODES), vdd)
+        found = sensor.reported(raw.load(rawfile, sensor.NODES), vdd, interval.prime_frames())
     except (raw.RawError, MeasureError) as error:
         raise BenchError(f"{rawfile}: {error}") from error
     if len(found) != SENSOR_FRAMES:
@@ -286,8 +292,8 @@ def sensor_run(folder, temp, vdd, header, netlist):
 def pair(transistor, model):
     """(transistor, model) pairs of the same frame.
 
-    The k-th valid strobe of the transistor run meets the model's frame k, both counted from 1 after
-    reset, so the first frame, launched from a line held in reset since power-up, meets the first.
+    The k-th valid strobe of the transistor run meets the model's frame k, both counted from 1 at the
+    first reported conversion after reset, the one that follows the priming frames.
     """
     by_frame = {reading.frame: reading for reading in model}
     pairs = []

@@ -1,14 +1,15 @@
 """sensor bench: codes of the whole sensor against the interval measured in the same run."""
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tsense import edges, power, raw
-from tsense.measure import LAG_CYCLES, LOCK_SPREAD_NS, LSB_NS, MeasureError, code_error_lsb
+from tsense import edges, interval, power, raw
+from tsense.measure import LAG_CYCLES, LOCK_SPREAD_NS, LSB_NS, REF_PERIOD_NS, MeasureError, code_error_lsb
 
 RAWFILE = "sensor.raw"
 CODE_BITS = 11
@@ -16,6 +17,13 @@ FLAG_LEVEL = 0.5   # code, valid and ovf come back from the logic as 0 or 1 V
 NODES = ["v(refin)", "v(start_d)", "v(stop_s)", "v(p0_s)", "v(valid)", "v(ovf)"] + [
     f"v(code_{bit})" for bit in range(CODE_BITS)
 ]
+REPORTED = 2
+
+# frame timing of the logic, for the decks' stop times
+FRAME_NS = 248 * REF_PERIOD_NS
+VALID_AFTER_LAUNCH_NS = 243 * REF_PERIOD_NS
+RELEASE_CYCLES = 6
+READ_AFTER_VALID_NS = 8.0
 
 
 @dataclass
@@ -31,19 +39,27 @@ class Conversion:
         return self.stop_ns - self.launch_ns - self.lag_ns
 
 
+def rises(waves, node, level):
+    return edges.crossings(waves["time"] * 1e9, waves[f"v({node})"], level, "rise")
+
+
+def code_at(waves, time_ns):
+    """The code outputs at a time, as a number."""
+    at = np.searchsorted(waves["time"] * 1e9, time_ns)
+    if at >= waves["time"].size:
+        raise MeasureError(f"run ends before {time_ns:.1f} ns, where the code is read")
+    bits = [int(waves[f"v(code_{bit})"][at] > FLAG_LEVEL) for bit in range(CODE_BITS)]
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
 def conversions(waves, vdd):
     """Pair each valid strobe with the launch and STOP of the frame it reports."""
-    time = waves["time"] * 1e9
     half = vdd / 2
-
-    def cross(node, edge="rise"):
-        return edges.crossings(time, waves[f"v({node})"], half, edge)
-
-    ref = cross("refin")
-    starts = cross("start_d")
-    stops = cross("stop_s")
-    p0 = cross("p0_s")
-    valids = edges.crossings(time, waves["v(valid)"], FLAG_LEVEL, "rise")
+    ref = rises(waves, "refin", half)
+    starts = rises(waves, "start_d", half)
+    stops = rises(waves, "stop_s", half)
+    p0 = rises(waves, "p0_s", half)
+    valids = rises(waves, "valid", FLAG_LEVEL)
     if valids.size == 0:
         raise MeasureError("no valid strobe")
 
@@ -63,14 +79,38 @@ def conversions(waves, vdd):
             raise MeasureError(f"STOP at {stop[0]:.1f} ns: {error}") from error
 
         # read the outputs a quarter cycle after the strobe
-        at = np.searchsorted(time, valid + 2.0)
-        if at >= time.size:
+        at = np.searchsorted(waves["time"] * 1e9, valid + 2.0)
+        if at >= waves["time"].size:
             raise MeasureError(f"run ends right after the valid at {valid:.1f} ns")
         if waves["v(ovf)"][at] > FLAG_LEVEL:
             raise MeasureError(f"conversion reported at {valid:.1f} ns overflowed")
-        bits = [int(waves[f"v(code_{bit})"][at] > FLAG_LEVEL) for bit in range(CODE_BITS)]
-        code = sum(bit << index for index, bit in enumerate(bits))
-        found.append(Conversion(launch[-1], stop[0], lag, code, valid))
+        found.append(Conversion(launch[-1], stop[0], lag, code_at(waves, valid + 2.0), valid))
+    return found
+
+
+def reported(waves, vdd, primes, since_ns=0.0, until_ns=np.inf, least=1):
+    """The conversions between a release of rst_n or en and until_ns, checked against the priming frames.
+
+    The logic launches every frame, so the first valid after the release must close launch
+    primes + 1, and every later valid the frame after the one before it.
+    """
+    found = [c for c in conversions(waves, vdd) if since_ns < c.valid_ns < until_ns]
+    if len(found) < least:
+        raise MeasureError(f"{len(found)} reported conversion(s) after {since_ns:.1f} ns, the bench needs {least}")
+    starts = rises(waves, "start_d", vdd / 2)
+    first = found[0].valid_ns
+    launched = int(np.count_nonzero((starts > since_ns) & (starts < first)))
+    if launched < primes + 1:
+        raise MeasureError(f"valid at {first:.1f} ns came in launch {launched} after {since_ns:.1f} ns, "
+                           f"a priming frame (PRIME_FRAMES = {primes})")
+    if launched > primes + 1:
+        raise MeasureError(f"{launched} launches after {since_ns:.1f} ns before the first valid at {first:.1f} ns, "
+                           f"so a reported frame strobed no valid (PRIME_FRAMES = {primes})")
+    for before, after in zip(found, found[1:]):
+        between = int(np.count_nonzero((starts > before.valid_ns) & (starts < after.valid_ns)))
+        if between != 1:
+            raise MeasureError(f"{between} launches between the valids at {before.valid_ns:.1f} "
+                               f"and {after.valid_ns:.1f} ns, not one")
     return found
 
 
@@ -81,11 +121,138 @@ def rate_ksps(conversions):
     return 1e6 / float(np.mean(np.diff(strobes)))
 
 
+# deck timing
+
+def launches_after(release_ns, frames):
+    """REF edges of the launches after rst_n or en rises at release_ns, with their valid strobes.
+
+    The first edge after the release enters the synchroniser, and the frame resumes at the line
+    reset, so the first launch comes RELEASE_CYCLES edges later.
+    """
+    first = (np.floor(release_ns / REF_PERIOD_NS) + 1 + RELEASE_CYCLES) * REF_PERIOD_NS
+    return [(first + frame * FRAME_NS, first + frame * FRAME_NS + VALID_AFTER_LAUNCH_NS) for frame in range(frames)]
+
+
+def source_steps(text, source, vdd):
+    """Mid-level crossings of a PWL source in a deck, as (ns, "rise" or "fall")."""
+    found = re.findall(rf"^{source}\s+\S+\s+\S+\s+pwl\s*\(([^)]*)\)", text, flags=re.M | re.I)
+    if len(found) != 1:
+        raise MeasureError(f"the deck has {len(found)} PWL sources {source}, not one")
+    words = found[0].replace("{vdd}", f"{vdd:g}").split()
+    points = [(ns(time), float(level)) for time, level in zip(words[0::2], words[1::2])]
+    steps = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - vdd / 2) * (v1 - vdd / 2) < 0:
+            share = (vdd / 2 - v0) / (v1 - v0)
+            steps.append((t0 + share * (t1 - t0), "rise" if v1 > v0 else "fall"))
+    return steps
+
+
+SCALE = {"f": 1e-6, "p": 1e-3, "n": 1.0, "u": 1e3, "m": 1e6}
+
+
+def ns(value):
+    """A SPICE time such as 3440n or 8.03u, in ns."""
+    found = re.fullmatch(r"([-+0-9.e]+?)([fpnum]?)s?", value.strip().lower())
+    if not found:
+        raise MeasureError(f"{value!r} is not a time")
+    number, suffix = found.groups()
+    return float(number) * (SCALE[suffix] if suffix else 1e9)
+
+
+@dataclass
+class Segment:
+    begin_ns: float
+    end_ns: float
+    options: str
+    xtrtol: str = None
+
+
+def tolerance_schedule(text):
+    """The step limit of a deck's .tran and the options in force over each stretch of its run."""
+    tran = re.findall(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, flags=re.M | re.I)
+    if len(tran) != 1:
+        raise MeasureError("the deck needs one .tran with a start time and a step limit")
+    _, stop, start, max_step = tran[0]
+    if ns(start) != 0:
+        raise MeasureError(".tran must save from 0")
+    end = ns(stop)
+
+    control = re.findall(r"^\.control\s*$(.*?)^\.endc\s*$", text, flags=re.M | re.S | re.I)
+    if len(control) != 1:
+        raise MeasureError("the deck needs one .control block")
+    segments, now, options, until, xtrtol = [], 0.0, None, None, None
+    for line in control[0].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        command = words[0].lower()
+        if command == "option":
+            options = " ".join(words[1:])
+        elif re.fullmatch(r"set\s+xtrtol\s*=\s*\S+", line.strip(), flags=re.I):
+            xtrtol = line.split("=")[1].strip()
+        elif re.fullmatch(r"unset\s+xtrtol", line.strip(), flags=re.I):
+            xtrtol = None
+        elif command == "stop":
+            found = re.fullmatch(r"stop\s+when\s+time\s*>\s*(\S+)", line.strip(), flags=re.I)
+            if not found:
+                raise MeasureError(f"unread stop: {line.strip()}")
+            until = ns(found.group(1))
+        elif command in ("run", "resume"):
+            if options is None:
+                raise MeasureError(f"{command} before any option line")
+            target = end if until is None else until
+            if target <= now:
+                raise MeasureError(f"{command} at {now:g} ns to {target:g} ns goes nowhere")
+            segments.append(Segment(now, target, options, xtrtol))
+            now = target
+        elif command == "delete":
+            until = None
+    if now != end:
+        raise MeasureError(f"the run stops at {now:g} ns, short of the .tran's {end:g} ns")
+    return max_step, end, segments
+
+
+def check_schedule(text, windows, xtrtol=None):
+    """Fail unless the deck runs fine over every window (begin, end in ns) and coarse elsewhere, and
+    its measured frames at the given xtrtol (None: XSPICE's own trtol of 1)."""
+    step = interval.BENCH_STEP
+    max_step, _, segments = tolerance_schedule(text)
+    if max_step != step.max_step:
+        raise MeasureError(f"step limit {max_step}, not the {step.max_step} of tsense.interval.BENCH_STEP")
+
+    # overlapping windows run fine as one
+    merged = []
+    for begin, end in sorted(windows):
+        if merged and begin <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((begin, end))
+    windows = merged
+
+    for segment in segments:
+        inside = any(begin <= segment.begin_ns and segment.end_ns <= end for begin, end in windows)
+        overlap = any(segment.begin_ns < end and begin < segment.end_ns for begin, end in windows)
+        if segment.options == step.fine and not inside:
+            raise MeasureError(f"{segment.begin_ns:g} to {segment.end_ns:g} ns runs fine outside the measured frames")
+        if segment.options == step.coarse and overlap:
+            raise MeasureError(f"{segment.begin_ns:g} to {segment.end_ns:g} ns runs coarse in a measured frame")
+        if segment.options not in (step.fine, step.coarse):
+            raise MeasureError(f"option {segment.options!r} is neither the coarse nor the fine one of tsense.interval.BENCH_STEP")
+        if overlap and segment.xtrtol != xtrtol:
+            raise MeasureError(f"{segment.begin_ns:g} to {segment.end_ns:g} ns runs a measured frame at xtrtol "
+                               f"{segment.xtrtol}, not {xtrtol}")
+
+
+def measured_window(launch_ns, valid_ns):
+    return launch_ns - interval.BENCH_STEP.fine_before_ns, valid_ns + READ_AFTER_VALID_NS
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     waves = raw.load(folder / RAWFILE, NODES)
-    found = conversions(waves, vdd)
+    found = reported(waves, vdd, interval.prime_frames(), least=REPORTED)
     supply = raw.load(folder / RAWFILE, [power.SUPPLY, power.FRAME_MARK])
     for number, conversion in enumerate(found):
         print(f"conversion {number}: code {conversion.code}, Tm {conversion.interval_ns:.3f} ns, "
@@ -100,5 +267,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (raw.RawError, MeasureError, OSError) as error:
+    except (raw.RawError, MeasureError, interval.BenchError, OSError) as error:
         sys.exit(f"sensor: {error}")

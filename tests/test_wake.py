@@ -1,0 +1,156 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from conftest import load_case, square
+from test_sensor import frames_waves
+from tsense import interval, sensor, wake
+from tsense.measure import MeasureError
+
+CASE = load_case("wake_frames.json")
+DECK = interval.ROOT / "benches" / "wake.sp"
+
+
+def wake_waves(case, frames=None):
+    waves = frames_waves(case, frames)
+    time = waves["time"] * 1e9
+    low = square(time, [case["en_fall_ns"]], case["en_rise_ns"] - case["en_fall_ns"], case["vdd"])
+    waves[wake.EN] = case["vdd"] - low
+    return waves
+
+
+def with_reported(flags):
+    return [dict(frame, reported=flag) for frame, flag in zip(CASE["frames"], flags)]
+
+
+def set_code(waves, code, begin_ns, end_ns=np.inf):
+    time = waves["time"] * 1e9
+    inside = (time >= begin_ns) & (time < end_ns)
+    for bit in range(sensor.CODE_BITS):
+        waves[f"v(code_{bit})"][inside] = (code >> bit) & 1
+
+
+# figures
+
+def test_first_report_against_the_fifth_frame():
+    result = wake.wake(wake_waves(CASE), CASE["vdd"], CASE["primes"])
+    assert result.held.code == CASE["held_code"]
+    assert (result.first.code, result.steady.code) == (1129, 1130)
+    assert result.wake_lsb == pytest.approx(CASE["wake_lsb"], abs=2e-3)
+    assert result.wake_us == pytest.approx(CASE["wake_us"], rel=1e-4)
+
+
+def test_en_is_read_at_its_pin():
+    fall, rise = wake.en_steps(wake_waves(CASE), CASE["vdd"])
+    assert (fall, rise) == pytest.approx((CASE["en_fall_ns"], CASE["en_rise_ns"]), abs=0.05)
+
+
+# failures
+
+def test_valid_in_a_priming_frame_after_the_wake_fails():
+    waves = wake_waves(CASE, with_reported([False, False, True, False, True, True, True, True]))
+    with pytest.raises(MeasureError, match="priming frame"):
+        wake.wake(waves, CASE["vdd"], CASE["primes"])
+
+
+def test_valid_while_en_is_low_fails():
+    frames = CASE["frames"][:3] + [dict(CASE["frames"][2], launch_cycle=753)] + CASE["frames"][3:]
+    with pytest.raises(MeasureError, match="en was low"):
+        wake.wake(wake_waves(CASE, frames), CASE["vdd"], CASE["primes"])
+
+
+def test_code_cleared_when_en_falls_fails():
+    waves = wake_waves(CASE)
+    set_code(waves, 0, CASE["en_fall_ns"] + 16.0, CASE["frames"][5]["launch_cycle"] * 8.0 + 1944.0)
+    with pytest.raises(MeasureError, match="code reads 0"):
+        wake.wake(waves, CASE["vdd"], CASE["primes"])
+
+
+def test_code_loaded_in_a_priming_frame_fails():
+    waves = wake_waves(CASE)
+    set_code(waves, 1126, CASE["frames"][4]["launch_cycle"] * 8.0 + 1944.0, CASE["frames"][5]["launch_cycle"] * 8.0 + 1944.0)
+    with pytest.raises(MeasureError, match="code reads 1126"):
+        wake.wake(waves, CASE["vdd"], CASE["primes"])
+
+
+def test_en_that_never_rises_fails():
+    waves = wake_waves(CASE)
+    time = waves["time"] * 1e9
+    waves[wake.EN] = np.where(time > CASE["en_fall_ns"], 0.0, waves[wake.EN])
+    with pytest.raises(MeasureError, match="rise once"):
+        wake.wake(waves, CASE["vdd"], CASE["primes"])
+
+
+def test_run_short_of_the_fifth_frame_fails():
+    waves = wake_waves(CASE, CASE["frames"][:-1])
+    with pytest.raises(MeasureError, match="2 reported conversion"):
+        wake.wake(waves, CASE["vdd"], CASE["primes"])
+
+
+def test_priming_that_reaches_the_fifth_frame_fails():
+    with pytest.raises(MeasureError, match="no reported frame"):
+        wake.wake(wake_waves(CASE), CASE["vdd"], 5)
+
+
+# deck timing and tolerances
+
+def deck_frames(text):
+    primes = interval.prime_frames()
+    release = [time for time, edge in sensor.source_steps(text, "vrst_n", 1.8) if edge == "rise"]
+    steps = sensor.source_steps(text, "ven", 1.8)
+    assert len(release) == 1 and [edge for _, edge in steps] == ["fall", "rise"]
+    before = sensor.launches_after(release[0], primes + 2)
+    after = sensor.launches_after(steps[1][0], wake.STEADY_FRAME + 1)
+    return before, steps, after
+
+
+def test_en_falls_after_the_first_report_for_one_frame():
+    before, ((fall, _), (rise, _)), _ = deck_frames(DECK.read_text())
+    reported, following = before[-2], before[-1]
+    assert reported[1] < fall < following[0]
+    assert rise - fall == pytest.approx(sensor.FRAME_NS)
+    # clear of the REF edges, so the synchroniser sees each step one cycle after it
+    assert 1.0 < fall % 8.0 < 7.0 and 1.0 < rise % 8.0 < 7.0
+
+
+def test_wake_deck_runs_fine_over_the_measured_frames():
+    text = DECK.read_text()
+    _, _, after = deck_frames(text)
+    measured = [after[interval.prime_frames()], after[wake.STEADY_FRAME - 1]]
+    sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in measured], wake.XTRTOL)
+
+
+def test_wake_deck_ends_after_the_fifth_frame():
+    text = DECK.read_text()
+    _, _, after = deck_frames(text)
+    _, end, _ = sensor.tolerance_schedule(text)
+    assert after[wake.STEADY_FRAME - 1][1] + 2.0 < end < after[wake.STEADY_FRAME][1]
+
+
+@pytest.mark.parametrize("name, value", [
+    ("max_step", "2n"), ("coarse", "reltol=2e-2"), ("fine", "reltol=1e-4"), ("fine_before_ns", 300.0),
+])
+def test_wake_deck_follows_the_interval_constants(monkeypatch, name, value):
+    text = DECK.read_text()
+    _, _, after = deck_frames(text)
+    measured = [after[interval.prime_frames()], after[wake.STEADY_FRAME - 1]]
+    monkeypatch.setattr(interval, "BENCH_STEP", dataclasses.replace(interval.BENCH_STEP, **{name: value}))
+    with pytest.raises(MeasureError):
+        sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in measured], wake.XTRTOL)
+
+
+def test_wake_deck_saves_what_the_script_reads():
+    text = DECK.read_text()
+    assert text.count(f"write {wake.RAWFILE} ") == 1
+    written = text.split(f"write {wake.RAWFILE} ")[1].split("\n")[0].split()
+    assert all(node in written for node in wake.NODES)
+
+
+def test_wake_deck_runs_at_its_own_trtol():
+    text = DECK.read_text()
+    _, _, after = deck_frames(text)
+    measured = [after[interval.prime_frames()], after[wake.STEADY_FRAME - 1]]
+    with pytest.raises(MeasureError, match="xtrtol"):
+        sensor.check_schedule(text.replace(f"set xtrtol={wake.XTRTOL}\n", ""),
+                              [sensor.measured_window(*frame) for frame in measured], wake.XTRTOL)

@@ -38,9 +38,9 @@ line, so the count measures Tm = D - L, where L is the ring's lag behind the ref
 | `ibias` | in | bias current, 10 uA, set by 1.20 V across a res_high_po resistor (see IBIAS) |
 | `rst_n` | in | reset, asserted asynchronously and released on the reference |
 | `en` | in | enable, synchronised on the reference |
-| `code[10:0]` | out | result, held for a whole frame |
-| `valid` | out | one-cycle strobe when `code` is loaded |
-| `ovf` | out | no STOP came in the window (`code` is then 0) |
+| `code[10:0]` | out | result of the last reported frame, held until the next one and through `en` low; cleared only by `rst_n` |
+| `valid` | out | one-cycle strobe when `code` is loaded, never in a priming frame |
+| `ovf` | out | no STOP came in the window (`code` is then 0), held as `code` is |
 | `vdd`, `vss` | supply | analog rail, 1.78 to 1.82 V |
 
 Between the analog top and the logic, the boundary is kit cells: clkbuf_4 on the reference, on p0, p1, p2
@@ -52,18 +52,21 @@ The logic runs in frames of 248 reference cycles (1.984 us). `start` rises at th
 the frame counter wraps to 0. The first rising STOP in cycles 0 to 240 clocks the sampler, which takes
 the three ring phases and two ring-clocked copies of the counter. At cycle 243 the REF domain loads
 `code = 6n + f`, where n is the number of ring cycles since the launch and f (0 to 5) the ring state, and
-pulses `valid`. Cycles 243 to 247 reset the line.
+pulses `valid`, unless the frame is a priming frame. Cycles 243 to 247 reset the line.
 
 | cycle | event |
 |---|---|
 | 0 | `start` rises (the launch edge) |
 | 0 to 240 | stop window: a STOP before the reference edge that starts cycle 241 is converted |
-| 243 | `code`, `ovf` loaded, `valid` high for one cycle, `start` falls and the line resets |
+| 243 | in a reported frame `code`, `ovf` loaded and `valid` high for one cycle; `start` falls and the line resets |
 | 247 | last line reset cycle |
 
-After `rst_n` is released or `en` rises, the frame resumes at the line reset, so the first `valid` comes
-after one whole measured frame (at most 250 cycles, 2.0 us). Dropping `en` or asserting `rst_n` inside a
-frame clears the line and reports nothing for that frame. The count is Tm/LSB rounded down:
+After `rst_n` is released or `en` rises, the frame resumes at the line reset and the logic runs two
+priming frames, which convert but report nothing (see Priming frames). The first `valid` comes 746
+reference cycles after the release or the rise of `en` (5.97 us), and every frame after it is reported.
+Dropping `en` or asserting `rst_n` inside a frame clears the line and reports nothing for that frame.
+`code` and `ovf` keep the last reported result while `en` is low and through the priming frames, so the
+MCU can drop `en` on `valid` and read `code` at leisure. Only `rst_n` clears them. The count is Tm/LSB rounded down:
 `code = floor(Tm / 1.333 ns)`, so the error of one conversion is judged at the code's centre,
 abs(code + 0.5 - Tm/LSB).
 

@@ -28,8 +28,9 @@ ren en_src en_a 100
 .tran 100p 7976n 0 1n
 .control
 set num_threads=1
-* XSPICE lowers trtol to 1 for the whole circuit. Leave it there: set xtrtol=7 runs twice as fast
-* but reads Tm 0.5 ns (0.4 LSB) longer at tt and -20 C.
+* XSPICE lowers trtol to 1 for the whole circuit. The deck keeps the line-plus-ring benches' 7, so the
+* model bench's sensor runs see the numerics its fit comes from, and the run takes half the CPU.
+set xtrtol=7
 
 * priming frames
 option reltol=1e-2

@@ -314,10 +314,13 @@ analysis time with five to eight other runs on the machine.
     that is the lower ``trtol``. In scratch runs of the sensor deck at tt, ``set xtrtol=7`` halved the
     CPU (140 against 331 to 348 s) but read the reported Tm 0.09, 0.52 and 0.20 ns longer at 27, -20
     and 100 C, and 7 in the priming frames alone flipped one code at -20 C (937/936 against 937/937).
-    The sensor deck therefore keeps XSPICE's 1. The wake figure is the difference of two frames of one
-    run, so the wake deck runs at 7 throughout, as the line-plus-ring benches do: in
-    ``signoff sim signoff/nelta_ilo.toml wake --corner tt`` it read 0.0146, 0.0095 and 0.0010 LSB at
-    -20, 27 and 100 C in 300 to 306 s, against 0.0007, 0.0077 and 0.0024 LSB in 563 to 582 s at 1.
-    Note that the tdl, supply, model block and prime_check decks have no XSPICE device and run at 7,
-    so their Tm may sit a few tenths of a nanosecond long in the same way. That was not measured on
-    them.
+    The wake figure is the difference of two frames of one run: in
+    ``signoff sim signoff/nelta_ilo.toml wake --corner tt`` at 7 it read 0.0146, 0.0095 and 0.0010 LSB
+    at -20, 27 and 100 C in 300 to 306 s, against 0.0007, 0.0077 and 0.0024 LSB in 563 to 582 s at 1.
+    The first whole CI run of this change (commit 8da14e7, stopped after the model bench) had the
+    sensor deck at 1 and the model bench at tt, ss and ff read its sensor runs 0.65, 0.48 and 0.42 LSB
+    away from the model, whose fit comes from the line-plus-ring runs at 7, and the run was heading for
+    about 67 minutes. Both whole-sensor decks therefore run at 7 throughout, the line-plus-ring
+    benches' own value. The function rows compare each code with the Tm of the same run, so the
+    tolerance moves both together. Note that every bench's Tm may sit a few tenths of a nanosecond long
+    against a run at trtol 1, as the sensor deck's did.

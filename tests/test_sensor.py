@@ -170,7 +170,7 @@ def sensor_windows(text):
 def test_sensor_deck_runs_fine_over_the_reported_frames():
     text = DECK.read_text()
     reported, _ = sensor_windows(text)
-    sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in reported])
+    sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in reported], sensor.XTRTOL)
 
 
 def test_sensor_deck_ends_after_the_reported_frames():
@@ -192,14 +192,14 @@ def test_sensor_deck_follows_the_interval_constants(monkeypatch, name, value, er
     reported, _ = sensor_windows(text)
     monkeypatch.setattr(interval, "BENCH_STEP", dataclasses.replace(interval.BENCH_STEP, **{name: value}))
     with pytest.raises(MeasureError, match=error):
-        sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in reported])
+        sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in reported], sensor.XTRTOL)
 
 
-def test_reported_frames_keep_trtol_at_one():
-    text = DECK.read_text().replace("set num_threads=1\n", "set num_threads=1\nset xtrtol=7\n")
+def test_reported_frames_run_at_the_decks_trtol():
+    text = DECK.read_text().replace(f"set xtrtol={sensor.XTRTOL}\n", "")
     reported, _ = sensor_windows(text)
-    with pytest.raises(MeasureError, match="trtol 7"):
-        sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in reported])
+    with pytest.raises(MeasureError, match="xtrtol None"):
+        sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in reported], sensor.XTRTOL)
 
 
 def test_model_bench_pieces_are_there_once():

@@ -19,6 +19,9 @@ NODES = ["v(refin)", "v(start_d)", "v(stop_s)", "v(p0_s)", "v(valid)", "v(ovf)"]
 ]
 REPORTED = 2
 
+# trtol of the whole-sensor decks, the line-plus-ring benches' own instead of XSPICE's 1
+XTRTOL = "7"
+
 # frame timing of the logic, for the decks' stop times
 FRAME_NS = 248 * REF_PERIOD_NS
 VALID_AFTER_LAUNCH_NS = 243 * REF_PERIOD_NS

@@ -10,9 +10,7 @@ import numpy as np
 from tsense import edges, interval, raw, sensor
 from tsense.measure import LSB_NS, MeasureError
 
-# The figure is the difference of two frames of one run, so the deck runs at the line-plus-ring
-# benches' trtol of 7 instead of the 1 that XSPICE sets.
-XTRTOL = "7"
+XTRTOL = sensor.XTRTOL
 RAWFILE = "wake.raw"
 EN = "v(en_a)"
 NODES = sensor.NODES + [EN]

@@ -115,28 +115,35 @@ temperature list run at those temperatures as well.
 
 The compensation row is unmet and out of reach, and the state widths as drawn miss at ff; both stand
 in `signoff/pending` with their reasons (see Open rows). Nonlinearity, temperature error, resolution
-and supply change come from the tdl and supply benches, which launch the line once from a settled
-line, so they describe the first conversion after reset or enable (see First conversion).
+and supply change come from the tdl and supply benches on the reported conversion, after two priming
+frames (see Priming frames).
 
-## First conversion
+## Priming frames
 
 Every stage of the line kicks `vbn` through its starving device's gate when it switches, and the
-ladder behind `vbn` needs about a microsecond to recover. A conversion that follows another one
-therefore starts while `vbn` still carries the previous frame's kick, and reads longer than the first
-conversion after reset or enable, which starts from a settled line.
+line reset at cycle 243 cuts the last odd stage while it still discharges, 40 ns before the next
+launch. The ladder behind `vbn` keeps about 6% of a kick into the frame after next. A conversion that
+follows other ones therefore reads longer than one launched from a settled line, and the first two
+frames after reset or enable differ from every later one.
 
-| corner | later minus first conversion | later conversions: nonlinearity | temperature error at five temperatures | at 1 C steps (model) |
-|---|---|---|---|---|
-| tt | 6.6 to 10.4 ns (5 to 8 LSB) | 0.325% | 0.39 C | 0.44 C |
-| ss | 14.4 to 27.0 ns (11 to 20 LSB) | 0.076% | 0.09 C | 0.10 C |
-| ff | 2.9 to 5.1 ns (2 to 4 LSB) | 0.315% | 0.38 C | 0.33 C |
+| corner | reported minus first conversion (D) |
+|---|---|
+| tt | 6.8 to 10.8 ns (5 to 8 LSB) |
+| ss | 15.1 to 28.7 ns (11 to 22 LSB) |
+| ff | 2.9 to 5.1 ns (2 to 4 LSB) |
 
-The figures come from the model bench's primed block runs in `make model` (each transient converts
-once, resets the line as the logic does and measures the next frame), at the nominal point with no
-mismatch, and the last column from runs/sweep_model.csv before rounding to a code. Every later conversion is the same within 1.3 LSB (a scratch run of the sensor deck over
-five frames at ss and -20 C). Firmware must trim on later conversions and discard the first code
-after reset or enable. The rows above that come from the tdl and supply benches describe the first
-conversion, because those benches launch the line once.
+(prime_check bench at fine steps, five temperatures, nominal; doc/notes/dline.md, "Primed runs".)
+
+The logic therefore converts two priming frames after `rst_n` is released and after every rise of
+`en`, and reports neither. The first `valid` closes the third frame, 5.97 us after the release, and
+from then on every frame is reported. Firmware sees only reported conversions, so one trim serves
+single conversions and continuous ones alike. Every row above that comes from the line is judged on
+the reported conversion: the tdl and supply benches run two priming frames in the same transient
+before the measured one, the sensor deck runs through the logic's own priming frames, and the wake
+row checks the first reported Tm after `en` has been low for a frame against the fifth frame's.
+
+A single conversion takes `en` high, waits for `valid` and may drop `en` in the same cycle. `code`
+keeps that result until the next reported frame or `rst_n`.
 
 ## IBIAS
 

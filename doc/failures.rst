@@ -307,7 +307,7 @@ analysis time with five to eight other runs on the machine.
     odd stage's discharge, and everything after at the default tolerance, with a 1 ns step limit
     throughout. At tt, 0 C Tm moved by -0.057 ns (66 s); with the whole last priming frame fine,
     by -0.05 ns (78 s). The prime_check bench compares the bench's steps with fine steps throughout at
-    all five temperatures of every corner (doc/notes/dline.md, "Primed runs").
+    all five temperatures of every corner (Delay line notes, section "Primed runs").
 53. **Whole-sensor decks at XSPICE's trtol** (benches, wake and sensor). Any XSPICE device makes
     ngspice lower ``trtol`` from 7 to 1 for the whole circuit, so the whole-sensor decks cost about
     0.06 s of CPU per simulated ns against 0.025 s for the line-plus-ring deck; about four fifths of
@@ -317,10 +317,19 @@ analysis time with five to eight other runs on the machine.
     The wake figure is the difference of two frames of one run: in
     ``signoff sim signoff/nelta_ilo.toml wake --corner tt`` at 7 it read 0.0146, 0.0095 and 0.0010 LSB
     at -20, 27 and 100 C in 300 to 306 s, against 0.0007, 0.0077 and 0.0024 LSB in 563 to 582 s at 1.
-    The first whole CI run of this change (commit 8da14e7, stopped after the model bench) had the
+    The first whole CI run of this change (commit 8da14e7, stopped after 24 minutes) had the
     sensor deck at 1 and the model bench at tt, ss and ff read its sensor runs 0.65, 0.48 and 0.42 LSB
-    away from the model, whose fit comes from the line-plus-ring runs at 7, and the run was heading for
-    about 67 minutes. Both whole-sensor decks therefore run at 7 throughout, the line-plus-ring
+    away from the model, whose fit comes from the line-plus-ring runs at 7, and by its progress it was
+    heading for about 67 minutes. Both whole-sensor decks therefore run at 7 throughout, the line-plus-ring
     benches' own value. The function rows compare each code with the Tm of the same run, so the
     tolerance moves both together. Note that every bench's Tm may sit a few tenths of a nanosecond long
     against a run at trtol 1, as the sensor deck's did.
+54. **CI over its hour** (CI, ci-time). The whole ``.ci/run`` on a fresh clone of commit 56609ed,
+    with both whole-sensor decks at trtol 7 and the model bench's sensor runs ended after the first
+    reported conversion, took 71.5 minutes on 8 cores (about 515 CPU-minutes: tdl 12,671 s, model
+    4,949 s, wake 3,456 s, sensor 2,436 s, power 2,220 s, startup about 2,080 s, supply 1,086 s, the
+    planted faults 882 s). The model bench's three corners took 934 to 987 s of CPU each against
+    1,355 to 1,405 s in the run of commit 8da14e7. The sign-off's spec runs took 3,567 s and the faults
+    another 580 s at the end, most of it the planted line fault's five serial tdl transients at each
+    corner, after the last wake run. Open: a smaller kick that allows one priming frame, the line
+    fault on a shorter row, and the wake runs started earlier.

@@ -28,55 +28,89 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 ## Results
 
 Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
-commit 253a3e1, which ended SIGNOFF OPEN (22 of 24 spec items, 3 of 3 planted faults) beside SIGNOFF
-PASS for the drawn core, in 52.5 minutes on 8 cores (309 CPU-minutes); the run on commit 3274993, which
-ran the model bench's simulations three at a time, gave the same figures in 55.0 minutes. Both are over
-the 50-minute bound, which stands open in `signoff/pending` (ci-time). Every bench that holds the
-oscillator core simulates its extraction from the drawn layout (capacitance only); the line, the output
-inverter and the boundary cells are schematic. Signoff's own table labels these figures "on the
-schematic", though most of its run folders hold the extracted core. vbn_supply simulates the schematic
-bias alone. The limits are the specification's, and each unmet row stands in `signoff/pending`.
-Mismatch rows use eight fixed seeds at tt, ss (1.78 V, -20 C, high resistors) and ff (1.82 V, 100 C,
-low resistors). The datasheet (doc/datasheet.md) gives the same figures with the pins, timing, IBIAS,
-noise, power split and area.
+commit 56609ed, which ended SIGNOFF OPEN (23 of 25 spec items, 4 of 4 planted faults) beside SIGNOFF
+PASS for the drawn core, in 71.5 minutes on 8 cores (about 515 CPU-minutes), over the 60-minute bound
+that stands open in `signoff/pending` (ci-time). Every row that comes from the line is judged on a
+reported conversion, the one that follows the logic's two priming frames (see "Priming frames" below).
+Every bench that holds the oscillator core simulates its extraction from the drawn layout (capacitance
+only); the line, the output inverter and the boundary cells are schematic. Signoff's own table labels
+these figures "on the schematic", though most of its run folders hold the extracted core. vbn_supply
+simulates the schematic bias alone. The limits are the specification's, and each unmet row stands in
+`signoff/pending`. Mismatch rows use eight fixed seeds at tt, ss (1.78 V, -20 C, high resistors) and
+ff (1.82 V, 100 C, low resistors). The datasheet (doc/datasheet.md) gives the same figures with the
+pins, timing, IBIAS, noise, power split and area.
 
 | row | limit | result | corner | netlist | status |
 |---|---|---|---|---|---|
-| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.52, 0.39, 0.56 at -20, 27, 100 C | tt | extracted core | met |
-| function_corners | at most 1 LSB | 0.38 to 0.39 / 0.07 to 0.29 | ss / ff | extracted core | met |
-| conversion_rate | at least 500 kS/s | 504.03 to 504.05 | every corner | extracted core | met |
-| nonlinearity | at most 1% of span | 0.274 / 0.225 / 0.167 | tt / ss / ff | extracted core | met |
-| compensation | at most 40% | 100.1 / 100.7 / 100.6 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
-| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.374 | tt, seed 6 | extracted core | met, stretch met |
-| resolution | at most 0.8 C/LSB | 0.336 / 0.292 / 0.423 | tt / ss / ff | extracted core | met |
-| supply_shift (stretch 3 C) | at most 8 C | 0.81 / 0.97 / 2.41 | tt / ss / ff | extracted core | met, stretch met |
+| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.22, 0.10, 0.31 at -20, 27, 100 C | tt | extracted core | met |
+| function_corners | at most 1 LSB | 0.06 to 0.40 / 0.04 to 0.14 | ss / ff | extracted core | met |
+| conversion_rate | at least 500 kS/s | 504.02 to 504.05 | every corner | extracted core | met |
+| nonlinearity | at most 1% of span | 0.320 / 0.084 / 0.360 | tt / ss / ff | extracted core | met |
+| compensation | at most 40% | 100.3 / 98.4 / 100.7 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
+| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.483 (0.135 at ss, 0.430 at ff) | tt, seed 1 | extracted core | met, stretch met |
+| resolution | at most 0.8 C/LSB | 0.333 / 0.285 / 0.424 | tt / ss / ff | extracted core | met |
+| supply_shift (stretch 3 C) | at most 8 C | 1.06 / 1.36 / 2.54 | tt / ss / ff | extracted core | met, stretch met |
 | power | at most 500 uW | 350 | tt | extracted core | met |
 | ring_lock | at most 100 ppm | worst 26.1 | ss, 100 C | extracted core | met |
-| bias_start, IBIAS before and after VDDA | at most 2 us | 1.73 / 1.94 / 1.51 | tt / ss / ff, IBIAS late | extracted core | met |
-| model_agreement, every conversion | at most 1 LSB | 1 / 1 / 1 | tt / ss / ff | model against extracted core | met |
+| bias_start, IBIAS before and after VDDA | at most 2 us | worst 1.94 | ss, IBIAS late | extracted core | met |
+| model_agreement, every reported conversion | at most 1 LSB | 0 / 1 / 0 (Tm within 0.28 / 0.26 / 0.32 LSB) | tt / ss / ff | model against extracted core | met |
 | logic_bench, around the model | 0 failures | 0 | one run | RTL and model in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | one run | RTL and model in Icarus | met |
-| flow_slack, setup and hold, 5% derate | at least 0 ns | 0.207 (hold at fast; setup 0.311 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
+| flow_slack, setup and hold, 5% derate | at least 0 ns | 0.136 (hold at fast; setup 0.259 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
 | flow_routed: router DRC, opens, antennas | 0 | 0 | one run | routed logic | met |
-| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.49 to 4.76 ns over every seed | ff / ss | extracted core | met |
-| state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | 0.13 / 0.23 / 0.21 | tt / ss / ff | extracted core, load doubled | met |
-| state_widths_drawn, load as drawn (own row) | at most 0.3 ns | 0.26 / 0.18 / 0.40 | tt / ss / ff | extracted core | unmet at ff |
+| wake: first reported Tm after `en` low for a frame against the fifth frame's (own row) | at most 0.5 LSB | worst 0.056 (ss, 27 C); 5.96 us from `en` to `valid` | every corner at -20, 27, 100 C | extracted core | met |
+| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.49 to 4.77 ns over every seed | ff / ss | extracted core | met |
+| state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | worst 0.23 | ss | extracted core, load doubled | met |
+| state_widths_drawn, load as drawn (own row) | at most 0.3 ns | worst 0.40 | ff, 100 C | extracted core | unmet at ff |
 | free_f0_low / free_f0_high, REF held, injection cut (own rows) | 100 to 150 MHz | 109.5 to 127.9 MHz | ss / ff | extracted core | met |
-| free_f0_drift over -20 to 100 C (own row) | at most 10% | 1.2 / 2.2 / 0.5 | tt / ss / ff | extracted core | met |
+| free_f0_drift over -20 to 100 C (own row) | at most 10% | worst 2.2 | ss | extracted core | met |
 | vbn_supply (own row) | at most 0.05% | 4.1e-6 worst | ss | schematic bias | met |
 
-In the same run the interval falls from 1239 ns at -20 C to 764 ns at 100 C at tt, about -4.0 ns/C
-(spans over 0 to 90 C of -357, -412 and -284 ns at tt, ss and ff). The line's own bow at 45 C is -1.31,
-+0.83 and -0.33 ns at tt, ss and ff, and the locked lag (4.65 to 4.95 ns) bends by at most 0.02 ns, so
-the ring compensates nothing and the line is straight enough on its own. `make corners` and
-`make crossings` were last run on the blocks of commit 9581133, before the ring was redrawn, and not
-again since: their figures then were codes of 928/936, 788/794 and 572/577 at -20, 27 and 100 C at tt,
-0.32% and 0.39 C at worst over the 27 tdl runs, and 0.72% and 0.86 C at the worst crossing (ss
-transistors, low resistors).
+In the same run the reported interval falls from 1250 ns at -20 C to 771 ns at 100 C at tt, about
+-4.0 ns/C (spans over 0 to 90 C of -360, -421 and -283 ns at tt, ss and ff). The line's own bow at 45 C
+is -1.51, +0.46 and -0.55 ns at tt, ss and ff, and the locked lag (4.65 to 4.95 ns) bends by at most
+0.01 ns, so the ring compensates nothing and the line is straight enough on its own. The model's
+continuous Tm sits within 0.32 LSB of the transistors' at every corner, against an aim of 0.3.
 
-The core is drawn (layout/core.tcl, 8,385 um2 in the `signoff run signoff/core.toml` of the same CI runs;
-doc/core_layout.png is written from its GDS by `make plot`). That run finds it DRC clean, matching the
-schematic in LVS (166 devices, 8 ports) and 393 fF of extracted wiring, and every bench of the sensor
+### Priming frames
+
+Every conversion kicks the line's bias `vbn`, and the ladder behind it keeps about 6% of a kick into
+the frame after next, so a conversion launched from a settled line reads 7 to 11 ns short at tt, 15 to
+29 ns at ss and 3 to 5 ns at ff. The logic therefore converts two priming frames after reset and after
+every rise of `en` and reports neither (`PRIME_FRAMES` in the RTL). Two, because at ss and -20 C the
+frame after one other is still 1.2 LSB short while the one after two is within 0.07 LSB. The first
+`valid` comes 746 reference cycles (5.97 us) after the release, and `code` and `ovf` hold the last
+reported result through `en` low until `rst_n`. The tdl, supply and model benches prime the line in the
+same transient at the logic's cycles, at a loose tolerance up to 600 ns before the measured launch; the
+prime_check bench finds that within 0.28 LSB of fine steps at five temperatures of every corner
+(Delay line notes, section "Primed runs").
+
+### Corners
+
+`make corners` runs the sensor at tt, ss and ff at -20, 27 and 100 C and the tdl bench with eight seeds
+at every corner. Its two `signoff sim` commands ran one after the other on commits 81a73f9 (tdl) and
+56609ed (sensor), the same blocks and benches as the CI run, and tsense.codes printed:
+
+| corner | codes at -20 / 27 / 100 C (two reported conversions each) | Tm/LSB |
+|---|---|---|
+| tt | 937 937 / 795 795 / 578 578 | 937.28 / 795.40 / 578.21 |
+| ss | 1180 1180 / 1016 1016 / 760 760 | 1180.89 / 1016.53 / 760.44 |
+| ff | 722 722 / 611 611 / 440 440 | 722.61 / 611.54 / 440.36 |
+
+| corner | span 0..90 C (ns), nominal | nl_pct nominal / worst of 8 seeds | temp_err_c nominal / worst of 8 seeds | line bow at 45 C (ns) |
+|---|---|---|---|---|
+| tt | -360.1 | 0.320 / 0.403 | 0.382 / 0.483 | -1.51 |
+| ss | -420.9 | 0.084 / 0.113 | 0.100 / 0.135 | +0.46 |
+| ff | -283.3 | 0.360 / 0.359 | 0.431 / 0.430 | -0.55 |
+
+Its tdl runs read the same figures as the CI run's.
+
+`make crossings` was last run on the blocks of commit c3e04b7, on first conversions, and not again
+since (Delay line notes, section "Crossings").
+
+The core is drawn (layout/core.tcl, 8,385 um2 in the `signoff run signoff/core.toml` of the same CI run;
+doc/core_layout.png is written from its GDS by `make plot`). That run finds it DRC clean and matching the
+schematic in LVS, and the CI run of commit c3e04b7 on the same layout counted 166 devices, 8 ports and 393 fF of extracted wiring; and every bench of the sensor
 simulates its extraction (capacitance only); the tdl bench prints the core netlist's source beside its
 figures and fails on a schematic core. The ring nodes carry 3.6 to 3.75 fF of extracted load
 (as lock_load prints it in the CI runs). The state widths meet 0.3 ns with twice that load at every corner (row
@@ -93,11 +127,10 @@ the faults found in the plan in doc/design_review.rst, and the failures met on t
 | `make typ` | the whole sensor on transistors at tt, with the logic in d_cosim, and its codes at -20, 27 and 100 C |
 | `make test` | the measurement code's unit tests and the logic's self-checks (pytest) |
 | `make check` | what CI runs: the tests, the RTL build, the core's GDS, then `signoff run` on signoff/nelta_ilo.toml and signoff/core.toml |
-| `make corners` | the whole sensor at tt, ss and ff at -20, 27 and 100 C, and the line plus ring with eight seeds at every corner, printed as one table of codes, Tm, nonlinearity and temperature error (about 2 CPU-hours) |
+| `make corners` | the whole sensor at tt, ss and ff at -20, 27 and 100 C, and the line plus ring with eight seeds at every corner, printed as one table of codes, Tm, nonlinearity and temperature error (about 4 CPU-hours) |
 | `make crossings` | tdl, lock and startup once at the crossings of the ranges (slow and cold, fast and hot at 1.78 V, resistors against transistors), outside CI |
 | `make layout` | the core's GDS from layout/core.tcl, then DRC, LVS, extraction and the core's lock row (`signoff run signoff/core.toml`); `make drc`, `lvs`, `lpe` and `plot` run the parts |
-
-| `make model` | the model bench at tt, ss and ff (primed line-plus-ring transients, the fit, the model's codes against the whole sensor's at -20, 27 and 100 C), the fitted files copied to model/, and the table of codes (about 23 CPU-minutes a corner, three ngspice runs at once) |
+| `make model` | the model bench at tt, ss and ff (primed line-plus-ring transients, the fit, the model's codes against the whole sensor's at -20, 27 and 100 C), the fitted files copied to model/, and the table of codes (about 16 CPU-minutes a corner, three ngspice runs at once) |
 | `make sweep-long` | the model at 1 C steps at every corner and the whole sensor at 10 C steps at tt, kept in runs/ as CSV with failures as rows (about 20 minutes on 4 cores), outside CI |
 | `make plots` | the datasheet's curves in doc/plots/ from the CSV files in runs/ |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, with the worst setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 (5% derate) and the router's DRC, open-net and antenna counts |

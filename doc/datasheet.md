@@ -3,9 +3,8 @@
 nelta-ilo is a time-domain temperature sensor for a general-purpose MCU on SKY130 (nfet_01v8 and
 pfet_01v8 only). It runs from the MCU's analog rail, 1.78 to 1.82 V, over -20 to 100 C, and returns an
 11-bit count at 504 kS/s from a 125 MHz reference. Firmware trims the count with a two-point fit at 0 and
-90 C. After that trim the count stays within 0.33% of its span of a straight line at every corner, and
-reads temperature within 0.45 C (eight mismatch seeds on the first conversion, the model at 1 C
-steps for later ones).
+90 C. After that trim every reported count stays within 0.36% of its span of a straight line at every
+corner, and reads temperature within 0.49 C over eight mismatch seeds at each corner.
 
 A START edge runs down a current-starved inverter line whose delay D falls by about 4 ns/C. A
 three-stage ring, injection-locked to the reference, splits each 8 ns reference period into six states,
@@ -83,33 +82,36 @@ LSB is about 0.33 C.
 ## Characteristics
 
 Every figure below comes from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh
-clone of commit 253a3e1 (SIGNOFF OPEN, 22 of 24 spec items and 3 of 3 planted faults passed), and the
+clone of commit 56609ed (SIGNOFF OPEN, 23 of 25 spec items and 4 of 4 planted faults passed), and the
 core's own row and checks from `signoff run signoff/core.toml` in the same run. "Extracted" means the
 oscillator core is its extraction from the drawn layout (capacitance only) while the line, the output
 inverter and the boundary cells are schematic. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
 high resistors and capacitors) and ff (1.82 V, 100 C, low resistors and capacitors); rows with a
-temperature list run at those temperatures as well.
+temperature list run at those temperatures as well. Every row from the line is judged on a reported
+conversion, after the two priming frames.
 
 | row | limit | figure | corner | netlist |
 |---|---|---|---|---|
-| nonlinearity, % of the -20 to 100 C span | at most 1 | 0.274 / 0.225 / 0.167 | tt / ss / ff | extracted core |
-| temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.374 / 0.232 / 0.327 worst | tt (seed 6) / ss / ff | extracted core |
-| resolution | at most 0.8 C/LSB | 0.336 / 0.292 / 0.423 | tt / ss / ff | extracted core |
-| conversion rate | at least 500 kS/s | 504.03 to 504.05 | every corner | extracted core |
-| supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 0.81 / 0.97 / 2.41 | tt / ss / ff | extracted core |
+| nonlinearity, % of the -20 to 100 C span | at most 1 | 0.320 / 0.084 / 0.360 | tt / ss / ff | extracted core |
+| temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.483 / 0.135 / 0.430 worst | tt (seed 1) / ss / ff | extracted core |
+| resolution | at most 0.8 C/LSB | 0.333 / 0.285 / 0.424 | tt / ss / ff | extracted core |
+| conversion rate | at least 500 kS/s | 504.02 to 504.05 | every corner | extracted core |
+| supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 1.06 / 1.36 / 2.54 | tt / ss / ff | extracted core |
 | power with logic, 500 kS/s | at most 500 uW | 350 | tt | extracted core, logic as kit cells |
-| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.56 / 0.39 / 0.29 worst | tt / ss / ff | extracted core, logic in d_cosim |
+| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.31 / 0.40 / 0.14 worst | tt / ss / ff | extracted core, logic in d_cosim |
 | ring lock at -20, 27, 100 C | at most 100 ppm | 26.1 worst | ss, 100 C | extracted core |
-| bias start, IBIAS before and after VDD | at most 2 us | 1.73 / 1.94 / 1.51 | tt / ss / ff | extracted core |
-| model against transistors, every conversion | at most 1 LSB | 1 / 1 / 1 | tt / ss / ff | model against extracted core |
-| logic bench around the model | 0 failures | 0 (3,414 conversions, 244 with no STOP) | one run | RTL and model, Icarus |
+| bias start, IBIAS before and after VDD | at most 2 us | 1.94 worst | ss, IBIAS late | extracted core |
+| model against transistors, every reported conversion | at most 1 LSB | 0 / 1 / 0 | tt / ss / ff | model against extracted core |
+| logic bench around the model | 0 failures | 0 | one run | RTL and model, Icarus |
 | reset test | 0 unknown outputs | 0 | one run | RTL and model, Icarus |
-| logic slack, setup and hold, 5% derate | at least 0 ns | 0.207 worst (hold at fast; setup 0.311 at slow, 0.487 at fast; hold 0.236 at slow) | ss_100C_1v60 and ff_n40C_1v95 | routed logic |
+| logic slack, setup and hold, 5% derate | at least 0 ns | 0.136 worst (hold at fast; setup 0.259 at slow) | ss_100C_1v60 and ff_n40C_1v95 | routed logic |
 | router DRC, opens and antennas | 0 | 0 | one run | routed logic |
-| compensation against a plain line | at most 40% | 100.1 / 100.7 / 100.6 | tt / ss / ff | extracted core, unmet |
-| register A's capture after REF (own rows) | 2.0 to 7.0 ns | 4.49 to 4.76 over 8 seeds | every corner | extracted core |
-| ring state widths, twice the ring-node load (own row) | within 0.3 ns of 1.333 | 0.13 / 0.23 / 0.21 | tt / ss / ff | extracted core, load doubled |
-| ring state widths as drawn (own row) | within 0.3 ns | 0.26 / 0.18 / 0.40 | tt / ss / ff | extracted core, unmet at ff |
+| compensation against a plain line | at most 40% | 100.3 / 98.4 / 100.7 | tt / ss / ff | extracted core, unmet |
+| first reported Tm after `en` low for a frame, against the fifth frame's (own row) | at most 0.5 LSB | 0.056 worst | ss, 27 C | extracted core, logic in d_cosim |
+| `en` to the first `valid` | | 5.96 us | every corner | extracted core, logic in d_cosim |
+| register A's capture after REF (own rows) | 2.0 to 7.0 ns | 4.49 to 4.77 over 8 seeds | every corner | extracted core |
+| ring state widths, twice the ring-node load (own row) | within 0.3 ns of 1.333 | 0.23 worst | ss | extracted core, load doubled |
+| ring state widths as drawn (own row) | within 0.3 ns | 0.40 worst | ff, 100 C | extracted core, unmet at ff |
 | free-running ring, REF held (own rows) | 100 to 150 MHz, drift 10% | 109.5 to 127.9 MHz, drift 2.2% worst | ss / ff | extracted core |
 | vbn change for 1.78 to 1.82 V (own row) | at most 0.05% | 4.1e-6 % worst | ss | schematic bias |
 
@@ -132,7 +134,7 @@ frames after reset or enable differ from every later one.
 | ss | 15.1 to 28.7 ns (11 to 22 LSB) |
 | ff | 2.9 to 5.1 ns (2 to 4 LSB) |
 
-(prime_check bench at fine steps, five temperatures, nominal; doc/notes/dline.md, "Primed runs".)
+(prime_check bench at fine steps, five temperatures, nominal; Delay line notes, section "Primed runs".)
 
 The logic therefore converts two priming frames after `rst_n` is released and after every rise of
 `en`, and reports neither. The first `valid` closes the third frame, 5.97 us after the release, and
@@ -188,10 +190,13 @@ frame at tt and 27 C. The split comes from two other benches of the same sign-of
 | part | uW | from |
 |---|---|---|
 | whole sensor | 350 | power bench (`total_uw`) |
-| analog part: core, line, output inverter, boundary cells | 246 | sensor bench (`analog_uw`), logic in d_cosim drawing nothing from vdd |
+| analog part: core, line, output inverter, boundary cells | 248 | sensor bench (`analog_uw`), logic in d_cosim drawing nothing from vdd |
 | core with the REF and phase clkbuf_4 cells | 193 | lock bench (`supply_uw`), 5 fF on each phase |
-| line, output inverter, START, reset and STOP buffers, phase wires | 53 | analog part minus the core's |
-| logic | 104 | whole sensor minus the analog part |
+| line, output inverter, START, reset and STOP buffers, phase wires | 55 | analog part minus the core's |
+| logic | 103 | whole sensor minus the analog part |
+
+The power bench integrates the first frame after reset, a priming frame, which differs from a reported
+one only in the twelve output flops and `valid`. The sensor bench's figure is its first reported frame.
 
 IBIAS delivers another 10.6 uW into its pin from the MCU's reference.
 
@@ -229,8 +234,10 @@ line's source degeneration and its bias from a resistor ladder keep its own nonl
 
 The curves come from `make sweep-long` (runs/sweep_model.csv, the model at 1 C steps with each
 corner's fitted parameters; runs/sweep_transistor_tt.csv, the whole sensor on transistors with the
-extracted core at 10 C steps at tt) and are drawn by `make plots` (tsense/plots.py). Each shows the
-later conversions (frame 2) unless it says otherwise.
+extracted core at 10 C steps at tt) and are drawn by `make plots` (tsense/plots.py). The sweep files
+were written before the priming frames (committed with 253a3e1): each plot shows frame 2, the conversion after
+one other, unless it says otherwise. At ss and -20 C frame 2 reads about 1.2 LSB below a reported
+conversion, and `make sweep-long` has not been run again since.
 
 ![Code against temperature at tt, with the trim line](plots/code_tt.png)
 
@@ -251,6 +258,5 @@ above it, for the first conversion and the later one.
 | state widths as drawn | 0.40 ns at ff against 0.3 | the widths follow the ring's free-running speed; met with twice the extracted node load |
 | drawn-core budget | free-running f0 17 to 18% below the wire-free schematic's, against 5% | the schematic carries no ring-node wire, which LVS refuses |
 | power deck time | 1200 s of CPU for one frame against 900 s | a faster solver setting moved the figure by 2.7% |
-| first conversion | later conversions read 3 to 27 ns longer | the tdl and supply rows time the first conversion; priming every tdl run would about double its CPU in CI |
 
 Each is recorded with its attempts in the project's design failures.

@@ -167,3 +167,7 @@ The decks are plain ngspice and loop over their own temperatures or supplies, wr
     signoff sim signoff/nelta_ilo.toml dline_temp --corner tt
     signoff sim signoff/nelta_ilo.toml dline_supply --corner tt
     signoff sim signoff/nelta_ilo.toml ibias_error --corner tt
+
+The coarse priming step is checked against fine steps at every corner with
+
+    signoff sim signoff/nelta_ilo.toml prime_check --corner tt,ss,ff

@@ -129,10 +129,16 @@ unchanged `tsense_ctrl`. The bench computes each expected code from the model's 
 launch, STOP and the ring edges), not from the decode. It sweeps the temperature from -20 to 100 C,
 moves register A's capture over 2 to 7 ns after REF in 101 steps, places STOP 2 ps inside both ends
 of every fine state and at both ends of the stop window, leaves STOP out for `ovf`, and drops `rst_n`
-or `en` inside a frame 56 times. tb/reset_tb.sv checks every output for X or Z from power-up through
-the first frame. tb/run_bench.sh runs both with model/tt.params and once more with state widths
-0.2 ns apart (tests/cases/logic_skewed.params), and prints `failures` and `unknowns` for the rows
-logic_bench and logic_reset. One run takes about 18 s of CPU.
+or `en` inside a frame, each followed by the two priming frames. It tracks every run from a release
+of `rst_n` or a rise of `en`, so a `valid` in a priming frame, a first `valid` away from the 746th edge,
+or `code` and `ovf` that change without a `valid` or clear without `rst_n` count as failures. Its
+cases include `en` dropped in the `valid` cycle and up to three cycles after, with `code` read a frame
+and two frames later, `en` pulses of 0 to 247 cycles, and drops inside the priming frames. In the
+clean-clone CI run of commit 56609ed it checked 2,594 conversions (203 overflows)
+with no failure. tb/reset_tb.sv checks every output for X or Z from power-up through the first `valid`,
+and that `code` and `ovf` stay 0 until then. tb/run_bench.sh runs both with model/tt.params and once
+more with state widths 0.2 ns apart (tests/cases/logic_skewed.params), and prints `failures` and
+`unknowns` for the rows logic_bench and logic_reset. One run takes about 25 s of CPU.
 
 The bench runs at zero delay, so it can't see a wrong choice between A and B as long as the offsets
 stay consistent. That choice is held by the capture rows on transistors and by the flow's timing of

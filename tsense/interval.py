@@ -30,7 +30,6 @@ RESET_RELEASE_NS = 40.0
 EDGE_NS = 0.1
 
 
-
 @dataclass(frozen=True)
 class Step:
     """Time step settings: the priming frames run at the coarse tolerance up to fine_before_ns ahead of

@@ -2,7 +2,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tsense import interval, measure
@@ -10,7 +9,7 @@ from tsense.measure import LSB_NS
 from tsense.tdl import TEMPS
 
 LIMIT_LSB = 0.3
-JOBS = 1
+STEPS = {"fine": interval.FINE_STEP, "bench": interval.BENCH_STEP}
 
 
 def run(folder, name, temp, vdd, edge_k, primes, step):
@@ -26,20 +25,16 @@ def main():
     primes = interval.prime_frames()
     if primes == 0:
         raise interval.BenchError("PRIME_FRAMES is 0, so there is no priming step to check")
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        steps = {"fine": interval.FINE_STEP, "bench": interval.BENCH_STEP}
-        jobs = [(temp, pool.submit(run, folder, f"{kind}_{temp:+.0f}", temp, vdd, edge_k, primes, step))
-                for temp in TEMPS for kind, step in steps.items()]
-        results = [(temp, job.result()) for temp, job in jobs]
+    results = {(kind, temp): run(folder, f"{kind}_{temp:+.0f}", temp, vdd, edge_k, primes, step)
+               for temp in TEMPS for kind, step in STEPS.items()}
     worst = 0.0
     for temp in TEMPS:
-        fine, bench = [result for at, result in results if at == temp]
+        fine, bench = results["fine", temp], results["bench", temp]
         difference = (bench.interval_ns - fine.interval_ns) / LSB_NS
         worst = max(worst, abs(difference))
         print(f"{temp:+.0f} C: Tm {fine.interval_ns:.4f} ns fine, {bench.interval_ns:.4f} ns at the bench's step, "
               f"{difference:+.3f} LSB; first conversion {fine.first_delay_ns:.3f} / {bench.first_delay_ns:.3f} ns")
-    fine_tm = [result.interval_ns for temp, result in results[0::2]]
-    bench_tm = [result.interval_ns for temp, result in results[1::2]]
+    fine_tm, bench_tm = ([results[kind, temp].interval_ns for temp in TEMPS] for kind in STEPS)
     print(f"nl_pct fine {measure.nonlinearity_pct(TEMPS, fine_tm):.4f}, at the bench's step "
           f"{measure.nonlinearity_pct(TEMPS, bench_tm):.4f}")
     print(f"step_err_lsb = {worst:.6g}")

@@ -46,13 +46,9 @@ def rises(waves, node, level):
     return edges.crossings(waves["time"] * 1e9, waves[f"v({node})"], level, "rise")
 
 
-def code_at(waves, time_ns):
-    """The code outputs at a time, as a number."""
-    at = np.searchsorted(waves["time"] * 1e9, time_ns)
-    if at >= waves["time"].size:
-        raise MeasureError(f"run ends before {time_ns:.1f} ns, where the code is read")
-    bits = [int(waves[f"v(code_{bit})"][at] > FLAG_LEVEL) for bit in range(CODE_BITS)]
-    return sum(bit << index for index, bit in enumerate(bits))
+def codes(waves, at):
+    """The code outputs as numbers, at the saved points that at (an index or a mask) picks."""
+    return sum((waves[f"v(code_{bit})"][at] > FLAG_LEVEL).astype(int) << bit for bit in range(CODE_BITS))
 
 
 def conversions(waves, vdd):
@@ -87,7 +83,7 @@ def conversions(waves, vdd):
             raise MeasureError(f"run ends right after the valid at {valid:.1f} ns")
         if waves["v(ovf)"][at] > FLAG_LEVEL:
             raise MeasureError(f"conversion reported at {valid:.1f} ns overflowed")
-        found.append(Conversion(launch[-1], stop[0], lag, code_at(waves, valid + 2.0), valid))
+        found.append(Conversion(launch[-1], stop[0], lag, int(codes(waves, at)), valid))
     return found
 
 

@@ -51,8 +51,7 @@ def check_held(waves, code, begin_ns, end_ns):
     inside = (time >= begin_ns) & (time <= end_ns)
     if not inside.any():
         raise MeasureError(f"no saved point from {begin_ns:.1f} to {end_ns:.1f} ns")
-    read = sum((waves[f"v(code_{bit})"][inside] > sensor.FLAG_LEVEL).astype(int) << bit
-               for bit in range(sensor.CODE_BITS))
+    read = sensor.codes(waves, inside)
     wrong = np.nonzero(read != code)[0]
     if wrong.size:
         first = wrong[0]

@@ -33,14 +33,19 @@ typ: venv rtl $(GDS)
 test: venv
 	$(PY) -m pytest -q
 
-# The core's run is short and independent, so it runs beside the sensor's and its log follows.
-check: test rtl gds
+# The unit tests and the core's run are short and independent, so they run beside the sensor's
+# sign-off and their logs follow it.
+check: venv rtl gds
+	mkdir -p build
+	$(PY) -m pytest -q > build/test.log 2>&1 & tests=$$!; \
 	signoff run $(CORE) > build/core-signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); sensor=$$?; \
 	wait $$core; drawn=$$?; \
+	wait $$tests; tested=$$?; \
 	cat build/core-signoff.log; \
+	echo "--- unit tests"; cat build/test.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	test $$sensor -eq 0 && test $$drawn -eq 0
+	test $$sensor -eq 0 && test $$drawn -eq 0 && test $$tested -eq 0
 
 # whole sensor at every corner, and the line plus ring with eight seeds at every corner
 # A missed row still leaves its runs, so the table is printed; a run with no figure fails it.

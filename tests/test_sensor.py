@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from conftest import load_case, square
-from tsense import interval, sensor
+from tsense import interval, model, sensor
 from tsense.measure import LSB_NS, MeasureError
 
 CASE = load_case("sensor_frames.json")
-DECK = interval.ROOT / "benches" / "sensor.sp"
+DECK = model.SENSOR_DECK
 
 
 def clock(time, delay, vdd, edge_ns=0.05):
@@ -162,18 +162,18 @@ def test_launches_follow_the_release():
 def sensor_windows(text):
     release = [time for time, edge in sensor.source_steps(text, "vrst_n", 1.8) if edge == "rise"]
     assert len(release) == 1
-    frames = sensor.launches_after(release[0], interval.prime_frames() + sensor.REPORTED + 1)
+    frames = sensor.launches_after(release[0], interval.prime_frames() + model.SENSOR_FRAMES + 1)
     reported = frames[interval.prime_frames():-1]
     return reported, frames[-1]
 
 
-def test_sensor_deck_runs_fine_over_the_reported_frames():
+def test_model_sensor_deck_runs_fine_over_the_reported_frame():
     text = DECK.read_text()
     reported, _ = sensor_windows(text)
     sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in reported], sensor.XTRTOL)
 
 
-def test_sensor_deck_ends_after_the_reported_frames():
+def test_model_sensor_deck_ends_after_the_reported_frame():
     text = DECK.read_text()
     reported, following = sensor_windows(text)
     _, end, _ = sensor.tolerance_schedule(text)
@@ -187,7 +187,7 @@ def test_sensor_deck_ends_after_the_reported_frames():
     ("fine_before_ns", 700.0, "coarse in a measured frame"),
     ("fine_before_ns", 500.0, "fine outside"),
 ])
-def test_sensor_deck_follows_the_interval_constants(monkeypatch, name, value, error):
+def test_model_sensor_deck_follows_the_interval_constants(monkeypatch, name, value, error):
     text = DECK.read_text()
     reported, _ = sensor_windows(text)
     monkeypatch.setattr(interval, "BENCH_STEP", dataclasses.replace(interval.BENCH_STEP, **{name: value}))
@@ -212,7 +212,7 @@ def test_model_bench_pieces_are_there_once():
 def test_deck_saves_what_the_script_reads():
     text = DECK.read_text()
     written = text.split(f"write {sensor.RAWFILE} ")[1].split("\n")[0].split()
-    for node in sensor.NODES + ["i(vdd)"]:
+    for node in sensor.NODES:
         assert node in written
 
 

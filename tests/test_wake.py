@@ -5,18 +5,18 @@ import pytest
 
 from conftest import load_case, square
 from test_sensor import frames_waves
-from tsense import interval, sensor, wake
-from tsense.measure import MeasureError
+from tsense import interval, sensor
+from tsense.measure import MeasureError, code_error_lsb
 
 CASE = load_case("wake_frames.json")
-DECK = interval.ROOT / "benches" / "wake.sp"
+DECK = interval.ROOT / "benches" / "sensor.sp"
 
 
 def wake_waves(case, frames=None):
     waves = frames_waves(case, frames)
     time = waves["time"] * 1e9
     low = square(time, [case["en_fall_ns"]], case["en_rise_ns"] - case["en_fall_ns"], case["vdd"])
-    waves[wake.EN] = case["vdd"] - low
+    waves[sensor.EN] = case["vdd"] - low
     return waves
 
 
@@ -34,7 +34,7 @@ def set_code(waves, code, begin_ns, end_ns=np.inf):
 # figures
 
 def test_first_report_against_the_fifth_frame():
-    result = wake.wake(wake_waves(CASE), CASE["vdd"], CASE["primes"])
+    result = sensor.wake(wake_waves(CASE), CASE["vdd"], CASE["primes"])
     assert result.held.code == CASE["held_code"]
     assert (result.first.code, result.steady.code) == (1129, 1130)
     assert result.wake_lsb == pytest.approx(CASE["wake_lsb"], abs=2e-3)
@@ -42,7 +42,7 @@ def test_first_report_against_the_fifth_frame():
 
 
 def test_en_is_read_at_its_pin():
-    fall, rise = wake.en_steps(wake_waves(CASE), CASE["vdd"])
+    fall, rise = sensor.en_steps(wake_waves(CASE), CASE["vdd"])
     assert (fall, rise) == pytest.approx((CASE["en_fall_ns"], CASE["en_rise_ns"]), abs=0.05)
 
 
@@ -51,46 +51,46 @@ def test_en_is_read_at_its_pin():
 def test_valid_in_a_priming_frame_after_the_wake_fails():
     waves = wake_waves(CASE, with_reported([False, False, True, False, True, True, True, True]))
     with pytest.raises(MeasureError, match="priming frame"):
-        wake.wake(waves, CASE["vdd"], CASE["primes"])
+        sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_valid_while_en_is_low_fails():
     frames = CASE["frames"][:3] + [dict(CASE["frames"][2], launch_cycle=753)] + CASE["frames"][3:]
     with pytest.raises(MeasureError, match="en was low"):
-        wake.wake(wake_waves(CASE, frames), CASE["vdd"], CASE["primes"])
+        sensor.wake(wake_waves(CASE, frames), CASE["vdd"], CASE["primes"])
 
 
 def test_code_cleared_when_en_falls_fails():
     waves = wake_waves(CASE)
     set_code(waves, 0, CASE["en_fall_ns"] + 16.0, CASE["frames"][5]["launch_cycle"] * 8.0 + 1944.0)
     with pytest.raises(MeasureError, match="code reads 0"):
-        wake.wake(waves, CASE["vdd"], CASE["primes"])
+        sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_code_loaded_in_a_priming_frame_fails():
     waves = wake_waves(CASE)
     set_code(waves, 1126, CASE["frames"][4]["launch_cycle"] * 8.0 + 1944.0, CASE["frames"][5]["launch_cycle"] * 8.0 + 1944.0)
     with pytest.raises(MeasureError, match="code reads 1126"):
-        wake.wake(waves, CASE["vdd"], CASE["primes"])
+        sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_en_that_never_rises_fails():
     waves = wake_waves(CASE)
     time = waves["time"] * 1e9
-    waves[wake.EN] = np.where(time > CASE["en_fall_ns"], 0.0, waves[wake.EN])
+    waves[sensor.EN] = np.where(time > CASE["en_fall_ns"], 0.0, waves[sensor.EN])
     with pytest.raises(MeasureError, match="rise once"):
-        wake.wake(waves, CASE["vdd"], CASE["primes"])
+        sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_run_short_of_the_fifth_frame_fails():
     waves = wake_waves(CASE, CASE["frames"][:-1])
     with pytest.raises(MeasureError, match="2 reported conversion"):
-        wake.wake(waves, CASE["vdd"], CASE["primes"])
+        sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_priming_that_reaches_the_fifth_frame_fails():
     with pytest.raises(MeasureError, match="no reported frame"):
-        wake.wake(wake_waves(CASE), CASE["vdd"], 5)
+        sensor.wake(wake_waves(CASE), CASE["vdd"], 5)
 
 
 # deck timing and tolerances
@@ -101,7 +101,7 @@ def deck_frames(text):
     steps = sensor.source_steps(text, "ven", 1.8)
     assert len(release) == 1 and [edge for _, edge in steps] == ["fall", "rise"]
     before = sensor.launches_after(release[0], primes + 2)
-    after = sensor.launches_after(steps[1][0], wake.STEADY_FRAME + 1)
+    after = sensor.launches_after(steps[1][0], sensor.STEADY_FRAME + 1)
     return before, steps, after
 
 
@@ -117,15 +117,15 @@ def test_en_falls_after_the_first_report_for_one_frame():
 def test_wake_deck_runs_fine_over_the_measured_frames():
     text = DECK.read_text()
     _, _, after = deck_frames(text)
-    measured = [after[interval.prime_frames()], after[wake.STEADY_FRAME - 1]]
-    sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in measured], wake.XTRTOL)
+    measured = [after[interval.prime_frames()], after[sensor.STEADY_FRAME - 1]]
+    sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in measured], sensor.XTRTOL)
 
 
 def test_wake_deck_ends_after_the_fifth_frame():
     text = DECK.read_text()
     _, _, after = deck_frames(text)
     _, end, _ = sensor.tolerance_schedule(text)
-    assert after[wake.STEADY_FRAME - 1][1] + 2.0 < end < after[wake.STEADY_FRAME][1]
+    assert after[sensor.STEADY_FRAME - 1][1] + 2.0 < end < after[sensor.STEADY_FRAME][1]
 
 
 @pytest.mark.parametrize("name, value", [
@@ -134,23 +134,31 @@ def test_wake_deck_ends_after_the_fifth_frame():
 def test_wake_deck_follows_the_interval_constants(monkeypatch, name, value):
     text = DECK.read_text()
     _, _, after = deck_frames(text)
-    measured = [after[interval.prime_frames()], after[wake.STEADY_FRAME - 1]]
+    measured = [after[interval.prime_frames()], after[sensor.STEADY_FRAME - 1]]
     monkeypatch.setattr(interval, "BENCH_STEP", dataclasses.replace(interval.BENCH_STEP, **{name: value}))
     with pytest.raises(MeasureError):
-        sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in measured], wake.XTRTOL)
+        sensor.check_schedule(text, [sensor.measured_window(*frame) for frame in measured], sensor.XTRTOL)
 
 
 def test_wake_deck_saves_what_the_script_reads():
     text = DECK.read_text()
-    assert text.count(f"write {wake.RAWFILE} ") == 1
-    written = text.split(f"write {wake.RAWFILE} ")[1].split("\n")[0].split()
-    assert all(node in written for node in wake.NODES)
+    assert text.count(f"write {sensor.RAWFILE} ") == 1
+    written = text.split(f"write {sensor.RAWFILE} ")[1].split("\n")[0].split()
+    assert all(node in written for node in sensor.NODES + [sensor.EN, "i(vdd)"])
 
 
 def test_wake_deck_runs_at_its_own_trtol():
     text = DECK.read_text()
     _, _, after = deck_frames(text)
-    measured = [after[interval.prime_frames()], after[wake.STEADY_FRAME - 1]]
+    measured = [after[interval.prime_frames()], after[sensor.STEADY_FRAME - 1]]
     with pytest.raises(MeasureError, match="xtrtol"):
-        sensor.check_schedule(text.replace(f"set xtrtol={wake.XTRTOL}\n", ""),
-                              [sensor.measured_window(*frame) for frame in measured], wake.XTRTOL)
+        sensor.check_schedule(text.replace(f"set xtrtol={sensor.XTRTOL}\n", ""),
+                              [sensor.measured_window(*frame) for frame in measured], sensor.XTRTOL)
+
+
+def test_function_figures_come_from_the_measured_frames():
+    result = sensor.wake(wake_waves(CASE), CASE["vdd"], CASE["primes"])
+    measured = result.measured
+    assert [c.code for c in measured] == [1129, 1130]
+    assert code_error_lsb([c.code for c in measured], [c.interval_ns for c in measured]) == pytest.approx(0.2, abs=2e-3)
+    assert sensor.rate_ksps(result.after) == pytest.approx(1e6 / sensor.FRAME_NS, rel=1e-4)

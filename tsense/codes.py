@@ -36,7 +36,8 @@ def sensor_rows(top, corner=None):
         raise MeasureError(f"{top}: no sensor runs" + (f" at {corner}" if corner else ""))
     rows = []
     for name, temp, run in sorted(runs, key=lambda item: (item[0], item[1])):
-        conversions = sensor.conversions(raw.load(run / sensor.RAWFILE, sensor.NODES), supply_of(run))
+        waves = raw.load(run / sensor.RAWFILE, sensor.NODES + [sensor.EN])
+        conversions = sensor.wake(waves, supply_of(run), interval.prime_frames()).measured
         rows.append((name, temp, [c.code for c in conversions], [c.interval_ns / LSB_NS for c in conversions]))
     return rows
 

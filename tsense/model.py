@@ -2,7 +2,6 @@
 
 import csv
 import os
-from concurrent.futures import ThreadPoolExecutor
 import re
 import resource
 import subprocess
@@ -31,15 +30,10 @@ WIDTH_SUM_TOLERANCE_NS = 1e-3
 MODEL_SOURCES = ["rtl/clock_cells.sv", "rtl/tsense_ctrl.sv", "model/tsense_model.sv", "model/model_codes.sv"]
 MODEL_LINE = re.compile(r"model temp=(\S+) frame=(\d+) code=(\d+) ovf=([01]) tm_ns=(\S+)")
 
-SENSOR_DECK = ROOT / "benches" / "sensor.sp"
+SENSOR_DECK = ROOT / "benches" / "sensor_first.sp"
 COSIM = ROOT / "rtl" / "cosim.inc"
 VVP = ROOT / "build" / "rtl" / "tsense_ctrl.vvp"
-# The model bench ends the sensor deck one frame early, after the first reported conversion.
 SENSOR_FRAMES = 1
-
-# Three ngspice runs at once, each in its own folder: the bench comes late in a sign-off run, when
-# most cores are free, and its eight runs would otherwise take about 23 minutes one after another.
-JOBS = 3
 
 
 class BenchError(RuntimeError):
@@ -260,11 +254,6 @@ def sensor_deck(folder, name, temp, vdd, header, netlist):
     body = replace_once(body, ".include $ROOT/rtl/cosim.inc\n", cosim, SENSOR_DECK)
     body = body.replace("$ROOT", str(ROOT))
     body = replace_once(body, f"write {sensor.RAWFILE} ", f"write {name}.raw ", SENSOR_DECK)
-    tran = re.findall(r"^\.tran 100p (\d+)n 0 1n$", body, flags=re.M)
-    if len(tran) != 1:
-        raise BenchError(f"{SENSOR_DECK}: expected one '.tran 100p <stop>n 0 1n' line")
-    stop_ns = int(tran[0]) - (sensor.REPORTED - SENSOR_FRAMES) * sensor.FRAME_NS
-    body = replace_once(body, f".tran 100p {tran[0]}n 0 1n\n", f".tran 100p {stop_ns:g}n 0 1n\n", SENSOR_DECK)
 
     title = f"* nelta-ilo model bench: whole sensor at {temp:g} C, {vdd:g} V, logic in d_cosim\n"
     lines = [f".include {header}", f".include {netlist}", f".temp {temp:g}"]
@@ -360,15 +349,12 @@ def bench():
     # the model is built first, so a missing source costs no simulation
     program = build_model(folder)
 
-    # The whole-sensor runs go first, since they are the longest, and the primed block runs
-    # (line plus ring, the first conversion and the reported one after the priming frames) fill in beside them.
+    # One run at a time: the model's rows start with the sign-off run, when every core is taken.
+    # The primed block runs give the line plus ring's first conversion and the reported one.
     edge_k = interval.capture_edge()
     primes = max(interval.prime_frames(), 1)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        sensor_jobs = [pool.submit(sensor_run, folder, temp, vdd, header, netlist) for temp in CHECK_C]
-        block_jobs = [pool.submit(block_run, folder, temp, vdd, netlist, edge_k, primes) for temp in FIT_C]
-        results = [job.result() for job in block_jobs]
-        runs = [job.result() for job in sensor_jobs]
+    results = [block_run(folder, temp, vdd, netlist, edge_k, primes) for temp in FIT_C]
+    runs = [sensor_run(folder, temp, vdd, header, netlist) for temp in CHECK_C]
     report_block_runs(results)
 
     # fit

@@ -23,10 +23,13 @@ def mean_power_uw(time, source_current, begin, end, points, voltage):
     return float(np.trapezoid(volts * current, grid) / (end - begin) * 1e6)
 
 
-def frame_power_uw(waves, vdd):
-    """Mean of vdd times the supply current between the last two START rises."""
+def frame_power_uw(waves, vdd, after_s=None):
+    """Mean of vdd times the supply current between the last two START rises, or from the first START
+    rise after after_s (in seconds) to the next."""
     time = waves["time"]
     starts = edges.crossings(time, waves[FRAME_MARK], vdd / 2, "rise")
+    if after_s is not None:
+        starts = starts[starts > after_s][:2]
     if starts.size < 2:
         raise MeasureError(f"power needs two START rises, found {starts.size}")
     return mean_power_uw(time, waves[SUPPLY], starts[-2], starts[-1], 200001, vdd)

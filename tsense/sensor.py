@@ -1,4 +1,5 @@
-"""sensor bench: codes of the whole sensor against the interval measured in the same run."""
+"""sensor bench: codes of the whole sensor against the interval measured in the same run, and the first
+reported code after en is dropped for a frame and raised against the steady one."""
 
 import os
 import re
@@ -17,7 +18,11 @@ FLAG_LEVEL = 0.5   # code, valid and ovf come back from the logic as 0 or 1 V
 NODES = ["v(refin)", "v(start_d)", "v(stop_s)", "v(p0_s)", "v(valid)", "v(ovf)"] + [
     f"v(code_{bit})" for bit in range(CODE_BITS)
 ]
-REPORTED = 2
+EN = "v(en_a)"
+
+# The frames after en rises are counted from 1, and the fifth stands for the steady code.
+STEADY_FRAME = 5
+READ_MARGIN_NS = 2.0
 
 # trtol of the whole-sensor decks, the line-plus-ring benches' own instead of XSPICE's 1
 XTRTOL = "7"
@@ -247,20 +252,99 @@ def measured_window(launch_ns, valid_ns):
     return launch_ns - interval.BENCH_STEP.fine_before_ns, valid_ns + READ_AFTER_VALID_NS
 
 
+# wake
+
+@dataclass
+class Wake:
+    fall_ns: float
+    rise_ns: float
+    held: Conversion
+    after: list
+
+    @property
+    def first(self):
+        return self.after[0]
+
+    @property
+    def steady(self):
+        return self.after[-1]
+
+    @property
+    def measured(self):
+        """The conversions run at the fine tolerance: the first reported one after the wake and the fifth."""
+        return [self.first, self.steady]
+
+    @property
+    def wake_lsb(self):
+        return abs(self.first.interval_ns - self.steady.interval_ns) / LSB_NS
+
+    @property
+    def wake_us(self):
+        return (self.first.valid_ns - self.rise_ns) / 1e3
+
+
+def en_steps(waves, vdd):
+    """en's one fall and the rise after it, at the logic's pin."""
+    time = waves["time"] * 1e9
+    falling = edges.crossings(time, waves[EN], vdd / 2, "fall")
+    rising = edges.crossings(time, waves[EN], vdd / 2, "rise")
+    if waves[EN][0] < vdd / 2 or falling.size != 1 or rising.size != 1 or rising[0] < falling[0]:
+        raise MeasureError(f"en must start high, fall once and rise once ({falling.size} falls, {rising.size} rises)")
+    return float(falling[0]), float(rising[0])
+
+
+def check_held(waves, code, begin_ns, end_ns):
+    """Fail unless the code outputs hold code at every saved point from begin_ns to end_ns."""
+    time = waves["time"] * 1e9
+    inside = (time >= begin_ns) & (time <= end_ns)
+    if not inside.any():
+        raise MeasureError(f"no saved point from {begin_ns:.1f} to {end_ns:.1f} ns")
+    read = codes(waves, inside)
+    wrong = np.nonzero(read != code)[0]
+    if wrong.size:
+        first = wrong[0]
+        raise MeasureError(f"code reads {read[first]} at {time[inside][first]:.1f} ns, not the {code} last reported")
+
+
+def wake(waves, vdd, primes):
+    if primes >= STEADY_FRAME:
+        raise MeasureError(f"PRIME_FRAMES = {primes} leaves no reported frame by frame {STEADY_FRAME}")
+    fall, rise = en_steps(waves, vdd)
+
+    before = reported(waves, vdd, primes, until_ns=fall)
+    off = [c.valid_ns for c in conversions(waves, vdd) if fall < c.valid_ns < rise]
+    if off:
+        raise MeasureError(f"valid at {off[0]:.1f} ns while en was low")
+    after = reported(waves, vdd, primes, since_ns=rise, least=STEADY_FRAME - primes)
+    held = before[-1]
+
+    # code is read from the last report through en low and the priming frames after the wake
+    check_held(waves, held.code, held.valid_ns + READ_MARGIN_NS, after[0].valid_ns - READ_MARGIN_NS)
+    return Wake(fall, rise, held, after[:STEADY_FRAME - primes])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    waves = raw.load(folder / RAWFILE, NODES)
-    found = reported(waves, vdd, interval.prime_frames(), least=REPORTED)
-    supply = raw.load(folder / RAWFILE, [power.SUPPLY, power.FRAME_MARK])
-    for number, conversion in enumerate(found):
-        print(f"conversion {number}: code {conversion.code}, Tm {conversion.interval_ns:.3f} ns, "
+    primes = interval.prime_frames()
+    waves = raw.load(folder / RAWFILE, NODES + [EN])
+    result = wake(waves, vdd, primes)
+
+    measured = result.measured
+    frames = {primes + 1: result.first, STEADY_FRAME: result.steady}
+    print(f"en low from {result.fall_ns:.1f} to {result.rise_ns:.1f} ns, code {result.held.code} held "
+          f"from the valid at {result.held.valid_ns:.1f} ns to the valid at {result.first.valid_ns:.1f} ns")
+    for frame, conversion in frames.items():
+        print(f"frame {frame} after en rose: code {conversion.code}, Tm {conversion.interval_ns:.3f} ns, "
               f"L {conversion.lag_ns:.3f} ns, Tm/LSB {conversion.interval_ns / LSB_NS:.3f}")
-    print(f"code_err_lsb = {code_error_lsb([c.code for c in found], [c.interval_ns for c in found]):.6g}")
-    print(f"rate_ksps = {rate_ksps(found):.6g}")
+    print(f"code_err_lsb = {code_error_lsb([c.code for c in measured], [c.interval_ns for c in measured]):.6g}")
+    print(f"rate_ksps = {rate_ksps(result.after):.6g}")
+    print(f"wake_lsb = {result.wake_lsb:.6g}")
+    print(f"wake_us = {result.wake_us:.6g}")
 
     # the logic runs in d_cosim and draws nothing from vdd, so this is the analog part of the power
-    print(f"analog_uw = {power.frame_power_uw(supply, vdd):.6g}")
+    supply = raw.load(folder / RAWFILE, [power.SUPPLY, power.FRAME_MARK])
+    print(f"analog_uw = {power.frame_power_uw(supply, vdd, after_s=result.first.launch_ns * 1e-9):.6g}")
 
 
 if __name__ == "__main__":

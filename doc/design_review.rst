@@ -22,7 +22,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - IBIAS is the MCU's resistor-referred current (1.20 V across a res_high_po) and every gate
        voltage is a copy of it in a res_high_po, so the line's V_BN and vinjn are resistor ratios.
      - tdl at tt, ss and ff in every sign-off run (``span_ns``, row resolution on ``res_c_per_lsb``,
-       on reported conversions), and the tdl runs of ``make crossings`` at the resistor-against-MOS
+       on reported conversions); the line alone on the bias at tt, ss and ff (own row line_span,
+       at least 150 ns); and the tdl runs of ``make crossings`` at the resistor-against-MOS
        crossings (Delay line notes, section "Crossings").
    * - R2
      - Plain mirrors move the line's current by about 0.4% for 1.78 to 1.82 V, which the starving
@@ -154,9 +155,10 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - Two priming frames (``PRIME_FRAMES`` in the RTL) after reset and after every rise of ``en``:
        they convert but raise no ``valid``. The first reported conversion is the third.
-     - own row wake (bench wake: ``en`` dropped for a frame after a steady run, the first reported Tm
-       against the fifth frame's at every corner and at -20, 27 and 100 C, at most 0.5 LSB): 0.056 LSB worst (ss, 27 C) and 5.96 us from ``en`` to the
-       first ``valid`` in the clean-clone CI run of commit 56609ed.
+     - own row wake (sensor bench: ``en`` dropped for a frame after a steady run, the first reported Tm
+       against the fifth frame's at every corner and at -20, 27 and 100 C, at most 0.5 LSB): 0.056 LSB
+       worst (ss, 27 C) and 5.96 us from ``en`` to the first ``valid`` in the clean-clone CI run of
+       commit 8af141c.
        The logic bench checks that no ``valid`` comes in a priming frame and that the first one comes
        746 cycles after the release.
    * - R18
@@ -170,7 +172,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - rows nonlinearity, temp_error, resolution, supply_shift, function_typ, function_corners and
        model_agreement, all on reported conversions; the prime_check bench's recorded run against
        fine steps at five temperatures and every corner, 0.28 LSB worst (Delay line notes, section
-       "Primed runs"); CI's wall time, 71.5 minutes in that run against 60 (open, ``ci-time``).
+       "Primed runs"); CI's wall time, 50.9 minutes against 60 in the clean-clone CI run of commit
+       8af141c.
    * - R19
      - tt, ``en`` low with REF running: the bias, the ring and 14 flops on the ungated reference keep
        drawing 75 to 100 uW against a 5 uW off budget.
@@ -188,5 +191,5 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - logic bench (row logic_bench): ``en`` dropped in the ``valid`` cycle and up to three cycles
        after, ``code`` read a frame and two frames later, ``en`` pulses shorter than a frame, drops
        inside the priming frames; the reset test (row logic_reset); the planted fault
-       tests/faults/code_cleared_by_enable.patch, which that row must catch; the wake bench reads
+       tests/faults/code_cleared_by_enable.patch, which that row must catch; the sensor bench reads
        ``code`` held through ``en`` low on transistors.

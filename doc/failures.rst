@@ -326,10 +326,28 @@ analysis time with five to eight other runs on the machine.
     against a run at trtol 1, as the sensor deck's did.
 54. **CI over its hour** (CI, ci-time). The whole ``.ci/run`` on a fresh clone of commit 56609ed,
     with both whole-sensor decks at trtol 7 and the model bench's sensor runs ended after the first
-    reported conversion, took 71.5 minutes on 8 cores (about 515 CPU-minutes: tdl 12,671 s, model
-    4,949 s, wake 3,456 s, sensor 2,436 s, power 2,220 s, startup about 2,080 s, supply 1,086 s, the
-    planted faults 882 s). The model bench's three corners took 934 to 987 s of CPU each against
+    reported conversion, took 71.5 minutes on 8 cores (ngspice's analysis time, which is wall time
+    under load, summed to about 515 minutes: tdl 12,671 s, model 4,949 s, wake 3,456 s, sensor
+    2,436 s, power 2,220 s, startup about 2,080 s, supply 1,086 s, the planted faults 882 s). The model bench's three corners took 934 to 987 s of CPU each against
     1,355 to 1,405 s in the run of commit 8da14e7. The sign-off's spec runs took 3,567 s and the faults
     another 580 s at the end, most of it the planted line fault's five serial tdl transients at each
     corner, after the last wake run. Open: a smaller kick that allows one priming frame, the line
     fault on a shorter row, and the wake runs started earlier.
+55. **CI back under its hour** (CI, ci-time, kept). The first ten minutes of that run had about 14
+    ngspice processes on the 8 cores, because the model bench ran three simulations at a time for
+    each corner; a tdl transient there took 200 to 230 s against 92 s alone. The pool was meant for a
+    bench that came late in the run, and the lock now starts it first, so the model bench runs one
+    simulation at a time. The wake runs started after every locked row's runs and ran nine transients
+    of 17.9 us beside the sensor's twelve of 8 us; the sensor deck is now the wake deck, so the
+    function rows, the conversion rate and the wake row read the same twelve runs. The planted line
+    fault reran the tdl bench's five serial transients at each corner after the last row (580 s);
+    it now fails the own row line_span on the line alone (8 s a corner), a 150 ns floor on the line's
+    drop from 0 to 90 C that the 0.8 C/LSB resolution needs. The unit tests run beside the sign-off
+    instead of before it. The clean-clone ``.ci/run`` of commit 8af141c took 50.9 minutes (spec runs
+    2,988 s, faults 26 s) with the same figures as before, except the function rows, which now judge
+    the first reported conversion after ``en`` rises and the fifth frame (0.43 LSB worst against
+    0.40). Analysis time summed to about 394 minutes: tdl 11,531 s, sensor 3,955 s, model 2,667 s
+    (2,451 s of CPU by its own count against 2,884 s before), power 1,800 s, startup about 1,730 s,
+    supply 957 s, lock and lock_load about 640 s, free_run about 170 s. The 45-minute aim is missed.
+    One priming frame would save about a quarter of each tdl transient (its two priming frames took
+    41.8 of 91.7 s at tt and -20 C in a scratch run alone), but no smaller kick was tried.

@@ -28,23 +28,25 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 ## Results
 
 Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
-commit 56609ed, which ended SIGNOFF OPEN (23 of 25 spec items, 4 of 4 planted faults) beside SIGNOFF
-PASS for the drawn core, in 71.5 minutes on 8 cores (about 515 CPU-minutes), over the 60-minute bound
-that stands open in `signoff/pending` (ci-time). Every row that comes from the line is judged on a
+commit 8af141c, which ended SIGNOFF OPEN (24 of 26 spec items, 4 of 4 planted faults) beside SIGNOFF
+PASS for the drawn core, in 50.9 minutes on 8 cores. Every row that comes from the line is judged on a
 reported conversion, the one that follows the logic's two priming frames (see "Priming frames" below).
 Every bench that holds the oscillator core simulates its extraction from the drawn layout (capacitance
 only); the line, the output inverter and the boundary cells are schematic. Signoff's own table labels
 these figures "on the schematic", though most of its run folders hold the extracted core. vbn_supply
-simulates the schematic bias alone. The limits are the specification's, and each unmet row stands in
+simulates the schematic bias alone and line_span the schematic line on it. The sensor runs drop `en`
+for a frame after a steady run and raise it again; the function rows judge the two conversions that
+run at the fine tolerance there (the first reported one after the rise and the fifth frame), and the
+wake row compares the two. The limits are the specification's, and each unmet row stands in
 `signoff/pending`. Mismatch rows use eight fixed seeds at tt, ss (1.78 V, -20 C, high resistors) and
 ff (1.82 V, 100 C, low resistors). The datasheet (doc/datasheet.md) gives the same figures with the
 pins, timing, IBIAS, noise, power split and area.
 
 | row | limit | result | corner | netlist | status |
 |---|---|---|---|---|---|
-| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.22, 0.10, 0.31 at -20, 27, 100 C | tt | extracted core | met |
-| function_corners | at most 1 LSB | 0.06 to 0.40 / 0.04 to 0.14 | ss / ff | extracted core | met |
-| conversion_rate | at least 500 kS/s | 504.02 to 504.05 | every corner | extracted core | met |
+| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.24, 0.10, 0.27 at -20, 27, 100 C | tt | extracted core | met |
+| function_corners | at most 1 LSB | 0.06 to 0.43 / 0.03 to 0.14 | ss / ff | extracted core | met |
+| conversion_rate | at least 500 kS/s | 504.03 | every corner | extracted core | met |
 | nonlinearity | at most 1% of span | 0.320 / 0.084 / 0.360 | tt / ss / ff | extracted core | met |
 | compensation | at most 40% | 100.3 / 98.4 / 100.7 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
 | temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.483 (0.135 at ss, 0.430 at ff) | tt, seed 1 | extracted core | met, stretch met |
@@ -65,6 +67,7 @@ pins, timing, IBIAS, noise, power split and area.
 | free_f0_low / free_f0_high, REF held, injection cut (own rows) | 100 to 150 MHz | 109.5 to 127.9 MHz | ss / ff | extracted core | met |
 | free_f0_drift over -20 to 100 C (own row) | at most 10% | worst 2.2 | ss | extracted core | met |
 | vbn_supply (own row) | at most 0.05% | 4.1e-6 worst | ss | schematic bias | met |
+| line_span: the line alone, delay at 0 C less delay at 90 C (own row) | at least 150 ns | 358 / 413 / 286 | tt / ss / ff | schematic line and bias | met |
 
 In the same run the reported interval falls from 1250 ns at -20 C to 771 ns at 100 C at tt, about
 -4.0 ns/C (spans over 0 to 90 C of -360, -421 and -283 ns at tt, ss and ff). The line's own bow at 45 C
@@ -103,7 +106,8 @@ at every corner. Its two `signoff sim` commands ran one after the other on commi
 | ss | -420.9 | 0.084 / 0.113 | 0.100 / 0.135 | +0.46 |
 | ff | -283.3 | 0.360 / 0.359 | 0.431 / 0.430 | -0.55 |
 
-Its tdl runs read the same figures as the CI run's.
+Its tdl runs read the same figures as the CI run's. The sensor deck has since become the run that drops
+`en` for a frame (commit 8af141c), and `make corners` has not been run on it.
 
 `make crossings` was last run on the blocks of commit c3e04b7, on first conversions, and not again
 since (Delay line notes, section "Crossings").
@@ -126,11 +130,11 @@ the faults found in the plan in doc/design_review.rst, and the failures met on t
 |---|---|
 | `make typ` | the whole sensor on transistors at tt, with the logic in d_cosim, and its codes at -20, 27 and 100 C |
 | `make test` | the measurement code's unit tests and the logic's self-checks (pytest) |
-| `make check` | what CI runs: the tests, the RTL build, the core's GDS, then `signoff run` on signoff/nelta_ilo.toml and signoff/core.toml |
+| `make check` | what CI runs: the RTL build and the core's GDS, then `signoff run` on signoff/nelta_ilo.toml with the tests and `signoff run` on signoff/core.toml beside it |
 | `make corners` | the whole sensor at tt, ss and ff at -20, 27 and 100 C, and the line plus ring with eight seeds at every corner, printed as one table of codes, Tm, nonlinearity and temperature error (about 4 CPU-hours) |
 | `make crossings` | tdl, lock and startup once at the crossings of the ranges (slow and cold, fast and hot at 1.78 V, resistors against transistors), outside CI |
 | `make layout` | the core's GDS from layout/core.tcl, then DRC, LVS, extraction and the core's lock row (`signoff run signoff/core.toml`); `make drc`, `lvs`, `lpe` and `plot` run the parts |
-| `make model` | the model bench at tt, ss and ff (primed line-plus-ring transients, the fit, the model's codes against the whole sensor's at -20, 27 and 100 C), the fitted files copied to model/, and the table of codes (about 16 CPU-minutes a corner, three ngspice runs at once) |
+| `make model` | the model bench at tt, ss and ff (primed line-plus-ring transients, the fit, the model's codes against the whole sensor's at -20, 27 and 100 C), the fitted files copied to model/, and the table of codes (about 16 CPU-minutes a corner, one ngspice run at a time) |
 | `make sweep-long` | the model at 1 C steps at every corner and the whole sensor at 10 C steps at tt, kept in runs/ as CSV with failures as rows (about 20 minutes on 4 cores), outside CI |
 | `make plots` | the datasheet's curves in doc/plots/ from the CSV files in runs/ |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, with the worst setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 (5% derate) and the router's DRC, open-net and antenna counts |

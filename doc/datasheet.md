@@ -82,7 +82,7 @@ LSB is about 0.33 C.
 ## Characteristics
 
 Every figure below comes from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh
-clone of commit 56609ed (SIGNOFF OPEN, 23 of 25 spec items and 4 of 4 planted faults passed), and the
+clone of commit 8af141c (SIGNOFF OPEN, 24 of 26 spec items and 4 of 4 planted faults passed), and the
 core's own row and checks from `signoff run signoff/core.toml` in the same run. "Extracted" means the
 oscillator core is its extraction from the drawn layout (capacitance only) while the line, the output
 inverter and the boundary cells are schematic. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
@@ -95,10 +95,10 @@ conversion, after the two priming frames.
 | nonlinearity, % of the -20 to 100 C span | at most 1 | 0.320 / 0.084 / 0.360 | tt / ss / ff | extracted core |
 | temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.483 / 0.135 / 0.430 worst | tt (seed 1) / ss / ff | extracted core |
 | resolution | at most 0.8 C/LSB | 0.333 / 0.285 / 0.424 | tt / ss / ff | extracted core |
-| conversion rate | at least 500 kS/s | 504.02 to 504.05 | every corner | extracted core |
+| conversion rate | at least 500 kS/s | 504.03 | every corner | extracted core |
 | supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 1.06 / 1.36 / 2.54 | tt / ss / ff | extracted core |
 | power with logic, 500 kS/s | at most 500 uW | 350 | tt | extracted core, logic as kit cells |
-| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.31 / 0.40 / 0.14 worst | tt / ss / ff | extracted core, logic in d_cosim |
+| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.27 / 0.43 / 0.14 worst | tt / ss / ff | extracted core, logic in d_cosim |
 | ring lock at -20, 27, 100 C | at most 100 ppm | 26.1 worst | ss, 100 C | extracted core |
 | bias start, IBIAS before and after VDD | at most 2 us | 1.94 worst | ss, IBIAS late | extracted core |
 | model against transistors, every reported conversion | at most 1 LSB | 0 / 1 / 0 | tt / ss / ff | model against extracted core |
@@ -114,6 +114,7 @@ conversion, after the two priming frames.
 | ring state widths as drawn (own row) | within 0.3 ns | 0.40 worst | ff, 100 C | extracted core, unmet at ff |
 | free-running ring, REF held (own rows) | 100 to 150 MHz, drift 10% | 109.5 to 127.9 MHz, drift 2.2% worst | ss / ff | extracted core |
 | vbn change for 1.78 to 1.82 V (own row) | at most 0.05% | 4.1e-6 % worst | ss | schematic bias |
+| line alone, delay at 0 C less delay at 90 C (own row) | at least 150 ns | 358 / 413 / 286 | tt / ss / ff | schematic line and bias |
 
 The compensation row is unmet and out of reach, and the state widths as drawn miss at ff; both stand
 in `signoff/pending` with their reasons (see Open rows). Nonlinearity, temperature error, resolution
@@ -141,8 +142,9 @@ The logic therefore converts two priming frames after `rst_n` is released and af
 from then on every frame is reported. Firmware sees only reported conversions, so one trim serves
 single conversions and continuous ones alike. Every row above that comes from the line is judged on
 the reported conversion: the tdl and supply benches run two priming frames in the same transient
-before the measured one, the sensor deck runs through the logic's own priming frames, and the wake
-row checks the first reported Tm after `en` has been low for a frame against the fifth frame's.
+before the measured one, and the sensor deck runs through the logic's own priming frames. The same
+sensor runs drop `en` for a frame after a steady run and raise it again, and the wake row checks the
+first reported Tm after that against the fifth frame's.
 
 A single conversion takes `en` high, waits for `valid` and may drop `en` in the same cycle. `code`
 keeps that result until the next reported frame or `rst_n`.

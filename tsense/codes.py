@@ -36,8 +36,7 @@ def sensor_rows(top, corner=None):
         raise MeasureError(f"{top}: no sensor runs" + (f" at {corner}" if corner else ""))
     rows = []
     for name, temp, run in sorted(runs, key=lambda item: (item[0], item[1])):
-        waves = raw.load(run / sensor.RAWFILE, sensor.NODES + [sensor.EN])
-        conversions = sensor.wake(waves, supply_of(run), interval.prime_frames()).measured
+        conversions = sensor.measured_conversions(run, supply_of(run))
         rows.append((name, temp, [c.code for c in conversions], [c.interval_ns / LSB_NS for c in conversions]))
     return rows
 

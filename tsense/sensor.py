@@ -323,11 +323,17 @@ def wake(waves, vdd, primes):
     return Wake(fall, rise, held, after[:STEADY_FRAME - primes])
 
 
+def measured_conversions(folder, vdd):
+    """The fine-tolerance conversions of a sensor run folder."""
+    waves = raw.load(Path(folder) / RAWFILE, NODES + [EN])
+    return wake(waves, vdd, interval.prime_frames()).measured
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     primes = interval.prime_frames()
-    waves = raw.load(folder / RAWFILE, NODES + [EN])
+    waves = raw.load(folder / RAWFILE, NODES + [EN, power.SUPPLY])
     result = wake(waves, vdd, primes)
 
     measured = result.measured
@@ -343,8 +349,7 @@ def main():
     print(f"wake_us = {result.wake_us:.6g}")
 
     # the logic runs in d_cosim and draws nothing from vdd, so this is the analog part of the power
-    supply = raw.load(folder / RAWFILE, [power.SUPPLY, power.FRAME_MARK])
-    print(f"analog_uw = {power.frame_power_uw(supply, vdd, after_s=result.first.launch_ns * 1e-9):.6g}")
+    print(f"analog_uw = {power.frame_power_uw(waves, vdd, after_s=result.first.launch_ns * 1e-9):.6g}")
 
 
 if __name__ == "__main__":

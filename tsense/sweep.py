@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tsense import codes, interval, model, raw, sensor
+from tsense import codes, model, raw, sensor
 from tsense.measure import LSB_NS, TRIM_C, MeasureError
 
 ROOT = model.ROOT
@@ -135,8 +135,7 @@ def sensor_rows(corner, top, temps):
             rows.append(failure(corner, temp, f"no run folder under {top} (signoff stopped before the run)"))
             continue
         try:
-            waves = raw.load(run / sensor.RAWFILE, sensor.NODES + [sensor.EN])
-            found = sensor.wake(waves, codes.supply_of(run), interval.prime_frames()).measured
+            found = sensor.measured_conversions(run, codes.supply_of(run))
         except (raw.RawError, MeasureError) as error:
             rows.append(failure(corner, temp, error))
             continue

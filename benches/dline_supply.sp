@@ -9,7 +9,7 @@ vline vddline 0 {vdd}
 * bench IBIAS into the bias ladder, which sets vbn
 vbandgap bandgap 0 1.2
 xibias bandgap ibias bench_ibias
-xbias ibias vbn vinjn vinjp voscn voscp vdd 0 bias
+xbias ibias vdd aenb vbn vinjn vinjp voscn voscp vdd 0 bias
 
 * start and reset through kit buffers
 vstart start_source 0 pwl(0 0 50n 0 50.1n {vdd} 1.95u {vdd} 1.9501u 0)

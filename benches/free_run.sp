@@ -12,7 +12,7 @@ vref refin 0 {vdd}
 xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 vinjcut xcore.vinjp vdd 0
 
-xcore ref ibias vbn p0 p1 p2 vdd 0 core
+xcore ref vdd ibias vbn p0 p1 p2 vdd 0 core
 
 * phase buffers and logic load
 xp0buf p0 0 0 vdd vdd p0b sky130_fd_sc_hd__clkbuf_4

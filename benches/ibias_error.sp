@@ -10,8 +10,8 @@ vline vddline 0 {vdd}
 vbandgap bandgap 0 1.2
 xibias_nominal bandgap ibias_nominal bench_ibias gain=1
 xibias_high bandgap ibias_high bench_ibias gain=1.01
-xbias_nominal ibias_nominal vbn_nominal vinjn_nominal vinjp_nominal voscn_nominal voscp_nominal vdd 0 bias
-xbias_high ibias_high vbn_high vinjn_high vinjp_high voscn_high voscp_high vdd 0 bias
+xbias_nominal ibias_nominal vdd aenb_nominal vbn_nominal vinjn_nominal vinjp_nominal voscn_nominal voscp_nominal vdd 0 bias
+xbias_high ibias_high vdd aenb_high vbn_high vinjn_high vinjp_high voscn_high voscp_high vdd 0 bias
 
 * start and reset through kit buffers
 vstart start_source 0 pwl(0 0 50n 0 50.1n {vdd} 1.95u {vdd} 1.9501u 0)

@@ -12,7 +12,7 @@ vref refsrc 0 pulse(0 {vdd} 1.2u 100p 100p 3.9n 8n)
 rref refsrc refin 100
 xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 
-xcore ref ibias vbn p0 p1 p2 vdd 0 core
+xcore ref vdd ibias vbn p0 p1 p2 vdd 0 core
 
 * phase buffers and logic load
 xp0buf p0 0 0 vdd vdd p0b sky130_fd_sc_hd__clkbuf_4

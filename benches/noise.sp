@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * bench IBIAS into the ladder, and the line idle on vbn
 vbandgap bandgap 0 1.2 ac 1
 xibias bandgap ibias bench_ibias
-xbias ibias vbn vinjn vinjp voscn voscp vdd 0 bias
+xbias ibias vdd aenb vbn vinjn vinjp voscn voscp vdd 0 bias
 vstart start 0 0
 vrst rst 0 {vdd}
 xline start out rst vbn vdd 0 dline

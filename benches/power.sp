@@ -1,12 +1,12 @@
-nelta-ilo power: the whole sensor with the logic as synthesised kit cells, over one frame
+nelta-ilo power: the whole sensor with the logic as synthesised kit cells, over the wake and one frame
 .include $ROOT/blocks/tsense.sp
 .include $ROOT/benches/ibias.inc
 .include $ROOT/build/rtl/tsense_ctrl.spice
 .options klu
 
-xtop refin ibias start_d rst_d ref_clk p0_s p1_s p2_s stop_s vdd 0 tsense
-xlogic ref_clk rst_n en p0_s p1_s p2_s stop_s start_d rst_d code_0 code_1 code_2 code_3 code_4 code_5
-+ code_6 code_7 code_8 code_9 code_10 valid ovf vdd 0 tsense_ctrl
+xtop refin aen_d ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdd 0 tsense
+xlogic ref_clk ref_sync rst_n en p0_s p1_s p2_s stop_s start_d rst_d aen_d code_0 code_1 code_2 code_3
++ code_4 code_5 code_6 code_7 code_8 code_9 code_10 valid ovf vdd 0 tsense_ctrl
 vdd vdd 0 {vdd}
 
 * bench IBIAS
@@ -37,14 +37,15 @@ ccode9 code_9 0 2f
 ccode10 code_10 0 2f
 cvalid valid 0 2f
 covf ovf 0 2f
+caen_pin aen 0 2f
 
-* START rises at about 72 ns and again one frame later
-.save i(vdd) v(start_d)
-.tran 100p 2.062u
+* After the wake START rises at about 1680 ns and again one frame later.
+.save i(vdd) v(start_d) v(rst_n)
+.tran 100p 3.672u
 .control
 set num_threads=1
 run
 rusage time
-write power.raw i(vdd) v(start_d)
+write power.raw i(vdd) v(start_d) v(rst_n)
 .endc
 .end

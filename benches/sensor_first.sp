@@ -3,7 +3,7 @@ nelta-ilo model bench's sensor run: the whole sensor with the logic in d_cosim, 
 .include $ROOT/benches/ibias.inc
 .include $ROOT/rtl/cosim.inc
 
-xtop refin ibias start_d rst_d ref_clk p0_s p1_s p2_s stop_s vdd 0 tsense
+xtop refin aen_d ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdd 0 tsense
 vdd vdd 0 {vdd}
 
 * bench IBIAS
@@ -20,21 +20,21 @@ rrst_n rst_n_src rst_n_a 100
 ven en_src 0 {vdd}
 ren en_src en_a 100
 
-* The first launch follows the release at 72 ns and a frame takes 1984 ns. After the two priming
-* frames, the first reported frame launches at 4040 ns and strobes valid at 5984 ns, and the run
-* ends one cycle later.
+* The wake follows the release, the first launch comes at 1680 ns and a frame takes 1984 ns. After
+* the two priming frames, the first reported frame launches at 5648 ns and strobes valid at 7592 ns,
+* and the run ends one cycle later.
 .save v(refin) v(start_d) v(stop_s) v(p0_s) v(valid) v(ovf) v(code_0) v(code_1) v(code_2) v(code_3)
 + v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9) v(code_10)
-.tran 100p 5992n 0 1n
+.tran 100p 7600n 0 1n
 .control
 set num_threads=1
 * XSPICE lowers trtol to 1 for the whole circuit. The deck keeps the line-plus-ring benches' 7, so it
 * sees the numerics the model's fit comes from, and the run takes half the CPU.
 set xtrtol=7
 
-* priming frames
+* wake and priming frames
 option reltol=1e-2
-stop when time > 3440n
+stop when time > 5048n
 run
 delete all
 

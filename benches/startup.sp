@@ -18,8 +18,8 @@ vref refsrc 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
 rref refsrc refin 100
 xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 
-xcorea ref ibiasa vbna p0a p1a p2a vdd 0 core
-xcoreb ref ibiasb vbnb p0b p1b p2b vdd 0 core
+xcorea ref vdd ibiasa vbna p0a p1a p2a vdd 0 core
+xcoreb ref vdd ibiasb vbnb p0b p1b p2b vdd 0 core
 
 * phase buffers and logic load
 xp0bufa p0a 0 0 vdd vdd p0oa sky130_fd_sc_hd__clkbuf_4

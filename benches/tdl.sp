@@ -5,7 +5,7 @@
 .include @ROOT@/benches/ibias.inc
 .temp @TEMP@
 
-xtop refin ibias start_d rst_d ref_clk p0_s p1_s p2_s stop_s vdd 0 tsense
+xtop refin vdd ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdd 0 tsense
 vdd vdd 0 @VDD@
 
 * bench IBIAS
@@ -29,6 +29,7 @@ cp1 p1_s 0 5f
 cp2 p2_s 0 5f
 cstop stop_s 0 5f
 cref ref_clk 0 5f
+csync ref_sync 0 2f
 
 .save v(refin) v(ref_clk) v(p0_s) v(p1_s) v(p2_s) v(stop_s)
 .tran 100p @TSTOP@ 0 @MAXSTEP@

@@ -1,8 +1,8 @@
 * bias: bench current through one resistor ladder, with a replica copy for voscn and replica gates for the ring's pmos
-.subckt bias ibias vbn vinjn vinjp voscn voscp vdd vss lbase=10.05 linj=9.85 lbn=11 ltop=10 losc=1
+.subckt bias ibias aen aenb vbn vinjn vinjp voscn voscp vdd vss lbase=10.05 linj=9.85 lbn=11 ltop=10 losc=1
 
 * ladder
-* IBIAS flows from the pin to vss through 83 units of 2.85 um res_high_po, so each tap is a resistor ratio
+* IBIAS flows from the pin through the enable switch to vss through 83 units of 2.85 um res_high_po, so each tap is a resistor ratio
 * times the 1.20 V that sets IBIAS. Keep the unit length at the reference resistor's (10 um) unless a tap has
 * to be trimmed. The heads carry no temperature coefficient, so other lengths make the ratios drift.
 * vss to the base of the vinjn segment
@@ -91,7 +91,7 @@ xrtop1 rtop1 vbn vss sky130_fd_pr__res_high_po_2p85 l={ltop}
 xrtop2 rtop2 rtop1 vss sky130_fd_pr__res_high_po_2p85 l={ltop}
 xrtop3 rtop3 rtop2 vss sky130_fd_pr__res_high_po_2p85 l={ltop}
 xrtop4 rtop4 rtop3 vss sky130_fd_pr__res_high_po_2p85 l={ltop}
-xrtop5 ibias rtop4 vss sky130_fd_pr__res_high_po_2p85 l={ltop}
+xrtop5 ltop rtop4 vss sky130_fd_pr__res_high_po_2p85 l={ltop}
 
 * tap decoupling
 * Every tap settles with the total capacitance on the ladder (about 100 kohm behind vbn), so these stay small.
@@ -116,5 +116,20 @@ xmn5 vinjp vinjn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xmp5 vinjp vinjp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit for xmn5
 xmn6 voscp voscn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring nmos unit, wide like the ring's own so the pmos copy keeps their width effect
 xmp6 voscp voscp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos unit for xmn6
+
+* power-down
+* Off, the pin's current is dumped to vss and the ladder's top is grounded, so every tap falls to 0
+* through the ladder itself and no tap carries a switch. The switch sits in series with a current, so
+* its drop moves no tap. The two nfets on the IBIAS path are long, because their leakage while on
+* is taken from the ladder current.
+xmenp aenb aen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the switch and the parking gates
+xmenn aenb aen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xmsw ltop aenb ibias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 1 kohm on, a few mV at IBIAS
+xmclamp ibias aenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pin near vss while the source is still on
+xmtop ltop aenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the ladder's top
+xmpinj vinjp aen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ injection pmos off
+xmposc voscp aen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ring pmos off
+xmprep nrep aen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ replica mirror off, so voscn has no source
+xmnosc voscn aenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ring nmos off
 
 .ends bias

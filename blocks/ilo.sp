@@ -1,5 +1,5 @@
 * ilo: injection-locked three-stage starved ring with phase inverters
-.subckt ilo ref p0 p1 p2 vinjn vinjp voscn voscp vdd vss
+.subckt ilo ref aenb p0 p1 p2 vinjn vinjp voscn voscp vdd vss
 
 * Each stage is a starved inverter whose slow node nK ramps at a mirrored current into about 40 fF, read by
 * the phase inverter at its switching point (near VDD/2, which moves little over corners) and squared up
@@ -93,5 +93,11 @@ xmt1p r1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xmt1n r1 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmt0n
 xmt2p r2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xmt0p
 xmt2n r2 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmt0n
+
+* parking
+* Off, the starving devices are cut and the slow nodes would float near the phase inverters' trip point.
+xmk0 n0 aenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its drain is ring-node load
+xmk1 n1 aenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmk0
+xmk2 n2 aenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmk0
 
 .ends ilo

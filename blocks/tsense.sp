@@ -1,13 +1,22 @@
 * tsense: analog top with the kit boundary cells
-.subckt tsense refin ibias start_d rst_d ref_clk p0_s p1_s p2_s stop_s vdd vss
+.subckt tsense refin aen_d ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdd vss
+
+* analog enable, also an output of the IP for the MCU's IBIAS source
+xaen_buffer aen_d vss vss vdd vdd aen sky130_fd_sc_hd__buf_2
+caen aen vss 20f $ estimated wire load: to the core, the reference gate and the output pin
 
 * reference, also the logic clock
-xref_buffer refin vss vss vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_4
+* While off, REF stops at the gate ahead of the clkbuf_4, and only the enable synchroniser runs on ref_sync.
+xref_gate refin aen vss vss vdd vdd ref_gated sky130_fd_sc_hd__dlclkp_1
+xref_buffer ref_gated vss vss vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_4
+xsync_buffer refin vss vss vdd vdd ref_sync sky130_fd_sc_hd__clkbuf_1
+cref_gated ref_gated vss 2f $ estimated wire load: abutted cells
 cref_clk ref_clk vss 30f $ estimated wire load: to the core and the logic clock tree
+cref_sync ref_sync vss 5f $ estimated wire load: to the synchroniser
 
 * oscillator core and its phase buffers
 * The buffers sit at the core's edge, so the ring nodes carry only the wire inside ilo.
-xcore ref_clk ibias vbn p0 p1 p2 vdd vss core
+xcore ref_clk aen ibias vbn p0 p1 p2 vdd vss core
 xp0_buffer p0 vss vss vdd vdd p0_s sky130_fd_sc_hd__clkbuf_4
 xp1_buffer p1 vss vss vdd vdd p1_s sky130_fd_sc_hd__clkbuf_4
 xp2_buffer p2 vss vss vdd vdd p2_s sky130_fd_sc_hd__clkbuf_4

@@ -1,4 +1,4 @@
-# tsense_ctrl constraints: REF, the ring wire that clocks the count copies, and STOP
+# tsense_ctrl constraints: REF gated and ungated, the ring wire that clocks the count copies, and STOP
 
 source /opt/signoff/sdc.tcl
 
@@ -12,7 +12,14 @@ set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 
 # clocks
 create_clock -name ref -period $period [get_ports ref_clk]
+create_clock -name sync -period $period [get_ports ref_sync]
 create_clock -name ring -period $period $ring_port
+
+# ref_clk passes the analog top's dlclkp and clkbuf_4 and ref_sync a clkbuf_1, both from REF,
+# so ref_sync leads by a few hundred ps. We allow 0.1 to 1.0 ns. The lead goes on sync,
+# because the ring window below is measured from ref_clk.
+set_clock_latency -source -early -1.0 [get_clocks sync]
+set_clock_latency -source -late -0.1 [get_clocks sync]
 
 # STOP rises once a frame. REF's period stands in for it, which is pessimistic for the only
 # path it times on its own, from the seen flag to the sampler's enable.
@@ -32,8 +39,9 @@ if {$tree_built} {
 
 # boundary
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports {ref_clk p[*] stop}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_1 -pin X [get_ports ref_sync]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en}]
-set_load 0.005 [get_ports {start lrst}]
+set_load 0.005 [get_ports {start lrst aen}]
 set_load 0.010 [get_ports {code[*] valid ovf}]
 set_max_transition 1.5 [current_design]
 
@@ -47,12 +55,20 @@ set_input_delay {*}$outside -min 0.2 $mcu_inputs
 set_output_delay {*}$outside -max 2.0 $mcu_outputs
 set_output_delay {*}$outside -min 0.0 $mcu_outputs
 
+# aen goes through a buf_2 to the reference gate's latch, which takes it while REF is low, and
+# to the analog. It gets the same budget on sync.
+set_output_delay {*}[at_mean_arrival sync] -max 2.0 [get_ports aen]
+set_output_delay {*}[at_mean_arrival sync] -min 0.0 [get_ports aen]
+
 # registers
 set sampler [get_cells -quiet {phase* sample_a* sample_b*}]
 set seen_flag [get_cells -quiet {seen?_DFF*}]
-set run_sync [get_cells -quiet {run_sync*}]
+set en_sync [get_cells -quiet {en_sync*}]
+set sequencer [get_cells -quiet {aen?_DFF* clearing?_DFF* timer*}]
+set run_flops [get_cells -quiet {run?_DFF* run_next?_DFF*}]
 set results [get_cells -quiet {code* ovf*}]
-foreach {name group} [list sampler $sampler seen $seen_flag run $run_sync result $results] {
+foreach {name group} [list sampler $sampler seen $seen_flag "en synchroniser" $en_sync \
+                          sequencer $sequencer run $run_flops result $results] {
   if {![llength $group]} { error "constraint.sdc: no $name registers in the netlist" }
 }
 
@@ -91,12 +107,17 @@ set_false_path -hold -from $seen_flag -to [get_clocks ref]
 set_max_delay $period -ignore_clock_latency -from [get_clocks ref] -to [get_clocks stop]
 set_false_path -hold -from [get_clocks ref] -to [get_clocks stop]
 
-# The release of rst_n is not timed at the run synchroniser or at code and ovf. A release too
-# close to REF can leave run_sync[0] metastable, and run_sync[1] gives it a cycle to settle
-# while its own input is still 0. The gated clock of code and ovf can't tick for hundreds of
-# cycles after the release, because rst_n also holds run low and the first load follows the
-# priming frames.
-set_false_path -from [get_ports rst_n] -to [concat $run_sync $results]
+# en is asynchronous to both references and passes two flops on ref_sync.
+set_false_path -from [get_ports en] -to $en_sync
+
+# The release of rst_n is not timed. A release too close to REF can leave en_sync[0]
+# metastable, and en_sync[1] gives it a cycle to settle while its own input is still 0. The
+# sequencer's gated clock stays off until en_sync[1] is high, ref_clk stays stopped until aen
+# has risen, and code and ovf can't load before the wake and the priming frames have passed.
+set_false_path -from [get_ports rst_n] -to [concat $en_sync $sequencer $run_flops $results]
+
+# The sequencer's awake reaches run_next, which takes it on ref_clk's falling edge, half a
+# period after the sync edge that launched it. That path is timed as it stands.
 
 # 5% on-chip variation
 set_timing_derate -early 0.95

@@ -71,6 +71,12 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+# The metal3 pad is grown to the layer's minimum area for a via3 that lands on no wire.
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 proc stack {x y} { via1 $x $y; via2 $x $y }
 
 # Substrate and well taps: diffusion, contact row, local interconnect, and optionally metal1
@@ -101,7 +107,6 @@ proc pin {name layer x y} {
     port make
 }
 
-# Inverter of minimum switches: sources out to the left and down to the rails, drains joined in metal2 on the
 # Join a diode-connected device's drain (right strip) to its top gate contact
 proc tie_diode {type x y w l} {
     set inner [expr {$l >= 1.0 ? 0.3 : 0.0}]
@@ -134,10 +139,12 @@ set w_inverter_p 0.84
 set w_inverter_n 0.42
 set w_ref_p 0.84
 set w_ref_n 0.42
+set w_park 0.42
 set l_starve 0.5
 set l_inj 1.0
 set l_switch 0.15
 set l_node_cap 2.0
+set l_park 0.15
 
 # The strips on a ring node, and their neighbours in the same device, are drawn in li without metal1, and the
 # node capacitors get small gate contacts, to keep the node's capacitance near the schematic's. The kit calls
@@ -227,6 +234,10 @@ set y_ntop [expr {$y_band - 0.6}]
 # the line clears the nmos strips and the vias on the dummies' gate contacts
 set y_line_n [expr {$y_ntop - max($h_nmos + 0.29, $w_inj_switch_n + 0.96)}]
 set y_ring_vss [expr {$y_line_n - 0.65}]
+# parking nmos under each switch nmos, its gate dropping to metal4 just above the vss rail
+set y_park [expr {$y_ntop - $w_switch_n - 0.5}]
+set y_park_gate [gate_bottom nfet_01v8 [expr {$y_park - $w_park / 2.0}] $w_park]
+set y_park_drop [expr {$y_ring_vss + 0.615}]
 set y_port [expr {$y_ring_vss - 0.9}]
 set y_nwell_bottom [expr {$y_band + 0.1}]
 
@@ -305,6 +316,7 @@ foreach stage $stage_order {
     fet xmq${k}n nfet_01v8 $col(E) $y_ntop top $w_inverter_n $l_switch 1 top
     fet xmt${k}p pfet_01v8 $col(F) $y_pbot bottom $w_inverter_p $l_switch 1 bottom
     fet xmt${k}n nfet_01v8 $col(F) $y_ntop top $w_inverter_n $l_switch 1 top
+    fet xmk$k nfet_01v8 $col(B) $y_park top $w_park $l_park 1 bottom {*}$node_strip_right
 }
 
 # well, well tap and guard ring
@@ -420,6 +432,19 @@ foreach stage $stage_order {
         to_vdd [expr {$col(C) + 0.22}] [expr {$y_pbot + $w_inj_switch_p / 2.0}]
         to_vss [expr {$col(C) + 0.22}] [expr {$y_ntop - $w_inj_switch_n / 2.0}]
     }
+
+    # parking nmos
+    # Its drain meets the switch drain in li, so the node gains no metal. The gate drops to the aenb line
+    # in metal4 along the bottom edge, which stays clear of the node.
+    set x_drain [expr {$col(B) + 0.22}]
+    rect locali [expr {$x_drain - 0.085}] [expr {$y_park - $w_park / 2.0}] [expr {$x_drain + 0.085}] [expr {$y_ntop - $w_switch_n / 2.0}]
+    to_vss [expr {$col(B) - 0.22}] [expr {$y_park - $w_park / 2.0}]
+    set x_park_gate($k) [expr {$col(B) + 0.45}]
+    rect metal1 $col(B) [expr {$y_park_gate - 0.16}] [expr {$x_park_gate($k) + 0.16}] [expr {$y_park_gate + 0.16}]
+    via1 $x_park_gate($k) $y_park_gate
+    vwire metal2 $x_park_gate($k) $y_park_gate $y_park_drop
+    via2 $x_park_gate($k) $y_park_drop
+    via3 $x_park_gate($k) $y_park_drop
 
     # node capacitors
     foreach side {-1 1} {
@@ -617,10 +642,10 @@ foreach name {xmp8_1 xmp8_2 xmp5 xmp6} net {voscn voscn vinjp voscp} {
     vwire metal2 $xs $y $y_net($net)
     via2 $xs $y_net($net)
 }
-rect nwell 43.5 $y_nwell 61.0 [expr {$y_ntap + 0.65}]
-ntap 44.0 [expr {$y_ntap - 0.25}] 60.5 [expr {$y_ntap + 0.25}] 1
-hwire metal2 44.0 60.5 $y_ntap 0.6
-for {set x 45.0} {$x < 60.3} {set x [expr {$x + 2.0}]} { via1 $x $y_ntap }
+rect nwell 38.0 $y_nwell 61.0 [expr {$y_ntap + 0.65}]
+ntap 38.4 [expr {$y_ntap - 0.25}] 60.5 [expr {$y_ntap + 0.25}] 1
+hwire metal2 38.4 60.5 $y_ntap 0.6
+for {set x 39.0} {$x < 60.3} {set x [expr {$x + 2.0}]} { via1 $x $y_ntap }
 
 # ---------------------------------------------------------------- resistor array
 
@@ -750,7 +775,6 @@ set y_vinjn_tap [lindex $end_of(xrbn1) 1]
 via1 $x_vbn $y_vbn
 vwire metal2 $x_vbn $y_vbn $y_net(vbn_top)
 via2 $x_vbn $y_net(vbn_top)
-set x_ibias [column_x 0]
 
 # vbn to the capacitor, the xmn7 gate and the port
 hwire metal3 $x_vbn $x_vbn_drop $y_net(vbn_top)
@@ -798,11 +822,125 @@ via2 44.3 $y_ntap
 via2 $x_vdd $y_vdd_rail
 via2 $x_vss $y_vss_rail
 
+# ---------------------------------------------------------------- power-down
+
+# Under the ladder's first column, drawn like a ring row: the switch and the enable pmos above a metal1 band
+# of aenb, xmclamp with xmtop, xmnosc and the enable nmos below it. Every gate on the band is aenb.
+set y_enable_band 15.2
+set y_enable_p [expr {$y_enable_band + 0.64}]
+set y_enable_n [expr {$y_enable_band - 0.6}]
+set y_enable_tap [expr {$y_enable_n - 1.6}]
+set x_switch [column_x 0]
+set x_long [expr {$x_switch + 4.55}]
+set x_nosc [expr {$x_long + 3.4}]
+set x_enable [expr {$x_nosc + 1.6}]
+set x_aenb [expr {$x_switch + 1.2}]
+set y_ltop 19.5
+set y_ibias 16.2
+set y_aen 17.2
+set x_aen 0.0
+set x_trunk 0.55
+set x_pull(xmpinj) 39.2
+set x_pull(xmposc) 40.9
+set x_pull(xmprep) 42.6
+set y_pull [expr {$y_aen + 0.32}]
+set x_aen_stack 37.9
+
+# xmclamp and xmtop are the two fingers of one device around a shared vss strip.
+fet xmsw pfet_01v8 $x_switch $y_enable_p bottom 8.0 0.15 1 bottom
+fet xmclamp nfet_01v8 $x_long $y_enable_n top 2.0 2.0 2 top
+fet xmnosc nfet_01v8 $x_nosc $y_enable_n top 0.42 0.5 1 top
+fet xmenp pfet_01v8 $x_enable $y_enable_p bottom 0.84 0.15 1 bottom
+fet xmenn nfet_01v8 $x_enable $y_enable_n top 0.42 0.15 1 top
+rect nwell 1.5 [expr {$y_enable_band + 0.1}] [expr {$x_enable + 1.0}] [expr {$y_ntap + 0.65}]
+ntap [expr {$x_switch + 1.05}] [expr {$y_ntap - 0.25}] [expr {$x_enable + 0.6}] [expr {$y_ntap + 0.25}] 1
+ptap [expr {$x_long - 2.2}] [expr {$y_enable_tap - 0.25}] [expr {$x_enable + 0.6}] [expr {$y_enable_tap + 0.25}] 1
+rect metal1 [expr {$x_switch - 0.4}] [expr {$y_enable_band - 0.25}] [expr {$x_enable - 0.3}] [expr {$y_enable_band + 0.25}]
+
+# ltop: the switch's left strip, up to the ladder's top and over to xmtop
+set xs [strip $x_switch 0.15 1 0]
+via1 $xs $y_ltop
+hwire metal2 $xs [strip $x_long 2.0 2 2] $y_ltop
+vwire metal2 $xs $y_ltop $y_low_pad
+via1 $xs $y_low_pad
+vwire metal2 [strip $x_long 2.0 2 2] $y_ltop [expr {$y_enable_n - 0.5}]
+via1 [strip $x_long 2.0 2 2] [expr {$y_enable_n - 0.5}]
+
+# ibias: the switch's right strip to xmclamp
+set xs [strip $x_switch 0.15 1 1]
+via1 $xs $y_ibias
+hwire metal2 $xs [strip $x_long 2.0 2 0] $y_ibias
+vwire metal2 [strip $x_long 2.0 2 0] $y_ibias [expr {$y_enable_n - 0.5}]
+via1 [strip $x_long 2.0 2 0] [expr {$y_enable_n - 0.5}]
+
+# vss from the shared strip to the rail, the others onto the tap
+via1 $x_long [expr {$y_enable_n - 0.5}]
+vwire metal2 $x_long [expr {$y_enable_n - 0.5}] $y_vss_rail
+via1 $x_long $y_enable_tap
+foreach xs [list [strip $x_nosc 0.5 1 1] [expr {$x_enable + 0.22}]] {
+    via1 $xs [expr {$y_enable_n - 0.21}]
+    vwire metal2 $xs [expr {$y_enable_n - 0.21}] $y_enable_tap
+    via1 $xs $y_enable_tap
+}
+
+# xmnosc drain down to the voscn bus
+set xs [strip $x_nosc 0.5 1 0]
+via1 $xs [expr {$y_enable_n - 0.21}]
+vwire metal2 $xs [expr {$y_enable_n - 0.21}] $y_net(voscn)
+via2 $xs $y_net(voscn)
+
+# enable inverter, mirrored so that its drains meet the band on the left
+set y_low [expr {$y_enable_n - 0.21}]
+set y_high [expr {$y_enable_p + 0.42}]
+hwire metal1 [expr {$x_enable - 0.45}] [expr {$x_enable - 0.22}] $y_low 0.23
+hwire metal1 [expr {$x_enable - 0.45}] [expr {$x_enable - 0.22}] $y_high 0.23
+vwire metal1 [expr {$x_enable - 0.45}] $y_low $y_high 0.3
+rect metal1 [expr {$x_enable - 0.145}] [expr {$y_enable_band - 0.3}] [expr {$x_enable + 0.145}] [expr {$y_enable_band + 0.3}]
+via1 [expr {$x_enable + 0.22}] $y_high
+vwire metal2 [expr {$x_enable + 0.22}] $y_high $y_ntap
+stack [expr {$x_enable + 0.22}] $y_ntap
+stack [expr {$x_switch + 2.0}] $y_ntap
+
+# aen: from the port to the inverter's gate and on to the pull-ups
+stack $x_enable $y_enable_band
+vwire metal3 $x_enable $y_enable_band $y_aen
+hwire metal3 $x_aen $x_aen_stack $y_aen
+stack $x_aen_stack $y_aen
+
+# pull-ups left of the pmos row, gates on one metal1 line, drains down to vinjp, voscp and nrep
+hwire metal1 $x_aen_stack $x_pull(xmprep) $y_aen
+foreach name {xmpinj xmposc xmprep} {
+    set x $x_pull($name)
+    fet $name pfet_01v8 $x $y_pull bottom 0.42 0.5 1 bottom
+    set xs [strip $x 0.5 1 1]
+    via1 $xs [expr {$y_pull + 0.21}]
+    vwire metal2 $xs [expr {$y_pull + 0.21}] $y_ntap
+    via1 [strip $x 0.5 1 0] [expr {$y_pull + 0.21}]
+}
+foreach name {xmpinj xmposc} net {vinjp voscp} {
+    set xs [strip $x_pull($name) 0.5 1 0]
+    vwire metal2 $xs [expr {$y_pull + 0.21}] $y_net($net)
+    via2 $xs $y_net($net)
+}
+set xs [strip $x_pull(xmprep) 0.5 1 0]
+vwire metal2 $xs [expr {$y_pull + 0.21}] $y_nrep
+via1 $xs $y_nrep
+hwire metal1 $xs $x_mp(xmp8_1) $y_nrep
+
+# aenb: metal4 from the band down the left edge and along under the ring's parking gates
+stack $x_aenb $y_enable_band
+via3 $x_aenb $y_enable_band
+hwire metal4 $x_trunk $x_aenb $y_enable_band
+vwire metal4 $x_trunk $y_port $y_enable_band
+hwire metal4 $x_trunk $x_park_gate(2) $y_port
+foreach k {0 1 2} { vwire metal4 $x_park_gate($k) $y_port $y_park_drop }
+
 # ---------------------------------------------------------------- ports
 
 pin ref metal2 -2.45 $y_band
 foreach index {0 1 2} { pin p$index metal3 $x_port($index) $y_port }
-pin ibias metal1 $x_ibias $y_low_pad
+pin aen metal3 $x_aen $y_aen
+pin ibias metal2 [expr {($x_switch + [strip $x_long 2.0 2 0]) / 2.0}] $y_ibias
 pin vbn metal3 $x_vbn $y_net(vbn_top)
 pin vdd metal3 $x_vdd $y_ntap
 pin vss metal3 $x_vss $y_vss_rail

@@ -13,6 +13,7 @@ module model_codes;
   logic ovf;
   logic start;
   logic lrst;
+  logic aen;
 
   tsense_model model (
       .ref_clk(ref_clk),
@@ -22,7 +23,8 @@ module model_codes;
       .valid(valid),
       .ovf(ovf),
       .start(start),
-      .lrst(lrst)
+      .lrst(lrst),
+      .aen(aen)
   );
 
   always #4.0 ref_clk = ~ref_clk;
@@ -46,7 +48,8 @@ module model_codes;
       fork
         @(posedge valid);
         begin
-          repeat ((model.ctrl.PRIME_FRAMES + 2) * FRAME) @(posedge ref_clk);
+          repeat (model.ctrl.WAKE_CYCLES + (model.ctrl.PRIME_FRAMES + 2) * FRAME)
+            @(posedge ref_clk);
           $fatal(1, "model_codes: no valid for frame %0d", frame + 1);
         end
       join_any

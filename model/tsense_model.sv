@@ -6,6 +6,7 @@
 // tsense_ctrl samples those edges, so the code comes out of the logic itself. A launch from
 // a line that has idled for a whole frame takes the first-conversion delay instead, because
 // every later conversion starts while vbn still carries the previous frame's kick.
+// While aen is low the reference gate is shut, the ring is parked and the line sends nothing.
 module tsense_model (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -14,13 +15,17 @@ module tsense_model (
     output logic        valid,
     output logic        ovf,
     output logic        start,
-    output logic        lrst
+    output logic        lrst,
+    output logic        aen
 );
 
   localparam real PERIOD = 8.0;
   localparam real WIDTH_TOLERANCE = 0.001;
   localparam real SETTLED_IDLE = 1984.0;
   localparam int PARAMS = 18;
+
+  // slow ring nodes pulled to vss, so every phase inverter output is high
+  localparam logic [2:0] PARKED = 3'b111;
 
   // set by a bench through the hierarchy
   real temp_c = 27.0;
@@ -42,7 +47,8 @@ module tsense_model (
   real edge_offset[6];
   bit loaded = 1'b0;
 
-  logic [2:0] p = 3'b010;
+  logic [2:0] ring = 3'b010;
+  logic [2:0] p;
   logic stop = 1'b0;
 
   function automatic real cubic(real c0, real c1, real c2, real c3, real t);
@@ -156,17 +162,32 @@ module tsense_model (
     loaded = 1'b1;
   end
 
-  // ring, locked to REF
+  // reference: ungated for the synchroniser, and through the dlclkp gate for the logic
+  // The gate is modelled without delay, so the lag counts from either clock.
+  logic ref_sync;
+  logic ref_gated;
+
+  assign ref_sync = ref_clk;
+
+  clock_gate reference_gate (
+      .clock(ref_clk),
+      .enable(aen),
+      .gated_clock(ref_gated)
+  );
+
+  // ring, locked to the gated REF
   real ring_lag;
 
-  always @(posedge ref_clk)
+  always @(posedge ref_gated)
     if (loaded) begin
       ring_lag = lag_at(temp_c) + lag_shift_ns;
       if (ring_lag < 0.0 || ring_lag >= PERIOD)
         $fatal(1, "tsense_model: lag %0.4f ns at %0.2f C is outside one REF period", ring_lag,
                temp_c);
-      for (int f = 0; f < 6; f++) p <= #(ring_lag + edge_offset[f]) ring_state(f);
+      for (int f = 0; f < 6; f++) ring <= #(ring_lag + edge_offset[f]) ring_state(f);
     end
+
+  assign p = aen === 1'b1 ? ring : PARKED;
 
   // Delay line. An edge still in the line when lrst rises is cleared, and any other edge
   // arrives as STOP, even one launched in an earlier frame.
@@ -197,20 +218,23 @@ module tsense_model (
   end
 
   always @(arrival)
-    if (arrival[31:0] == 32'(line_resets) && lrst === 1'b0 && stop === 1'b0) begin
+    if (arrival[31:0] == 32'(line_resets) && lrst === 1'b0 && stop === 1'b0 &&
+        aen === 1'b1) begin
       stop_ns = $realtime;
       stop = 1'b1;
     end
 
   // conversion logic
   tsense_ctrl ctrl (
-      .ref_clk(ref_clk),
+      .ref_clk(ref_gated),
+      .ref_sync(ref_sync),
       .rst_n(rst_n),
       .en(en),
       .p(p),
       .stop(stop),
       .start(start),
       .lrst(lrst),
+      .aen(aen),
       .code(code),
       .valid(valid),
       .ovf(ovf)

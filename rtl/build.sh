@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Build tsense_ctrl for d_cosim and as kit cells: rtl/build.sh OUTDIR (K_EDGE in the environment overrides the RTL's)
+# Build tsense_ctrl for d_cosim and as kit cells: rtl/build.sh OUTDIR (K_EDGE and WAKE_CYCLES in the environment override the RTL's)
 set -euo pipefail
 
 if [ $# -ne 1 ]; then
@@ -12,12 +12,20 @@ mkdir -p "$1"
 out=$(cd "$1" && pwd)
 rtl_k_edge=$(sed -n 's/^ *parameter int K_EDGE = \(-\?[0-9]\+\).*/\1/p' "$here/tsense_ctrl.sv")
 k_edge=${K_EDGE:-$rtl_k_edge}
+rtl_wake_cycles=$(sed -n 's/^ *parameter int WAKE_CYCLES = \([0-9]\+\).*/\1/p' "$here/tsense_ctrl.sv")
+wake_cycles=${WAKE_CYCLES:-$rtl_wake_cycles}
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd
 liberty=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 sources=("$here/clock_cells.sv" "$here/tsense_ctrl.sv")
 
 if ! [[ $k_edge =~ ^-?[0-9]$ ]] || [ "$k_edge" -lt -4 ] || [ "$k_edge" -gt 5 ]; then
   echo "K_EDGE must be an integer from -4 to 5, not $k_edge" >&2
+  exit 1
+fi
+
+# ref_clk's first falling edge after aen rises comes 1.5 cycles later, so one cycle would act as two
+if ! [[ $wake_cycles =~ ^[1-9][0-9]{0,3}$ ]] || [ "$wake_cycles" -lt 2 ] || [ "$wake_cycles" -gt 1023 ]; then
+  echo "WAKE_CYCLES must be an integer from 2 to 1023, not '$wake_cycles'" >&2
   exit 1
 fi
 
@@ -36,13 +44,13 @@ for file in "$liberty" "$kit/spice/sky130_fd_sc_hd.spice"; do
 done
 
 # behavioural model for d_cosim
-iverilog -g2012 -s tsense_ctrl -P "tsense_ctrl.K_EDGE=$k_edge" \
+iverilog -g2012 -s tsense_ctrl -P "tsense_ctrl.K_EDGE=$k_edge" -P "tsense_ctrl.WAKE_CYCLES=$wake_cycles" \
   -o "$out/tsense_ctrl.vvp" "${sources[@]}"
 
 # kit cells
 cat > "$out/synth.ys" <<YOSYS
 read_liberty -lib $liberty
-read_slang -D SYNTHESIS -G K_EDGE=$k_edge --top tsense_ctrl ${sources[*]}
+read_slang -D SYNTHESIS -G K_EDGE=$k_edge -G WAKE_CYCLES=$wake_cycles --top tsense_ctrl ${sources[*]}
 hierarchy -check -top tsense_ctrl
 synth -top tsense_ctrl -flatten
 dfflibmap -liberty $liberty
@@ -65,3 +73,4 @@ fi
 python3 "$here/netlist2spice.py" "$out/tsense_ctrl.json" "$out/tsense_ctrl.spice" \
   --kit "$kit/spice/sky130_fd_sc_hd.spice"
 echo "k_edge = $k_edge"
+echo "wake_cycles = $wake_cycles"

@@ -11,8 +11,9 @@
 * Logic input pins from the tt Liberty, so the boundary cells see the same load as with the
 * synthesised netlist. The A and B register clocks sit on wire K_EDGE mod 3, set in ctrl_clock_wire.
 .param ctrl_clock_wire=0
-cctrl_ref ref_clk 0 29f
-cctrl_rst_n rst_n_a 0 7f
+cctrl_ref ref_clk 0 33f
+cctrl_sync ref_sync 0 8f
+cctrl_rst_n rst_n_a 0 93f
 cctrl_en en_a 0 2f
 cctrl_p0 p0_s 0 {ctrl_clock_wire == 0 ? 21e-15 : 2e-15}
 cctrl_p1 p1_s 0 {ctrl_clock_wire == 1 ? 21e-15 : 2e-15}
@@ -20,16 +21,16 @@ cctrl_p2 p2_s 0 {ctrl_clock_wire == 2 ? 21e-15 : 2e-15}
 cctrl_stop stop_s 0 35f
 
 * inputs
-actrl_sense [ref_clk rst_n_a en_a p2_s p1_s p0_s stop_s]
-+ [ctrl_ref ctrl_rst_n ctrl_en ctrl_p2 ctrl_p1 ctrl_p0 ctrl_stop] ctrl_sense
+actrl_sense [ref_clk ref_sync rst_n_a en_a p2_s p1_s p0_s stop_s]
++ [ctrl_ref ctrl_sync ctrl_rst_n ctrl_en ctrl_p2 ctrl_p1 ctrl_p0 ctrl_stop] ctrl_sense
 
 * Ports in the module's order, vectors most significant bit first
-actrl_logic [ctrl_ref ctrl_rst_n ctrl_en ctrl_p2 ctrl_p1 ctrl_p0 ctrl_stop]
-+ [ctrl_start ctrl_lrst ctrl_code10 ctrl_code9 ctrl_code8 ctrl_code7 ctrl_code6 ctrl_code5
+actrl_logic [ctrl_ref ctrl_sync ctrl_rst_n ctrl_en ctrl_p2 ctrl_p1 ctrl_p0 ctrl_stop]
++ [ctrl_start ctrl_lrst ctrl_aen ctrl_code10 ctrl_code9 ctrl_code8 ctrl_code7 ctrl_code6 ctrl_code5
 + ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0 ctrl_valid ctrl_ovf] ctrl_logic
 
-* line control
-actrl_drive [ctrl_start ctrl_lrst] [start_d rst_d] ctrl_drive
+* line control and analog enable
+actrl_drive [ctrl_start ctrl_lrst ctrl_aen] [start_d rst_d aen_d] ctrl_drive
 
 * result
 actrl_flag [ctrl_code0 ctrl_code1 ctrl_code2 ctrl_code3 ctrl_code4 ctrl_code5 ctrl_code6

@@ -1,23 +1,25 @@
 `timescale 1ns / 1ps
 
-// Conversion control of the temperature sensor. A 248-cycle frame on the reference
-// launches the delay line, and the line's stop edge samples the ring phases together
-// with two ring-clocked copies of the cycle count. Three cycles after the stop window
-// closes, the sample is decoded into code = 6n + f and the line is reset. K_EDGE (-4 to 5)
-// picks the ring edge that clocks the count copy and must place that capture 2 to 7 ns
-// after a reference edge. After reset or enable the first PRIME_FRAMES frames only settle
-// the line's bias and raise no valid. code and ovf hold the last reported frame until rst_n.
+// Conversion control of the temperature sensor. A 248-cycle frame on ref_clk launches the
+// delay line, the line's stop edge samples the ring phases and two ring-clocked copies of the
+// cycle count, and three cycles after the stop window the sample is decoded into code = 6n + f.
+// A sequencer on the ungated reference ref_sync raises aen when en rises and lets the frames
+// run WAKE_CYCLES later, the first PRIME_FRAMES of them unreported. When en falls it stops the
+// frame, clears the line for CLEAR_CYCLES and then drops aen, which also stops ref_clk.
 module tsense_ctrl #(
     parameter int K_EDGE = 0,
-    parameter int PRIME_FRAMES = 2
+    parameter int PRIME_FRAMES = 2,
+    parameter int WAKE_CYCLES = 200
 ) (
     input  logic        ref_clk,
+    input  logic        ref_sync,
     input  logic        rst_n,
     input  logic        en,
     input  logic [ 2:0] p,
     input  logic        stop,
     output logic        start,
     output logic        lrst,
+    output logic        aen,
     output logic [10:0] code,
     output logic        valid,
     output logic        ovf
@@ -27,7 +29,8 @@ module tsense_ctrl #(
   localparam int LOAD = 242;
   localparam int LINE_RESET = 243;
 
-  // ring edge k sits on wire k mod 3, rising for even k
+  // K_EDGE (-4 to 5) picks the ring edge that clocks register A, 2 to 7 ns after a reference
+  // edge. Ring edge k sits on wire k mod 3, rising for even k.
   localparam int EDGE = ((K_EDGE % 6) + 6) % 6;
   localparam int WIRE = EDGE % 3;
   localparam bit FALLING = EDGE % 2;
@@ -58,20 +61,78 @@ module tsense_ctrl #(
   localparam logic [5:0] SELECT_A = select_table();
   localparam logic [47:0] OFFSET = offset_table();
 
-  // run request, asserted by rst_n at once and released on the reference
-  logic [1:0] run_sync;
-  logic run;
+  // enable synchroniser, the only flops clocked while off
+  logic [1:0] en_sync;
+  logic enabled;
+
+  always_ff @(posedge ref_sync or negedge rst_n)
+    if (!rst_n) en_sync <= '0;
+    else en_sync <= {en_sync[0], en};
+
+  assign enabled = en_sync[1];
+
+  // power sequencer
+  // One timer counts the wake after aen rises and the line clear before it falls. The gate
+  // ticks these registers only when a step is due (off with en high, waking, en low while on,
+  // clearing), and the branches below rely on that. A clear always runs to its end, so an en
+  // that comes back during it gets a full wake.
+  localparam int CLEAR_CYCLES = 4;
+  localparam int TIMER_BITS = $clog2(WAKE_CYCLES > CLEAR_CYCLES ? WAKE_CYCLES : CLEAR_CYCLES);
+
+  logic clearing;
+  logic ready;
+  logic [TIMER_BITS-1:0] timer;
+  logic awake;
+  logic sequence_clock;
+
+  assign awake = ready && enabled;
+
+  clock_gate sequence_gate (
+      .clock(ref_sync),
+      .enable(aen ? !awake : enabled),
+      .gated_clock(sequence_clock)
+  );
+
+  always_ff @(posedge sequence_clock or negedge rst_n)
+    if (!rst_n) begin
+      aen <= 1'b0;
+      clearing <= 1'b0;
+      ready <= 1'b0;
+      timer <= '0;
+    end else if (!aen) begin
+      aen <= 1'b1;
+      timer <= TIMER_BITS'(WAKE_CYCLES - 1);
+    end else if (!clearing && !enabled) begin
+      clearing <= 1'b1;
+      ready <= 1'b0;
+      timer <= TIMER_BITS'(CLEAR_CYCLES - 1);
+    end else if (timer != '0) begin
+      ready <= timer == 1 && !clearing;
+      timer <= timer - 1'b1;
+    end else begin
+      aen <= 1'b0;
+      clearing <= 1'b0;
+    end
+
+  // run request into the ref_clk domain
+  // ref_clk leaves the analog top's clock gate a few hundred ps after ref_sync, so awake is
+  // taken on the falling edge, half a period clear of both rising edges. awake is one gate
+  // after two registers, which keeps the timer's compare off that half-period path. run is low
+  // for the whole clear, so the logic is in reset before ref_clk stops and when it starts again.
   logic run_next;
+  logic run;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) run_next <= 1'b0;
+    else run_next <= awake;
 
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) run_sync <= '0;
-    else run_sync <= {run_sync[0], en};
+    if (!rst_n) run <= 1'b0;
+    else run <= run_next;
 
   // run_next is run after the coming edge. When en falls, run drops on an edge and clears
   // start and valid just after that edge has set them. Gating with run_next keeps both from
   // pulsing, and keeps code from loading without a valid.
-  assign run = run_sync[1];
-  assign run_next = run_sync[0];
 
   // frame counter and line control
   logic [7:0] count;

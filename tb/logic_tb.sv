@@ -10,15 +10,17 @@ module logic_tb;
   localparam int LOAD_CYCLE = 243;
   localparam int FRAME = 248;
   localparam int LINE_RESET_CYCLES = 4;
-  localparam int WATCHDOG_CYCLES = 600;
+  localparam int CLEAR_CYCLES = 4;
 
   // The first synchroniser flop samples the seen flag on the REF edge that ends cycle 240,
   // so a STOP before that edge is converted and a later one reads as ovf.
   localparam real WINDOW_END = 241 * PERIOD;
 
-  // After a release, en takes two edges through its synchroniser and the frame resumes at the
-  // line reset (cycle 243), so the first launch is on the seventh REF edge.
-  localparam int FIRST_LAUNCH_EDGE = 2 + FRAME - LOAD_CYCLE;
+  // From an off state, en takes two edges through its synchroniser and aen rises on the third.
+  // run rises WAKE_CYCLES edges after aen, and the frame resumes at the line reset (cycle 243),
+  // so the first launch is five edges after run.
+  localparam int AEN_RISE_EDGE = 3;
+  localparam int LAUNCH_AFTER_RUN = FRAME - LOAD_CYCLE;
 
   logic ref_clk = 1'b0;
   logic rst_n = 1'b1;
@@ -28,6 +30,7 @@ module logic_tb;
   logic ovf;
   logic start;
   logic lrst;
+  logic aen;
 
   tsense_model model (
       .ref_clk(ref_clk),
@@ -37,7 +40,8 @@ module logic_tb;
       .valid(valid),
       .ovf(ovf),
       .start(start),
-      .lrst(lrst)
+      .lrst(lrst),
+      .aen(aen)
   );
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
@@ -54,6 +58,12 @@ module logic_tb;
   int held_reads = 0;
   int short_enables = 0;
   int primes_cut = 0;
+  int wakes_cut = 0;
+  int release_valids = 0;
+  int clears = 0;
+  int off_cycles = 0;
+  int first_valid_edge = 0;
+  real clear_cycles_max = 0.0;
   int state_first[6];
   int state_last[6];
   int window_first = 0;
@@ -65,9 +75,12 @@ module logic_tb;
   real temp_high = -1.0e9;
   bit checking = 1'b0;
 
-  // priming, from the logic's own parameter
+  // wake and priming, from the logic's own parameters
   int prime_frames;
-  int first_valid_edge;
+  int wake_cycles;
+  int first_launch_edge;
+  int first_valid_edge_expected;
+  int watchdog_cycles;
 
   // ring edge offsets within a REF period, from the model's widths
   real offset[7];
@@ -85,32 +98,113 @@ module logic_tb;
   endfunction
 
   // Icarus 13 gets $isunknown wrong on a concatenation, so reduce instead
-  function automatic bit has_unknown(logic [14:0] bits);
+  function automatic bit has_unknown(logic [15:0] bits);
     return (^bits) === 1'bx;
   endfunction
 
-  // REF edges since the logic was last released
-  // Edge 1 is the first with rst_n and en high after a stop. An edge that samples en low still
-  // counts in the old run, since the logic acts on it before run falls.
-  int edge_number = 0;
-  bit restart_pending = 1'b1;
-  bit reset_dropped = 1'b0;
+  // expected power sequence, stepped on every REF edge from en as sampled there
+  // run follows awake one edge later, because the logic takes awake on ref_clk's falling edge.
+  bit [1:0] en_seen = '0;
+  bit aen_expected = 1'b0;
+  bit clearing_expected = 1'b0;
+  int timer_expected = 0;
+  bit awake_expected = 1'b0;
+  bit run_expected = 1'b0;
+  int since_run = 0;
+  int since_release = 0;
+  bit release_clean = 1'b0;
+  bit release_reported = 1'b0;
+  bit stopping = 1'b0;
 
-  always @(posedge ref_clk) begin
-    if (!rst_n) begin
-      edge_number = 0;
-      restart_pending = 1'b1;
-    end else if (reset_dropped || restart_pending) begin
-      edge_number = en === 1'b1 ? 1 : 0;
-      restart_pending = en !== 1'b1;
-    end else begin
-      edge_number++;
-      restart_pending = en !== 1'b1;
+  always @(posedge ref_clk) begin : sequence_step
+    bit run_before;
+    if (rst_n) begin
+      if (!aen_expected) begin
+        if (en_seen[1]) begin
+          aen_expected = 1'b1;
+          timer_expected = wake_cycles - 1;
+        end
+      end else if (!clearing_expected && !en_seen[1]) begin
+        clearing_expected = 1'b1;
+        timer_expected = CLEAR_CYCLES - 1;
+      end else if (timer_expected > 0) begin
+        timer_expected--;
+      end else if (clearing_expected) begin
+        aen_expected = 1'b0;
+        clearing_expected = 1'b0;
+      end
+      en_seen = {en_seen[0], en === 1'b1};
+      since_release++;
+      if (en !== 1'b1) release_clean = 1'b0;
     end
-    reset_dropped = 1'b0;
+    run_before = run_expected;
+    run_expected = awake_expected;
+    awake_expected = aen_expected && en_seen[1] && !clearing_expected && timer_expected == 0;
+    since_run = run_expected && !run_before ? 0 : since_run + 1;
+    if (!awake_expected) stopping = 1'b1;
   end
 
-  always @(negedge rst_n) reset_dropped = 1'b1;
+  // rst_n clears the logic at once
+  always @(negedge rst_n) begin
+    en_seen = '0;
+    aen_expected = 1'b0;
+    clearing_expected = 1'b0;
+    timer_expected = 0;
+    awake_expected = 1'b0;
+    run_expected = 1'b0;
+    since_release = 0;
+    release_clean = 1'b1;
+    release_reported = 1'b0;
+  end
+
+  // From en falling to aen low, while the line is cleared
+  real en_fell_at = -1.0;
+
+  always @(negedge en) if (aen === 1'b1 && en_fell_at < 0.0) en_fell_at = $realtime;
+
+  always @(negedge aen) begin : clear_time
+    real cycles;
+    if (en_fell_at >= 0.0 && rst_n === 1'b1) begin
+      cycles = ($realtime - en_fell_at) / PERIOD;
+      clears++;
+      if (cycles > clear_cycles_max) clear_cycles_max = cycles;
+      if (checking && cycles > CLEAR_CYCLES + 3) begin
+        $display("%t: aen fell %0.2f cycles after en", $realtime, cycles);
+        failures++;
+      end
+    end
+    en_fell_at = -1.0;
+  end
+
+  // Clocks while off. After a falling REF edge with aen low, ref_clk must not rise on the next
+  // edge, and if the synchronised en is low as well, only the en synchroniser may be clocked:
+  // the sequencer clock and STOP stay low and the ring stays parked. The outputs are looked at
+  // just after the edge and only while off, because an event on every clock edge costs the
+  // bench about a tenth of its run time.
+  bit quiet_window = 1'b0;
+  bit gate_shut = 1'b0;
+
+  always @(negedge ref_clk) begin
+    quiet_window = !aen_expected && !en_seen[1];
+    gate_shut = !aen_expected;
+  end
+
+  always @(posedge ref_clk)
+    if (checking && gate_shut) begin : off_checks
+      #0.01;
+      if (model.ref_gated !== 1'b0) begin
+        $display("%t: ref_clk ran with aen low", $realtime);
+        failures++;
+      end
+      if (quiet_window) begin
+        off_cycles++;
+        if (model.ctrl.sequence_clock !== 1'b0 || model.stop !== 1'b0 || model.p !== 3'b111) begin
+          $display("%t: sequencer clock %b, STOP %b and ring phases %b while off", $realtime,
+                   model.ctrl.sequence_clock, model.stop, model.p);
+          failures++;
+        end
+      end
+    end
 
   // frame record, taken at the launch
   real launch_time;
@@ -124,15 +218,11 @@ module logic_tb;
   int launches = 0;
   int since_launch = 0;
   int reset_cycles = 0;
-  int idle_cycles = 0;
   bit start_before = 1'b0;
-  bit en_low_at_edge = 1'b0;
   bit reset_seen = 1'b0;
   logic [10:0] held_code = '0;
   logic held_ovf = 1'b0;
   event frame_end;
-
-  always @(posedge ref_clk) if (en !== 1'b1) en_low_at_edge = 1'b1;
 
   always @(negedge rst_n) reset_seen = 1'b1;
 
@@ -154,9 +244,9 @@ module logic_tb;
         failures++;
       end
       launches++;
-      if (checking && launches == 1 && edge_number != FIRST_LAUNCH_EDGE) begin
-        $display("%t: first launch on edge %0d after the release, not %0d", $realtime, edge_number,
-                 FIRST_LAUNCH_EDGE);
+      if (checking && launches == 1 && since_run != LAUNCH_AFTER_RUN) begin
+        $display("%t: first launch %0d edges after run, not %0d", $realtime, since_run,
+                 LAUNCH_AFTER_RUN);
         failures++;
       end
       launch_time = model.launch_ns;
@@ -178,24 +268,28 @@ module logic_tb;
     if (!start && since_launch < LOAD_CYCLE) frame_live = 1'b0;
     reset_cycles = lrst ? reset_cycles + 1 : 0;
     start_before = start;
-    idle_cycles = (!rst_n || !en) ? idle_cycles + 1 : 0;
     at_load = frame_live && since_launch == LOAD_CYCLE;
 
-    // A reset clears valid at once. en sampled low on the load edge itself still leaves the
-    // strobe, because run falls only on the next edge.
+    // A reset clears valid at once. A frame whose load edge still finds run_next high is
+    // reported, because run falls only on the next edge.
     expect_valid = at_load && frame_reported && frame_clean && !reset_seen;
     if (reset_seen) begin
       held_code = '0;
       held_ovf = 1'b0;
     end
 
-    if (checking && has_unknown({start, lrst, code, valid, ovf})) begin
+    if (checking && has_unknown({start, lrst, aen, code, valid, ovf})) begin
       $display("%t: unknown output", $realtime);
       unknowns++;
     end
 
-    // line and strobe idle in reset or disabled
-    if (checking && (!rst_n || idle_cycles > 2) && {start, lrst, valid} !== 3'b010) begin
+    if (checking && aen !== aen_expected) begin
+      $display("%t: aen=%b, expected %b", $realtime, aen, aen_expected);
+      failures++;
+    end
+
+    // line and strobe idle in reset or while run is low
+    if (checking && (!rst_n || !run_expected) && {start, lrst, valid} !== 3'b010) begin
       $display("%t: start=%b lrst=%b valid=%b while stopped", $realtime, start, lrst, valid);
       failures++;
     end
@@ -214,12 +308,21 @@ module logic_tb;
         check_code();
         if (launches == prime_frames + 1) begin
           first_valids++;
-          if (edge_number != first_valid_edge) begin
-            $display("%t: first valid on edge %0d after the release, not %0d", $realtime,
-                     edge_number, first_valid_edge);
+          if (since_run != LAUNCH_AFTER_RUN + prime_frames * FRAME + LOAD_CYCLE) begin
+            $display("%t: first valid %0d edges after run", $realtime, since_run);
             failures++;
           end
         end
+        if (release_clean && !release_reported) begin
+          release_valids++;
+          first_valid_edge = since_release;
+          if (since_release != first_valid_edge_expected) begin
+            $display("%t: first valid on edge %0d after the release, not %0d", $realtime,
+                     since_release, first_valid_edge_expected);
+            failures++;
+          end
+        end
+        release_reported = 1'b1;
         held_code = code;
         held_ovf = ovf;
       end else if ({code, ovf} !== {held_code, held_ovf}) begin
@@ -235,11 +338,11 @@ module logic_tb;
 
     // a stop in this half cycle starts a new run
     if (at_load) -> frame_end;
-    if (reset_seen || en_low_at_edge) begin
+    if (reset_seen || stopping) begin
       frame_clean = 1'b0;
       launches = 0;
     end
-    en_low_at_edge = 1'b0;
+    stopping = 1'b0;
     reset_seen = 1'b0;
   end
 
@@ -318,8 +421,8 @@ module logic_tb;
       fork
         @(frame_end);
         begin
-          repeat (WATCHDOG_CYCLES) @(posedge ref_clk);
-          $display("%t: no frame end in %0d cycles", $realtime, WATCHDOG_CYCLES);
+          repeat (watchdog_cycles) @(posedge ref_clk);
+          $display("%t: no frame end in %0d cycles", $realtime, watchdog_cycles);
           failures++;
         end
       join_any
@@ -407,7 +510,7 @@ module logic_tb;
     fork
       @(posedge valid);
       begin
-        repeat ((prime_frames + 2) * FRAME) @(posedge ref_clk);
+        repeat (wake_cycles + (prime_frames + 2) * FRAME) @(posedge ref_clk);
         $display("%t: no valid to read back", $realtime);
         failures++;
       end
@@ -444,25 +547,41 @@ module logic_tb;
     run_primed();
   endtask
 
-  // rst_n or en dropped inside the priming frames
-  task automatic cut_priming(bit use_reset, int at_edge, int hold_cycles);
+  // en low until the analog is off, then high again
+  task automatic power_cycle();
     pause_cycles(2);
     en = 1'b0;
+    while (aen !== 1'b0) pause_cycles(1);
     pause_cycles(2);
     en = 1'b1;
+  endtask
+
+  // rst_n or en dropped on a chosen edge after en rises from off
+  task automatic cut_after_enable(bit use_reset, int at_edge, int hold_cycles);
+    power_cycle();
     repeat (at_edge) @(posedge ref_clk);
     #(mid_cycle());
     if (use_reset) rst_n = 1'b0;
     else en = 1'b0;
-    primes_cut++;
     pause_cycles(hold_cycles);
     rst_n = 1'b1;
     en = 1'b1;
     run_primed();
   endtask
 
-  // en high for this many REF edges: none, a few, around the first launch and a frame
-  int short_highs[10] = '{0, 1, 2, 5, 6, 7, 8, 100, 246, 247};
+  // en high for this many REF edges: none, a few around aen, run, the first launch and a frame
+  int short_highs[10];
+
+  // edges after en rises from off: around aen, the end of the wake and run, and in the priming
+  int wake_edges[8];
+  int prime_edges[3];
+
+  function automatic void make_cut_edges();
+    short_highs = '{0, 1, 2, 3, 4, 100, AEN_RISE_EDGE + wake_cycles, first_launch_edge, 246, 247};
+    wake_edges = '{1, 2, 3, 4, AEN_RISE_EDGE + wake_cycles - 1, AEN_RISE_EDGE + wake_cycles,
+                   AEN_RISE_EDGE + wake_cycles + 1, first_launch_edge - 1};
+    prime_edges = '{first_launch_edge, first_launch_edge + FRAME, first_valid_edge_expected - 2};
+  endfunction
 
   int seed = 20261223;
 
@@ -477,7 +596,11 @@ module logic_tb;
     #0.001;
     make_offsets();
     prime_frames = model.ctrl.PRIME_FRAMES;
-    first_valid_edge = FIRST_LAUNCH_EDGE + prime_frames * FRAME + LOAD_CYCLE;
+    wake_cycles = model.ctrl.WAKE_CYCLES;
+    first_launch_edge = AEN_RISE_EDGE + wake_cycles + LAUNCH_AFTER_RUN;
+    first_valid_edge_expected = first_launch_edge + prime_frames * FRAME + LOAD_CYCLE;
+    watchdog_cycles = wake_cycles + 2 * FRAME + 100;
+    make_cut_edges();
 
     rst_n = 1'b0;
     settle(27.0, capture_after_ref(model.lag_at(27.0)));
@@ -544,15 +667,32 @@ module logic_tb;
     for (int trial = 0; trial < 6; trial++)
       short_enable($urandom_range(FRAME - 1), $urandom_range(12, 1));
     for (int trial = 0; trial < 4; trial++)
-      short_enable($urandom_range(first_valid_edge - 2, FRAME), $urandom_range(12, 1));
+      short_enable($urandom_range(first_valid_edge_expected - 2, FRAME), $urandom_range(12, 1));
+
+    // rst_n or en inside the wake, on its first and last edges among others
+    for (int use_reset = 0; use_reset < 2; use_reset++) begin
+      foreach (wake_edges[i]) begin
+        cut_after_enable(use_reset, wake_edges[i], 1 + i % 5);
+        wakes_cut++;
+      end
+      for (int trial = 0; trial < 4; trial++) begin
+        cut_after_enable(use_reset, $urandom_range(first_launch_edge - 1, 1),
+                         $urandom_range(12, 1));
+        wakes_cut++;
+      end
+    end
 
     // rst_n or en inside the priming frames
     for (int use_reset = 0; use_reset < 2; use_reset++) begin
-      cut_priming(use_reset, FIRST_LAUNCH_EDGE, 2);
-      cut_priming(use_reset, FIRST_LAUNCH_EDGE + FRAME, 1);
-      cut_priming(use_reset, first_valid_edge - 2, 3);
-      for (int trial = 0; trial < 4; trial++)
-        cut_priming(use_reset, $urandom_range(first_valid_edge - 2, 1), $urandom_range(12, 1));
+      foreach (prime_edges[i]) begin
+        cut_after_enable(use_reset, prime_edges[i], 1 + i % 3);
+        primes_cut++;
+      end
+      for (int trial = 0; trial < 4; trial++) begin
+        cut_after_enable(use_reset, $urandom_range(first_valid_edge_expected - 2,
+                                                   first_launch_edge), $urandom_range(12, 1));
+        primes_cut++;
+      end
     end
 
     checking = 1'b0;
@@ -567,6 +707,12 @@ module logic_tb;
     $display("held_reads = %0d", held_reads);
     $display("short_enables = %0d", short_enables);
     $display("primes_cut = %0d", primes_cut);
+    $display("wakes_cut = %0d", wakes_cut);
+    $display("clears = %0d", clears);
+    $display("clear_cycles_max = %0d", int'($ceil(clear_cycles_max)));
+    $display("off_cycles = %0d", off_cycles);
+    $display("release_valids = %0d", release_valids);
+    $display("first_valid_edge = %0d", first_valid_edge);
     $display("failures = %0d", failures);
     $display("unknowns = %0d", unknowns);
     $finish;
@@ -598,6 +744,12 @@ module logic_tb;
     $display("priming: %0d frames, %0d first valids, %0d cut", primes, first_valids, primes_cut);
     if ((prime_frames > 0 && primes == 0) || first_valids == 0 || interrupted == 0) begin
       $display("priming frames, first valids or interrupted frames not reached");
+      failures++;
+    end
+    $display("power: %0d wakes cut, %0d clears, %0d off cycles, %0d first valids after a release",
+             wakes_cut, clears, off_cycles, release_valids);
+    if (wakes_cut == 0 || clears == 0 || off_cycles == 0 || release_valids == 0) begin
+      $display("wake cuts, clears, off cycles or first valids after a release not reached");
       failures++;
     end
   endtask

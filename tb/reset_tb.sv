@@ -8,8 +8,9 @@ module reset_tb;
   localparam int FRAME = 248;
   localparam int AFTER_VALID_CYCLES = 8;
 
-  // two synchroniser edges, the line reset cycles 243 to 247, the priming frames, then cycle 243
-  localparam int FIRST_LAUNCH_EDGE = 7;
+  // two synchroniser edges and aen, the wake, the line reset cycles 243 to 247, the priming
+  // frames, then cycle 243
+  localparam int AEN_RISE_EDGE = 3;
   localparam int LOAD_CYCLE = 243;
 
   logic ref_clk = 1'b0;
@@ -22,7 +23,7 @@ module reset_tb;
   int finished = 0;
 
   // Icarus 13 gets $isunknown wrong on a concatenation, so reduce instead
-  function automatic bit has_unknown(logic [14:0] bits);
+  function automatic bit has_unknown(logic [15:0] bits);
     return (^bits) === 1'bx;
   endfunction
 
@@ -42,6 +43,7 @@ module reset_tb;
     logic ovf;
     logic start;
     logic lrst;
+    logic aen;
     bit checking = 1'b0;
     bit reported = 1'b0;
     int edges = 0;
@@ -55,15 +57,19 @@ module reset_tb;
         .valid(valid),
         .ovf(ovf),
         .start(start),
-        .lrst(lrst)
+        .lrst(lrst),
+        .aen(aen)
     );
 
     // REF edges with rst_n and en both high
     always @(posedge ref_clk) edges = (rst_n === 1'b1 && en === 1'b1) ? edges + 1 : 0;
 
+    always @(negedge rst_n) edges = 0;
+
     initial begin : steps
       #0.001;
-      first_valid_edge = FIRST_LAUNCH_EDGE + model.ctrl.PRIME_FRAMES * FRAME + LOAD_CYCLE;
+      first_valid_edge = AEN_RISE_EDGE + model.ctrl.WAKE_CYCLES + FRAME - LOAD_CYCLE +
+                         model.ctrl.PRIME_FRAMES * FRAME + LOAD_CYCLE;
       model.temp_c = TEMP;
       model.lag_shift_ns = CAPTURE - model.lag_at(TEMP);
       model.stop_enabled = (i != COPIES - 1);
@@ -114,13 +120,18 @@ module reset_tb;
     task automatic check(string where);
       if (!checking) return;
       samples++;
-      if (has_unknown({start, lrst, code, valid, ovf})) begin
-        $display("%t copy %0d %s: start=%b lrst=%b code=%b valid=%b ovf=%b", $realtime, i, where,
-                 start, lrst, code, valid, ovf);
+      if (has_unknown({start, lrst, aen, code, valid, ovf})) begin
+        $display("%t copy %0d %s: start=%b lrst=%b aen=%b code=%b valid=%b ovf=%b", $realtime, i,
+                 where, start, lrst, aen, code, valid, ovf);
         unknowns++;
       end
-      if (!rst_n && {start, lrst, code, valid, ovf} !== {1'b0, 1'b1, 11'd0, 1'b0, 1'b0}) begin
+      if (!rst_n && {start, lrst, aen, code, valid, ovf} !==
+          {1'b0, 1'b1, 1'b0, 11'd0, 1'b0, 1'b0}) begin
         $display("%t copy %0d: outputs not idle in reset", $realtime, i);
+        failures++;
+      end
+      if (aen !== (edges >= AEN_RISE_EDGE)) begin
+        $display("%t copy %0d: aen=%b on edge %0d with en high", $realtime, i, aen, edges);
         failures++;
       end
       if (!reported && {code, ovf} !== 12'd0) begin
@@ -133,7 +144,18 @@ module reset_tb;
 
     always @(negedge ref_clk) #0.001 check("after falling REF");
 
-    always @(start or lrst or code or valid or ovf) #0 check("on a change");
+    always @(start or lrst or aen or code or valid or ovf) #0 check("on a change");
+
+    // aen rises on the third edge with rst_n and en high, and ref_clk runs from the next one
+    bit gate_open = 1'b0;
+
+    always @(negedge ref_clk) gate_open = edges >= AEN_RISE_EDGE;
+
+    always @(posedge model.ref_gated)
+      if (checking && !gate_open) begin
+        $display("%t copy %0d: ref_clk ran before aen", $realtime, i);
+        failures++;
+      end
   end
 
   initial begin : summary

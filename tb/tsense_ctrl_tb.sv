@@ -11,12 +11,13 @@ module tsense_ctrl_tb;
   localparam int WINDOW_CYCLES = 240;
   localparam int LOAD_CYCLE = 243;
   localparam int FRAME = 248;
+  localparam int CLEAR_CYCLES = 4;
   localparam real NEAR_EDGE = 0.001;
 
-  // two edges through the en synchroniser, then the line reset cycles 243 to 247
-  localparam int FIRST_LAUNCH_EDGE = 2 + FRAME - LOAD_CYCLE;
+  // run comes WAKE_CYCLES after aen, then the line reset cycles 243 to 247
+  localparam int LAUNCH_AFTER_RUN = FRAME - LOAD_CYCLE;
 
-  // stimulus
+  // stimulus, ref_clk being the ungated reference
   logic ref_clk = 1'b1;
   logic rst_n = 1'b1;
   logic en = 1'b1;
@@ -40,31 +41,57 @@ module tsense_ctrl_tb;
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
-  // REF edges since the logic was last released
-  // Edge 1 is the first with rst_n and en high after a stop. An edge that samples en low still
-  // counts in the old run, since the logic acts on it before run falls.
-  int edge_number = 0;
-  bit restart_pending = 1'b1;
-  bit reset_dropped = 1'b0;
+  // wake, from the logic's own parameter
+  int wake_cycles;
 
-  always @(posedge ref_clk) begin
-    if (!rst_n) begin
-      edge_number = 0;
-      restart_pending = 1'b1;
-    end else if (reset_dropped || restart_pending) begin
-      edge_number = en === 1'b1 ? 1 : 0;
-      restart_pending = en !== 1'b1;
-    end else begin
-      edge_number++;
-      restart_pending = en !== 1'b1;
+  // expected power sequence, stepped on every REF edge from en as sampled there
+  // run follows awake one edge later, because the logic takes awake on ref_clk's falling edge.
+  bit [1:0] en_seen = '0;
+  bit aen_expected = 1'b0;
+  bit clearing_expected = 1'b0;
+  int timer_expected = 0;
+  bit awake_expected = 1'b0;
+  bit run_expected = 1'b0;
+  bit stopping = 1'b0;
+  int since_run = 0;
+
+  always @(posedge ref_clk) begin : sequence_step
+    bit run_before;
+    if (rst_n) begin
+      if (!aen_expected) begin
+        if (en_seen[1]) begin
+          aen_expected = 1'b1;
+          timer_expected = wake_cycles - 1;
+        end
+      end else if (!clearing_expected && !en_seen[1]) begin
+        clearing_expected = 1'b1;
+        timer_expected = CLEAR_CYCLES - 1;
+      end else if (timer_expected > 0) begin
+        timer_expected--;
+      end else if (clearing_expected) begin
+        aen_expected = 1'b0;
+        clearing_expected = 1'b0;
+      end
+      en_seen = {en_seen[0], en === 1'b1};
     end
-    reset_dropped = 1'b0;
+    run_before = run_expected;
+    run_expected = awake_expected;
+    awake_expected = aen_expected && en_seen[1] && !clearing_expected && timer_expected == 0;
+    since_run = run_expected && !run_before ? 0 : since_run + 1;
+    stopping = !awake_expected;
   end
 
-  always @(negedge rst_n) reset_dropped = 1'b1;
+  always @(negedge rst_n) begin
+    en_seen = '0;
+    aen_expected = 1'b0;
+    clearing_expected = 1'b0;
+    timer_expected = 0;
+    awake_expected = 1'b0;
+    run_expected = 1'b0;
+  end
 
   // Icarus 13 gets $isunknown wrong on a concatenation, so reduce instead
-  function automatic bit has_unknown(logic [14:0] bits);
+  function automatic bit has_unknown(logic [15:0] bits);
     return (^bits) === 1'bx;
   endfunction
 
@@ -99,6 +126,7 @@ module tsense_ctrl_tb;
   // copies under test
   logic [COPIES-1:0] start;
   logic [COPIES-1:0] lrst;
+  logic [COPIES-1:0] aen;
   logic [COPIES-1:0] valid;
   logic [COPIES-1:0] ovf;
   logic [COPIES-1:0][10:0] code;
@@ -106,23 +134,35 @@ module tsense_ctrl_tb;
   for (genvar i = 0; i < COPIES; i++) begin : copy
     localparam int K = K_LOW + i;
 
+    // the analog top's dlclkp on the reference, without delay
+    logic gate_enable;
+    logic gate_open;
+    logic gated_clock;
+
+    assign gate_enable = aen[i];
+
+    always_latch if (!ref_clk) gate_open = gate_enable;
+
+    assign gated_clock = ref_clk & gate_open;
+
     tsense_ctrl #(
         .K_EDGE(K)
     ) dut (
-        .ref_clk(ref_clk),
+        .ref_clk(gated_clock),
+        .ref_sync(ref_clk),
         .rst_n(rst_n),
         .en(en),
         .p(p),
         .stop(stop),
         .start(start[i]),
         .lrst(lrst[i]),
+        .aen(aen[i]),
         .code(code[i]),
         .valid(valid[i]),
         .ovf(ovf[i])
     );
 
     int since_launch = 0;
-    int idle_cycles = 0;
     int reset_cycles = 0;
     int launches = 0;
     int prime_frames;
@@ -130,8 +170,8 @@ module tsense_ctrl_tb;
     bit frame_clean = 1'b0;
     bit frame_reported = 1'b0;
     bit start_before = 1'b0;
-    bit en_low_at_edge = 1'b0;
     bit reset_seen = 1'b0;
+    bit gate_shut = 1'b0;
     logic [10:0] held_code = '0;
     logic held_ovf = 1'b0;
 
@@ -143,9 +183,14 @@ module tsense_ctrl_tb;
       return capture >= 2.0 && capture <= 7.0;
     endfunction
 
-    always @(posedge ref_clk) if (en !== 1'b1) en_low_at_edge = 1'b1;
-
     always @(negedge rst_n) reset_seen = 1'b1;
+
+    // ref_clk stays low through every cycle that starts with aen low
+    always @(posedge gated_clock)
+      if (checking && gate_shut) begin
+        $display("%t K=%0d: ref_clk ran with aen low", $realtime, K);
+        failures++;
+      end
 
     // bookkeeping mid-cycle, clear of the edges
     always @(negedge ref_clk) begin : checks
@@ -165,9 +210,8 @@ module tsense_ctrl_tb;
           failures++;
         end
         launches++;
-        if (checking && launches == 1 && edge_number != FIRST_LAUNCH_EDGE) begin
-          $display("%t K=%0d: first launch on edge %0d after the release", $realtime, K,
-                   edge_number);
+        if (checking && launches == 1 && since_run != LAUNCH_AFTER_RUN) begin
+          $display("%t K=%0d: first launch %0d edges after run", $realtime, K, since_run);
           failures++;
         end
         since_launch = 0;
@@ -180,23 +224,28 @@ module tsense_ctrl_tb;
       if (!start[i] && since_launch < LOAD_CYCLE) frame_live = 1'b0;
       reset_cycles = lrst[i] ? reset_cycles + 1 : 0;
       start_before = start[i];
-      idle_cycles = (!rst_n || !en) ? idle_cycles + 1 : 0;
       at_load = frame_live && since_launch == LOAD_CYCLE;
+      gate_shut = !aen_expected;
 
-      // en sampled low on the load edge itself still leaves the strobe
+      // a load edge that still finds run_next high leaves the strobe
       expect_valid = at_load && frame_reported && frame_clean && !reset_seen;
       if (reset_seen) begin
         held_code = '0;
         held_ovf = 1'b0;
       end
 
-      if (checking && has_unknown({start[i], lrst[i], code[i], valid[i], ovf[i]})) begin
+      if (checking && has_unknown({start[i], lrst[i], aen[i], code[i], valid[i], ovf[i]})) begin
         $display("%t K=%0d: unknown output", $realtime, K);
         unknowns++;
       end
 
-      // line and strobe idle in reset or disabled
-      if (checking && (!rst_n || idle_cycles > 2) &&
+      if (checking && aen[i] !== aen_expected) begin
+        $display("%t K=%0d: aen=%b, expected %b", $realtime, K, aen[i], aen_expected);
+        failures++;
+      end
+
+      // line and strobe idle in reset or while run is low
+      if (checking && (!rst_n || !run_expected) &&
           {start[i], lrst[i], valid[i]} !== 3'b010) begin
         $display("%t K=%0d: line or valid active while stopped", $realtime, K);
         failures++;
@@ -210,9 +259,8 @@ module tsense_ctrl_tb;
         end
         if (valid[i] === 1'b1) begin
           if (launches == prime_frames + 1 &&
-              edge_number != FIRST_LAUNCH_EDGE + prime_frames * FRAME + LOAD_CYCLE) begin
-            $display("%t K=%0d: first valid on edge %0d after the release", $realtime, K,
-                     edge_number);
+              since_run != LAUNCH_AFTER_RUN + prime_frames * FRAME + LOAD_CYCLE) begin
+            $display("%t K=%0d: first valid %0d edges after run", $realtime, K, since_run);
             failures++;
           end
           if (applies()) check_code();
@@ -228,11 +276,10 @@ module tsense_ctrl_tb;
       end
 
       // a stop in this half cycle starts a new run
-      if (reset_seen || en_low_at_edge) begin
+      if (reset_seen || stopping) begin
         frame_clean = 1'b0;
         launches = 0;
       end
-      en_low_at_edge = 1'b0;
       reset_seen = 1'b0;
     end
 
@@ -337,6 +384,7 @@ module tsense_ctrl_tb;
     if ($value$plusargs("seed=%d", seed)) $display("seed %0d", seed);
     if (!$value$plusargs("frames=%d", frames)) frames = 12;
     void'($urandom(seed));
+    wake_cycles = copy[0].dut.WAKE_CYCLES;
 
     rst_n = 1'b0;
     #1 checking = 1'b1;
@@ -360,6 +408,22 @@ module tsense_ctrl_tb;
       pause_cycles($urandom_range(1, 12));
       en = 1'b1;
       run_frames(2);
+
+      // en or rst_n dropped inside the wake, and an en pulse shorter than the wake
+      en = 1'b0;
+      pause_cycles(CLEAR_CYCLES + 4);
+      en = 1'b1;
+      pause_cycles($urandom_range(1, wake_cycles + 4));
+      if (step % 2) rst_n = 1'b0;
+      else en = 1'b0;
+      pause_cycles($urandom_range(1, 6));
+      en = 1'b1;
+      pause_cycles($urandom_range(1, 12));
+      en = 1'b0;
+      pause_cycles($urandom_range(1, 6));
+      rst_n = 1'b1;
+      en = 1'b1;
+      run_frames(1);
     end
 
     $display("conversions = %0d", conversions);

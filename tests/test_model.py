@@ -217,7 +217,9 @@ def test_the_model_sensor_deck_ends_after_the_first_reported_frame(tmp_path, mon
     (tmp_path / "ctrl.vvp").write_text("")
     deck = model.sensor_deck(tmp_path, "s", 27.0, 1.8, "/h.spice", "/n.spice").read_text()
     _, end, _ = model.sensor.tolerance_schedule(deck)
-    first_valid = 72.0 + (model.interval.prime_frames() + 1) * model.sensor.FRAME_NS - 40.0
+    # a release at 20 ns launches at 72 ns, later by the wake and the edge on which aen rises
+    first_launch = 72.0 + (model.interval.rtl_parameter("WAKE_CYCLES") + 1) * 8.0
+    first_valid = first_launch + (model.interval.prime_frames() + 1) * model.sensor.FRAME_NS - 40.0
     assert first_valid < end < first_valid + model.sensor.FRAME_NS
 
 

@@ -153,10 +153,13 @@ def test_run_without_any_valid_fails():
 # deck timing and tolerances
 
 def test_launches_follow_the_release():
-    # rst_n released at 20 ns: edge 24 enters the synchroniser, run rises at 32, and the frame
-    # resumes at cycle 243, so 244 to 247 come at 40 to 64 and the launch at 72
-    assert sensor.launches_after(20.05, 2) == [(72.0, 2016.0), (2056.0, 4000.0)]
-    assert sensor.launches_after(7972.05, 1) == [(8024.0, 9968.0)]
+    # rst_n released at 20 ns: edge 24 enters the synchroniser, aen rises at 40, the wake ends at
+    # edge 203 + WAKE_CYCLES, run rises one edge later, and the frame resumes at cycle 243, so the
+    # launch comes five edges after that
+    wake = interval.rtl_parameter("WAKE_CYCLES")
+    assert sensor.launches_after(20.05, 2) == [(1680.0 + 8 * (wake - 200), 3624.0 + 8 * (wake - 200)),
+                                               (3664.0 + 8 * (wake - 200), 5608.0 + 8 * (wake - 200))]
+    assert sensor.launches_after(7972.05, 1) == [(9632.0 + 8 * (wake - 200), 11576.0 + 8 * (wake - 200))]
 
 
 def sensor_windows(text):

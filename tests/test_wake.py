@@ -15,8 +15,7 @@ DECK = interval.ROOT / "benches" / "sensor.sp"
 def wake_waves(case, frames=None):
     waves = frames_waves(case, frames)
     time = waves["time"] * 1e9
-    low = square(time, [case["en_fall_ns"]], case["en_rise_ns"] - case["en_fall_ns"], case["vdd"])
-    waves[sensor.EN] = case["vdd"] - low
+    waves[sensor.EN] = square(time, [case["en_rise_ns"]], time[-1] + 10.0, case["vdd"])
     return waves
 
 
@@ -31,54 +30,68 @@ def set_code(waves, code, begin_ns, end_ns=np.inf):
         waves[f"v(code_{bit})"][inside] = (code >> bit) & 1
 
 
+def valid_ns(frame):
+    return frame["launch_cycle"] * 8.0 + 1944.5
+
+
 # figures
 
 def test_first_report_against_the_fifth_frame():
     result = sensor.wake(wake_waves(CASE), CASE["vdd"], CASE["primes"])
-    assert result.held.code == CASE["held_code"]
     assert (result.first.code, result.steady.code) == (1129, 1130)
     assert result.wake_lsb == pytest.approx(CASE["wake_lsb"], abs=2e-3)
     assert result.wake_us == pytest.approx(CASE["wake_us"], rel=1e-4)
 
 
 def test_en_is_read_at_its_pin():
-    fall, rise = sensor.en_steps(wake_waves(CASE), CASE["vdd"])
-    assert (fall, rise) == pytest.approx((CASE["en_fall_ns"], CASE["en_rise_ns"]), abs=0.05)
+    assert sensor.en_rise(wake_waves(CASE), CASE["vdd"]) == pytest.approx(CASE["en_rise_ns"], abs=0.05)
+
+
+def test_vbn_is_read_at_the_rise():
+    waves = wake_waves(CASE)
+    waves[sensor.VBN] = np.where(waves["time"] * 1e9 < CASE["en_rise_ns"] + 5.0, 0.002, 0.9)
+    assert sensor.wake(waves, CASE["vdd"], CASE["primes"]).vbn_mv == pytest.approx(2.0, abs=0.1)
 
 
 # failures
 
 def test_valid_in_a_priming_frame_after_the_wake_fails():
-    waves = wake_waves(CASE, with_reported([False, False, True, False, True, True, True, True]))
+    waves = wake_waves(CASE, with_reported([False, True, True, True, True]))
     with pytest.raises(MeasureError, match="priming frame"):
         sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_valid_while_en_is_low_fails():
-    frames = CASE["frames"][:3] + [dict(CASE["frames"][2], launch_cycle=753)] + CASE["frames"][3:]
+    frames = [dict(CASE["frames"][0], launch_cycle=-240, reported=True)] + CASE["frames"]
     with pytest.raises(MeasureError, match="en was low"):
         sensor.wake(wake_waves(CASE, frames), CASE["vdd"], CASE["primes"])
 
 
-def test_code_cleared_when_en_falls_fails():
+def test_code_loaded_in_the_wake_fails():
     waves = wake_waves(CASE)
-    set_code(waves, 0, CASE["en_fall_ns"] + 16.0, CASE["frames"][5]["launch_cycle"] * 8.0 + 1944.0)
-    with pytest.raises(MeasureError, match="code reads 0"):
+    set_code(waves, 1126, CASE["en_rise_ns"] + 16.0, valid_ns(CASE["frames"][2]) - 1.0)
+    with pytest.raises(MeasureError, match="code reads 1126"):
         sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_code_loaded_in_a_priming_frame_fails():
     waves = wake_waves(CASE)
-    set_code(waves, 1126, CASE["frames"][4]["launch_cycle"] * 8.0 + 1944.0, CASE["frames"][5]["launch_cycle"] * 8.0 + 1944.0)
+    set_code(waves, 1126, valid_ns(CASE["frames"][1]), valid_ns(CASE["frames"][2]) - 1.0)
     with pytest.raises(MeasureError, match="code reads 1126"):
         sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
 def test_en_that_never_rises_fails():
     waves = wake_waves(CASE)
-    time = waves["time"] * 1e9
-    waves[sensor.EN] = np.where(time > CASE["en_fall_ns"], 0.0, waves[sensor.EN])
+    waves[sensor.EN] = np.zeros_like(waves[sensor.EN])
     with pytest.raises(MeasureError, match="rise once"):
+        sensor.wake(waves, CASE["vdd"], CASE["primes"])
+
+
+def test_en_that_starts_high_fails():
+    waves = wake_waves(CASE)
+    waves[sensor.EN] = np.full_like(waves[sensor.EN], CASE["vdd"])
+    with pytest.raises(MeasureError, match="start low"):
         sensor.wake(waves, CASE["vdd"], CASE["primes"])
 
 
@@ -96,22 +109,17 @@ def test_priming_that_reaches_the_fifth_frame_fails():
 # deck timing and tolerances
 
 def deck_frames(text):
-    primes = interval.prime_frames()
     release = [time for time, edge in sensor.source_steps(text, "vrst_n", 1.8) if edge == "rise"]
     steps = sensor.source_steps(text, "ven", 1.8)
-    assert len(release) == 1 and [edge for _, edge in steps] == ["fall", "rise"]
-    before = sensor.launches_after(release[0], primes + 2)
-    after = sensor.launches_after(steps[1][0], sensor.STEADY_FRAME + 1)
-    return before, steps, after
+    assert len(release) == 1 and [edge for _, edge in steps] == ["rise"]
+    return release[0], steps[0][0], sensor.launches_after(steps[0][0], sensor.STEADY_FRAME + 1)
 
 
-def test_en_falls_after_the_first_report_for_one_frame():
-    before, ((fall, _), (rise, _)), _ = deck_frames(DECK.read_text())
-    reported, following = before[-2], before[-1]
-    assert reported[1] < fall < following[0]
-    assert rise - fall == pytest.approx(sensor.FRAME_NS)
-    # clear of the REF edges, so the synchroniser sees each step one cycle after it
-    assert 1.0 < fall % 8.0 < 7.0 and 1.0 < rise % 8.0 < 7.0
+def test_en_rises_after_the_release_clear_of_ref_edges():
+    release, rise, _ = deck_frames(DECK.read_text())
+    assert release < rise
+    # clear of the REF edges, so the synchroniser sees the step one cycle after it
+    assert 1.0 < rise % 8.0 < 7.0
 
 
 def test_wake_deck_runs_fine_over_the_measured_frames():

@@ -1,5 +1,5 @@
 """sensor bench: codes of the whole sensor against the interval measured in the same run, and the first
-reported code after en is dropped for a frame and raised against the steady one."""
+reported code after a wake from the off state against the steady one."""
 
 import os
 import re
@@ -19,9 +19,11 @@ NODES = ["v(refin)", "v(start_d)", "v(stop_s)", "v(p0_s)", "v(valid)", "v(ovf)"]
     f"v(code_{bit})" for bit in range(CODE_BITS)
 ]
 EN = "v(en_a)"
+VBN = "v(xtop.vbn)"
 
 # The frames after en rises are counted from 1, and the fifth stands for the steady code.
 STEADY_FRAME = 5
+DISCHARGED_MV = 10.0
 READ_MARGIN_NS = 2.0
 
 # trtol of the whole-sensor decks, the line-plus-ring benches' own instead of XSPICE's 1
@@ -30,7 +32,7 @@ XTRTOL = "7"
 # frame timing of the logic, for the decks' stop times
 FRAME_NS = 248 * REF_PERIOD_NS
 VALID_AFTER_LAUNCH_NS = 243 * REF_PERIOD_NS
-RELEASE_CYCLES = 6
+RELEASE_CYCLES = 7
 READ_AFTER_VALID_NS = 8.0
 
 
@@ -130,10 +132,12 @@ def rate_ksps(conversions):
 def launches_after(release_ns, frames):
     """REF edges of the launches after rst_n or en rises at release_ns, with their valid strobes.
 
-    The first edge after the release enters the synchroniser, and the frame resumes at the line
-    reset, so the first launch comes RELEASE_CYCLES edges later.
+    The first edge after the release enters the synchroniser, aen rises two edges later, the wake
+    runs WAKE_CYCLES, and the frame then resumes at the line reset, so the first launch comes
+    RELEASE_CYCLES + WAKE_CYCLES edges after that first edge.
     """
-    first = (np.floor(release_ns / REF_PERIOD_NS) + 1 + RELEASE_CYCLES) * REF_PERIOD_NS
+    wake_cycles = interval.rtl_parameter("WAKE_CYCLES")
+    first = (np.floor(release_ns / REF_PERIOD_NS) + 1 + RELEASE_CYCLES + wake_cycles) * REF_PERIOD_NS
     return [(first + frame * FRAME_NS, first + frame * FRAME_NS + VALID_AFTER_LAUNCH_NS) for frame in range(frames)]
 
 
@@ -256,10 +260,9 @@ def measured_window(launch_ns, valid_ns):
 
 @dataclass
 class Wake:
-    fall_ns: float
     rise_ns: float
-    held: Conversion
     after: list
+    vbn_mv: float
 
     @property
     def first(self):
@@ -283,14 +286,14 @@ class Wake:
         return (self.first.valid_ns - self.rise_ns) / 1e3
 
 
-def en_steps(waves, vdd):
-    """en's one fall and the rise after it, at the logic's pin."""
+def en_rise(waves, vdd):
+    """en's one rise at the logic's pin, after the IP has been off since the start."""
     time = waves["time"] * 1e9
-    falling = edges.crossings(time, waves[EN], vdd / 2, "fall")
     rising = edges.crossings(time, waves[EN], vdd / 2, "rise")
-    if waves[EN][0] < vdd / 2 or falling.size != 1 or rising.size != 1 or rising[0] < falling[0]:
-        raise MeasureError(f"en must start high, fall once and rise once ({falling.size} falls, {rising.size} rises)")
-    return float(falling[0]), float(rising[0])
+    falling = edges.crossings(time, waves[EN], vdd / 2, "fall")
+    if waves[EN][0] > vdd / 2 or rising.size != 1 or falling.size != 0:
+        raise MeasureError(f"en must start low and rise once ({rising.size} rises, {falling.size} falls)")
+    return float(rising[0])
 
 
 def check_held(waves, code, begin_ns, end_ns):
@@ -303,24 +306,22 @@ def check_held(waves, code, begin_ns, end_ns):
     wrong = np.nonzero(read != code)[0]
     if wrong.size:
         first = wrong[0]
-        raise MeasureError(f"code reads {read[first]} at {time[inside][first]:.1f} ns, not the {code} last reported")
+        raise MeasureError(f"code reads {read[first]} at {time[inside][first]:.1f} ns, not {code}")
 
 
 def wake(waves, vdd, primes):
     if primes >= STEADY_FRAME:
         raise MeasureError(f"PRIME_FRAMES = {primes} leaves no reported frame by frame {STEADY_FRAME}")
-    fall, rise = en_steps(waves, vdd)
-
-    before = reported(waves, vdd, primes, until_ns=fall)
-    off = [c.valid_ns for c in conversions(waves, vdd) if fall < c.valid_ns < rise]
-    if off:
-        raise MeasureError(f"valid at {off[0]:.1f} ns while en was low")
+    rise = en_rise(waves, vdd)
+    early = rises(waves, "valid", FLAG_LEVEL)
+    if early.size and early[0] < rise:
+        raise MeasureError(f"valid at {early[0]:.1f} ns while en was low")
     after = reported(waves, vdd, primes, since_ns=rise, least=STEADY_FRAME - primes)
-    held = before[-1]
 
-    # code is read from the last report through en low and the priming frames after the wake
-    check_held(waves, held.code, held.valid_ns + READ_MARGIN_NS, after[0].valid_ns - READ_MARGIN_NS)
-    return Wake(fall, rise, held, after[:STEADY_FRAME - primes])
+    # the reset's code stays through the wake and the priming frames
+    check_held(waves, 0, 0.0, after[0].valid_ns - READ_MARGIN_NS)
+    vbn = float(np.interp(rise, waves["time"] * 1e9, waves[VBN])) if VBN in waves else float("nan")
+    return Wake(rise, after[:STEADY_FRAME - primes], vbn * 1e3)
 
 
 def measured_conversions(folder, vdd):
@@ -333,13 +334,16 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     primes = interval.prime_frames()
-    waves = raw.load(folder / RAWFILE, NODES + [EN, power.SUPPLY])
+    waves = raw.load(folder / RAWFILE, NODES + [EN, VBN, power.SUPPLY])
     result = wake(waves, vdd, primes)
+    if not result.vbn_mv < DISCHARGED_MV:
+        raise MeasureError(f"vbn is {result.vbn_mv:.3f} mV when en rises, so the wake does not start from a "
+                           f"discharged analog (at most {DISCHARGED_MV} mV)")
 
     measured = result.measured
     frames = {primes + 1: result.first, STEADY_FRAME: result.steady}
-    print(f"en low from {result.fall_ns:.1f} to {result.rise_ns:.1f} ns, code {result.held.code} held "
-          f"from the valid at {result.held.valid_ns:.1f} ns to the valid at {result.first.valid_ns:.1f} ns")
+    print(f"off from the start, en rose at {result.rise_ns:.1f} ns with vbn at {result.vbn_mv:.3f} mV, "
+          f"code 0 held to the first valid at {result.first.valid_ns:.1f} ns")
     for frame, conversion in frames.items():
         print(f"frame {frame} after en rose: code {conversion.code}, Tm {conversion.interval_ns:.3f} ns, "
               f"L {conversion.lag_ns:.3f} ns, Tm/LSB {conversion.interval_ns / LSB_NS:.3f}")

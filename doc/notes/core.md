@@ -4,7 +4,7 @@ The core holds the bias generator and the injection-locked ring (`blocks/core.sp
 
 ## Bias
 
-IBIAS flows into `ibias` and straight through one ladder of 83 equal res_high_po units (2.85 by 10 um) to vss. The NMOS gate voltages `vinjn` (73 units up) and `vbn` for the delay line (78 units up) are taps of that ladder, so each is a resistor ratio times the 1.20 V that sets IBIAS and does not move with the resistor corner or temperature coefficient. No mirror sits in their path, and 5 more units lead up to the pin. The segment unit lengths are parameters on the `bias` and `core` lines: `lbase` (the bottom 60 units, 10.05 um), `linj` (13 units up to `vinjn`, 9.85 um), `lbn` (5 units up to `vbn`, 11 um) and `ltop` (10 um). One um on every unit of a segment moves the tap above it by 68, 15 and 5.7 mV for `lbase`, `linj` and `lbn`, and every higher tap moves with it. Lengths away from 10 um make the ratios drift slightly, because the unit heads carry no temperature coefficient. The bench reference is built from the same unit (94 units, benches/ibias.inc) so that the ratio holds unit for unit.
+IBIAS flows into `ibias`, through the enable switch and then through one ladder of 83 equal res_high_po units (2.85 by 10 um) to vss. The NMOS gate voltages `vinjn` (73 units up) and `vbn` for the delay line (78 units up) are taps of that ladder, so each is a resistor ratio times the 1.20 V that sets IBIAS and does not move with the resistor corner or temperature coefficient. No mirror sits in their path, and 5 more units lead up to the switch. The segment unit lengths are parameters on the `bias` and `core` lines: `lbase` (the bottom 60 units, 10.05 um), `linj` (13 units up to `vinjn`, 9.85 um), `lbn` (5 units up to `vbn`, 11 um) and `ltop` (10 um). One um on every unit of a segment moves the tap above it by 68, 15 and 5.7 mV for `lbase`, `linj` and `lbn`, and every higher tap moves with it. Lengths away from 10 um make the ratios drift slightly, because the unit heads carry no temperature coefficient. The bench reference is built from the same unit (94 units, benches/ibias.inc) so that the ratio holds unit for unit.
 
 `voscn` is a diode (the ring's 0.5/0.5 um unit behind `losc` of res_high_po) on a copy of the line's own starving current. A replica of one starving device (1.67/20 um with its 100 kohm degeneration) has its gate on `vbn` and feeds a PMOS mirror of about 1:3. That current follows the NMOS corner and, through the degeneration resistor, roughly 1/R, so `voscn` behaves like the earlier diode on a copy of IBIAS (0.791, 0.768 and 0.736 V at -20, 27 and 100 C). A plain ratio tap at 0.768 V held the ring too weak at ss, where it did not lock at -20 and 27 C. A copy of IBIAS itself would need the bench current to pass a diode, and any diode in the ladder adds its own Vgs to `vbn`.
 
@@ -95,21 +95,47 @@ The lag bends only through the detuning of the ring against REF. The two free st
 
 vinjn below the NMOS zero-temperature-coefficient point (about 0.95 V for the 1/1 device) makes the injection grow with temperature. vinjn above it lets the injection fall slightly with temperature. Either way the lag bows by only a few tens of picoseconds, and with the final ring both settings bend the same way (convex). The only bow above 0.2 ns (`A4` at ss) comes with lock lost at tt and ff. So the lag can be steered from about -0.09 to +0.06 ns while locked, and cannot match a line bow of 0.25 to 0.4 ns. We keep the strong injection, whose lag is flat to a few picoseconds, so the line has to be straight on its own.
 
+## Power-down
+
+`aen` high runs the core. One minimum inverter (`xmenp`, `xmenn`) makes `aenb`, which drives the switch and every NMOS of the power-down, while the pull-ups take `aen` itself. With `aen` low the devices below hold every node of the core at a rail:
+
+| node | held at | by |
+|---|---|---|
+| `ibias` pin | vss | `xmclamp` (1/2 um), with the switch `xmsw` (8/0.15 um) open |
+| ladder top `ltop`, and so every tap | vss | `xmtop` (1/2 um) |
+| `vinjp`, `voscp`, `nrep` | vdd | `xmpinj`, `xmposc`, `xmprep` (0.42/0.5 um) |
+| `voscn` | vss | `xmnosc` (0.42/0.5 um) |
+| ring nodes n0, n1, n2 | vss | `xmk0`..`xmk2` (0.42/0.15 um) |
+
+No tap carries a switch. The switch sits in series with the ladder current, so its drop of a few mV moves no tap. The two NMOS on the IBIAS path are long because, while the core runs, their leakage is taken from the ladder current. Without the parking devices the slow nodes would float near the phase inverters' switching point, and each parking drain is ring-node load, so those devices are minimum size.
+
 ## Layout
 
 layout/core.tcl draws the core with Magic's device generators, placed by hand and wired by explicit paths (`make gds`, then `make layout` for DRC, LVS, extraction and the core's lock row through signoff/core.toml). The ladder is four snaking rows of 2.85 um bars, one bar for each schematic unit, with dummies at the row ends and metal1 links, and the voscn replica's degeneration resistor sits in the same array. The ring is a 52.7 by 12.8 um band under the bias, inside a substrate-tap guard ring: the REF inverter and the injection beside stage c, the stages in the order c, a, b and drawn alike. Each node runs on a short local-interconnect band with its switch drains, its injection switches or dummies, both node capacitors and the phase inverter. p0..p2 leave the bottom edge on identical drops, and the bias lines come down a channel on the left. The ring's device widths and finger counts are variables at the top of the script. The core is 8,385 um2.
+
+The power-down devices fill free space in the bias block, so the outline did not grow. The switch, the enable inverter, `xmclamp` and `xmtop` (drawn as the two fingers of one device around a shared vss strip) and `xmnosc` form a short row under the ladder's first column, drawn like a ring row around a metal1 band of `aenb`. The switch's `ltop` strip rises straight to the end of the ladder. The three pull-ups sit in the PMOS row's well, left of `xmp8`. Each parking NMOS is placed under its stage's switch NMOS, with its drain joined to the switch drain in li. Its gate drops to an `aenb` line in metal4, which runs along the ring's bottom edge and up the left edge to the row. It is the only metal4 in the core.
+
+| port | layer | place | use |
+|---|---|---|---|
+| `ref` | metal2 | left edge, level with the ring's gate band | reference clock and injection |
+| `aen` | metal3 | left, level with the power-down row | enable, high to run |
+| `ibias` | metal2 | power-down row, under the ladder's first column | bias current in |
+| `vbn` | metal3 | under the ladder, left of centre | delay line's NMOS bias |
+| `p0`, `p1`, `p2` | metal3 | bottom edge, one under each stage | ring phases |
+| `vdd` | metal3 | left riser | supply |
+| `vss` | metal3 | left riser | ground |
 
 ![core layout](../core_layout.png)
 
 doc/core_layout.png is written by `make plot` (layout/plot.py) from the GDS.
 
-The drawing passes the kit's KLayout deck and Magic's full rules with no violation, and LVS matches 136 devices and 8 ports (signoff/core.toml). The extraction adds 393 fF of wire in all. Summed over every coupling, the nets that matter carry:
+The drawing passes the kit's KLayout deck and Magic's full rules with no violation, and LVS matches 178 devices and 9 ports (signoff/core.toml). The extraction adds 436 fF of wire in all. Summed over every coupling, the nets that matter carry:
 
 | net | n0 | n1 | n2 | p0 | p1 | p2 | r0 | r1 | r2 | vbn |
 |---|---|---|---|---|---|---|---|---|---|---|
-| extracted (fF) | 3.75 | 3.64 | 3.61 | 2.09 | 2.10 | 2.09 | 2.18 | 2.18 | 6.14 | 26.1 |
+| extracted (fF) | 3.88 | 3.77 | 3.70 | 2.15 | 2.16 | 2.09 | 2.20 | 2.20 | 6.14 | 26.2 |
 
-Of the 3.6 to 3.75 fF on a ring node, about 1.2 fF is the node capacitors' own poly ends and contacts and 0.95 fF the switch and dummy strips, so the wire itself is about 1.1 fF. r2 carries more because its return wire runs over the PMOS row, which moves the ss widths by only 0.02 ns.
+Of the 3.7 to 3.9 fF on a ring node, about 1.2 fF is the node capacitors' own poly ends and contacts and 0.95 fF the switch and dummy strips, so the wire itself is about 1.1 fF. The parking NMOS adds 0.12, 0.12 and 0.09 fF to n0, n1 and n2, of which 0.03 to 0.07 fF couples to the `aenb` gate line and about 0.05 fF to vss. n2 gains less because the metal4 line ends at stage b and does not run past its node. r2 carries more because its return wire runs over the PMOS row, which moves the ss widths by only 0.02 ns.
 
 The schematic carries the fingers as drawn, because the kit's models shift the threshold of narrow fingers more at ss and ff. With the ring's single 7 um devices replaced by 4 x 1.75 um fingers, the extracted widths moved by up to 0.3 ns.
 

@@ -18,22 +18,44 @@ The sampler is read at the edge that starts cycle 243, which is at least 24 ns a
 
 | port | direction | description |
 |---|---|---|
-| `ref_clk` | in | 125 MHz reference and logic clock (not `ref`, which is a SystemVerilog keyword) |
-| `rst_n` | in | reset, asserted asynchronously and released on `ref_clk` |
-| `en` | in | enable, synchronised on `ref_clk` through the same two flops as the reset release |
+| `ref_clk` | in | 125 MHz logic clock, REF after the analog top's `dlclkp_1` (gated by `aen`) and `clkbuf_4`, low while `aen` is low (not `ref`, which is a SystemVerilog keyword) |
+| `ref_sync` | in | ungated REF after a `clkbuf_1`, clock of the `en` synchroniser and the power sequencer |
+| `rst_n` | in | reset, asserted asynchronously, clears every register and `aen` |
+| `en` | in | enable, synchronised on `ref_sync` by two flops |
 | `p[2:0]` | in | ring phases p0, p1, p2 after their boundary buffers |
 | `stop` | in | delay line output after the output inverter and its boundary buffer |
 | `start` | out | launch into the delay line |
 | `lrst` | out | delay line reset |
+| `aen` | out | analog enable, a register on `ref_sync`, which also gates `ref_clk` and lets the MCU switch its IBIAS source |
 | `code[10:0]` | out | result of the last reported frame, held until the next one or `rst_n` |
 | `valid` | out | one-cycle strobe in cycle 243 of a reported frame |
 | `ovf` | out | no stop was seen in the window (`code` is then 0) |
 
-### Reset and enable
+### Enable, wake and reset
 
-`rst_n` and `en` go through one two-flop synchroniser whose output `run` asynchronously resets every register of the reference domain except `code` and `ovf`. While `run` is low the logic holds `start` low and `lrst` high, so an edge already travelling in the line is cleared, and `valid` is 0. The counter is reset to 243, so after release (or after `en` rises) the frame resumes at the line reset, which gives five cycles of `lrst` before the first launch. Dropping `en` takes effect two cycles later. A frame that completes in those two cycles is still reported, and correctly. The logic looks at the synchroniser's first flop as well, so an `en` that falls on the edge before cycle 243 stops `start` and the load together and never leaves a runt `valid` or a code loaded without one.
+The logic has two clock domains from the same REF. `ref_sync` is REF through a `clkbuf_1` and never stops. `ref_clk` is REF through a `dlclkp_1` whose GATE is `aen` (after a `buf_2`) and a `clkbuf_4`, so it runs only while the analog is on and arrives a few hundred ps after `ref_sync`. On `ref_sync` sit the two flops of the `en` synchroniser (`en_sync`) and a small power sequencer (`aen`, `clearing`, `ready` and a down-counter `timer`, 8 bits for the default `WAKE_CYCLES` of 200). The sequencer has its own kit clock gate, which ticks only when a step is due (off with `en` high, waking, `en` low while on, clearing). While off, the two synchroniser flops are therefore the only flops that are clocked.
 
-Every conversion kicks the line's bias `vbn`, and the ladder needs more than a frame to forget it, so a conversion that follows a settled line reads short (at ss and -20 C the first five frames read 1162.2, 1181.9, 1183.05, 1183.12 and 1183.12 LSB in the scratch run of the design failures, section "Model"). The first `PRIME_FRAMES` frames after `run` rises (2 by default) are therefore converted but not reported: the counter `primed` counts them behind its own clock gate, and only a frame after them loads `code` and `ovf` and raises `valid`. The first `valid` comes on the 746th reference edge after the release, 5.97 us. `code` and `ovf` are cleared by `rst_n` alone, so an MCU that drops `en` on `valid` still reads the result a frame later, and while the logic primes it reads the last reported one.
+Starting from off, when `en` rises or `rst_n` is released with `en` high, the reference edges count as follows (edge 1 is the first that samples `en` high).
+
+| edge | event |
+|---|---|
+| 1, 2 | `en` passes the synchroniser |
+| 3 | `aen` rises and the timer is loaded with `WAKE_CYCLES - 1`; `ref_clk` runs from edge 4 |
+| 202 | the timer reaches 0 and `ready` rises, so `awake` rises |
+| 203 | `run` rises, `WAKE_CYCLES` edges after `aen`, and the frame resumes at cycle 243 |
+| 208 | first launch, after five cycles of line reset |
+| 704 | first reported launch, after `PRIME_FRAMES` (2) priming frames |
+| 947 | first `valid`, 7.57 us after the release |
+
+In general the first `valid` comes on edge `WAKE_CYCLES + 747`. rtl/build.sh takes the RTL's `WAKE_CYCLES` unless `WAKE_CYCLES=n` (2 to 1023) is given for a scratch build. One cycle is not allowed, because the first falling edge of `ref_clk` comes 1.5 cycles after `aen` rises and a wake of one cycle would act as two.
+
+The sequencer's output `awake` is `ready` and the synchronised `en`, one gate after two `ref_sync` registers. It crosses into the `ref_clk` domain through `run_next`, a flop on the falling edge of `ref_clk`, which puts the path half a period away from both rising edges whatever the skew between the two clocks (the flow times it with `ref_sync` leading by 0.1 to 1.0 ns). `run_next` feeds `run` on the rising edge. `run` asynchronously resets every register of the `ref_clk` domain except `code` and `ovf`. While `run` is low the logic holds `start` low and `lrst` high, so an edge already travelling in the line is cleared, and `valid` is 0. The counter is reset to 243, so the frame always resumes at the line reset, which gives five cycles of `lrst` before the first launch. `start` and the load are gated with `run_next` as well, so an `en` that stops the frame on the edge before cycle 243 stops `start` and the load together and never leaves a runt `valid` or a code loaded without one.
+
+When `en` is first sampled low on edge e, `awake` falls after edge e+1, and on edge e+2 the logic stops the frame and `run` falls, so the line is held in reset from there. A frame whose load falls on edge e+1 or earlier is still reported, and correctly. On the same edge e+2 the sequencer clears `ready` and starts the clear, `CLEAR_CYCLES` (4) cycles with the analog still on, and `aen` falls on edge e+6, at most `CLEAR_CYCLES + 3` cycles after `en` fell. `ref_clk` stops low after that edge. `run` has been low for the whole clear, so the `ref_clk` domain is in reset when its clock stops and when it starts again. A clear always runs to its end. An `en` that falls during the wake or the priming frames ends that attempt, and if `en` is high again when the clear ends, `aen` rises on the next edge and a full wake follows.
+
+`rst_n` clears every register at once, `aen` included, so the analog is switched off without a clear and `ref_clk` stops after its current pulse. After the release the sequence starts from off.
+
+Every conversion kicks the line's bias `vbn`, and the ladder needs more than a frame to forget it, so a conversion that follows a settled line reads short (at ss and -20 C the first five frames read 1162.2, 1181.9, 1183.05, 1183.12 and 1183.12 LSB in the scratch run of the design failures, section "Model"). The first `PRIME_FRAMES` frames after `run` rises (2 by default) are therefore converted but not reported: the counter `primed` counts them behind its own clock gate, and only a frame after them loads `code` and `ovf` and raises `valid`. `code` and `ovf` are cleared by `rst_n` alone, so an MCU that drops `en` on `valid` still reads the result a frame later, and while the logic wakes and primes it reads the last reported one.
 
 ### Coarse and fine code
 

@@ -155,12 +155,10 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - Two priming frames (``PRIME_FRAMES`` in the RTL) after reset and after every rise of ``en``:
        they convert but raise no ``valid``. The first reported conversion is the third.
-     - own row wake (sensor bench: ``en`` dropped for a frame after a steady run, the first reported Tm
-       against the fifth frame's at every corner and at -20, 27 and 100 C, at most 0.5 LSB): 0.056 LSB
-       worst (ss, 27 C) and 5.96 us from ``en`` to the first ``valid`` in the clean-clone CI run of
-       commit 8af141c.
-       The logic bench checks that no ``valid`` comes in a priming frame and that the first one comes
-       746 cycles after the release.
+     - row wake (sensor bench: the analog off from the start, ``en`` raised, and the first reported Tm
+       against the fifth frame's at every corner and at -20, 27 and 100 C, at most 0.5 LSB), with the
+       wake and priming frames before it. The logic bench checks that no ``valid`` comes in a priming
+       frame and that the first one comes on the 947th edge after the release or the rise of ``en``.
    * - R18
      - ss, -20 C: the last odd stage still discharges when the reset cuts it at cycle 243, and that cut
        current is the kick. A tdl bench launched from the line's fired state at an operating point
@@ -178,9 +176,21 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - tt, ``en`` low with REF running: the bias, the ring and 14 flops on the ungated reference keep
        drawing 75 to 100 uW against a 5 uW off budget.
      - serious
-     - Not built yet: the off state (``aen``, REF gated at the IP's input, the ladder pulled down) is
-       the next issue's work.
-     - none yet; a standby bench is planned with it.
+     - An off state. ``en`` low clears the line and drops ``aen`` (a REF-domain register through a
+       buf_2, also an output for the MCU's IBIAS source). Off, a series switch steers IBIAS away from
+       the ladder at the pin, a clamp holds the pin, the ladder's top is pulled to vss so every tap
+       falls through the ladder, each ring node and the injection and oscillator biases are parked at
+       a rail, and REF stops at a dlclkp_1 ahead of the clkbuf_4, so only the two flops of the ``en``
+       synchroniser are clocked. ``en`` high raises ``aen``, waits ``WAKE_CYCLES`` (200, set from the
+       wake row's code figure) and runs the two priming frames before the first report.
+     - rows standby_analog (analog supply current off, tt), standby_ref_running and standby_ref_stopped
+       (the whole IP with the logic as kit cells, at tt only), ibias_pin_off (every corner at -20, 27
+       and 100 C, which also runs the analog current there), wake and wake_time (the sensor deck wakes
+       from an analog that was off from the start, every corner at -20, 27 and 100 C); the planted fault
+       tests/faults/ref_gate_open.patch, which row standby_ref_running must catch; the logic bench
+       checks ``aen``, the clear and that no ``ref_clk``, STOP or ring phase moves while off, with
+       ``en`` and ``rst_n`` dropped during the wake. The whole IP off was run at ss and ff only in
+       scratch runs (datasheet, section "Off state").
    * - R20
      - tt, single conversion: the MCU drops ``en`` on ``valid``, ``code`` and ``ovf`` were cleared two
        cycles later, and a read 16 ns on gave code 0, about 293 C after trim.
@@ -192,4 +202,5 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
        after, ``code`` read a frame and two frames later, ``en`` pulses shorter than a frame, drops
        inside the priming frames; the reset test (row logic_reset); the planted fault
        tests/faults/code_cleared_by_enable.patch, which that row must catch; the sensor bench reads
-       ``code`` held through ``en`` low on transistors.
+       ``code`` held at 0 on transistors from the release of ``rst_n`` through the wake and the
+       priming frames to the first ``valid``.

@@ -351,3 +351,29 @@ analysis time with five to eight other runs on the machine.
     supply 957 s, lock and lock_load about 640 s, free_run about 170 s. The 45-minute aim is missed.
     One priming frame would save about a quarter of each tdl transient (its two priming frames took
     41.8 of 91.7 s at tt and -20 C in a scratch run alone), but no smaller kick was tried.
+
+Off state
+---------
+
+The off state (``aen``, the bias's power-down, REF gated at the IP's input, the logic's wake and
+clear) adds the figures below. Scratch runs are ``signoff sim`` runs on the extracted core at commit
+885c29c, five to eight runs on the machine at once, not kept.
+
+56. **Wake too short for the code** (logic, WAKE_CYCLES, attempt 1). A wake of 64 cycles (0.51 us)
+    left the first reported Tm 0.354 LSB off the fifth frame's at ss and -20 C in a scratch sensor run
+    of an earlier cut: the bias (its slowest node ``vinjp``, item 57) was still settling when the
+    priming frames ran.
+    A band on ``vbn`` would not have shown it, since 0.5 LSB is 1 to 2 mV of ``vbn``. Fixed by
+    setting WAKE_CYCLES from the wake row's figure with margin: with 200 cycles (1.6 us) the same
+    corner reads 0.060 LSB (``signoff sim signoff/nelta_ilo.toml sensor --corner ss --at temp=-20``)
+    and ff at 100 C 0.012 LSB, and ``en`` to the first ``valid`` is 7.57 us against 10.
+57. **Bias start above its 1.6 us aim** (bias, open). The plan aims the bias start at 1.6 us at ss
+    so that the wake, which goes through the same settling, has room. With the power-down devices the
+    startup bench reads 1.869 us worst (ss, 100 C, IBIAS arriving late, against 1.94 before them), and
+    0.597 us with IBIAS early; the slowest node is ``vinjp``, which settles through the ladder after
+    IBIAS arrives. The limit of 2 us is met, and the wake row reads the code itself after the wake
+    and the priming frames (item 56), so the aim stays open on the pending list.
+58. **Smoke test's first launch one edge off** (tests). The first cut of the d_cosim smoke test for
+    the wake counted the first launch one reference edge off the logic's, so it failed on a correct
+    run.
+    Its index is now ``wake + LAUNCH_AFTER_WAKE``, the edge the logic's own notes give.

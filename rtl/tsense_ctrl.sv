@@ -9,6 +9,8 @@
 module tsense_ctrl #(
     parameter int K_EDGE = 0,
     parameter int PRIME_FRAMES = 2,
+    // 1.6 us, set from the wake row's code figure: 64 cycles left the first reported Tm 0.35 LSB
+    // off the fifth frame's at ss and -20 C, 200 leave 0.06 (design failures, "Off state")
     parameter int WAKE_CYCLES = 200
 ) (
     input  logic        ref_clk,

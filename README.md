@@ -14,13 +14,17 @@ made straight on its own: its starving devices carry source degeneration and the
 a tap of one resistor ladder that carries the bench current itself, with no mirror in its path.
 
 ```
- IBIAS 10 uA --> bias (ladder) --vinjn vinjp voscn voscp--> ilo (injection + 3-stage ring + phase inverters) --p0 p1 p2--+
-                  | vbn (ladder tap)                 ^ REF 125 MHz                                                         |
-                  v                                  |                                                                     v
- START --> dline (8 degenerated starved stages, reset) --> outbuf --STOP--> logic: sampler, decode
-   ^  RST                                                                          counter, frame, code[10:0]
+ IBIAS 10 uA --> bias (ladder, power-down) --vinjn vinjp voscn voscp--> ilo (injection + 3-stage ring + phase inverters) --p0 p1 p2--+
+                  | vbn (ladder tap)     ^ aen           ^ REF, gated by aen                                                         |
+                  v                      |               |                                                                           v
+ START --> dline (8 degenerated starved stages, reset) --> outbuf --STOP--> logic: en synchroniser and sequencer (aen, wake, clear),
+   ^  RST                                                                          sampler, decode, counter, frame, code[10:0]
    +------------------------------- logic (REF domain) <---------------------------+
 ```
+
+`en` high wakes the analog (`aen`, also an output for the MCU's IBIAS source), waits 200 cycles, runs
+two priming frames and then reports every frame; `en` low clears the line, powers the bias and the ring
+down and stops the reference at the IP's input, so only the `en` synchroniser stays clocked.
 
 The core (`core` = `ilo` + `bias`) is the drawn block (layout/core.tcl). The line, the output inverter
 and the boundary cells stay schematic, and the conversion logic is synthesised to sky130_fd_sc_hd.
@@ -34,10 +38,10 @@ reported conversion, the one that follows the logic's two priming frames (see "P
 Every bench that holds the oscillator core simulates its extraction from the drawn layout (capacitance
 only); the line, the output inverter and the boundary cells are schematic. Signoff's own table labels
 these figures "on the schematic", though most of its run folders hold the extracted core. vbn_supply
-simulates the schematic bias alone and line_span the schematic line on it. The sensor runs drop `en`
-for a frame after a steady run and raise it again; the function rows judge the two conversions that
-run at the fine tolerance there (the first reported one after the rise and the fifth frame), and the
-wake row compares the two. The limits are the specification's, and each unmet row stands in
+simulates the schematic bias alone and line_span the schematic line on it. The sensor runs start with the analog off
+and raise `en`; the function rows judge the two conversions that run at the fine tolerance there (the
+first reported one after the wake and the priming frames, and the fifth frame), and the wake row
+compares the two. The limits are the specification's, and each unmet row stands in
 `signoff/pending`. Mismatch rows use eight fixed seeds at tt, ss (1.78 V, -20 C, high resistors) and
 ff (1.82 V, 100 C, low resistors). The datasheet (doc/datasheet.md) gives the same figures with the
 pins, timing, IBIAS, noise, power split and area.
@@ -82,7 +86,7 @@ the frame after next, so a conversion launched from a settled line reads 7 to 11
 29 ns at ss and 3 to 5 ns at ff. The logic therefore converts two priming frames after reset and after
 every rise of `en` and reports neither (`PRIME_FRAMES` in the RTL). Two, because at ss and -20 C the
 frame after one other is still 1.2 LSB short while the one after two is within 0.07 LSB. The first
-`valid` comes 746 reference cycles (5.97 us) after the release, and `code` and `ovf` hold the last
+`valid` comes 947 reference cycles (7.57 us) after `en` rises, after a wake of 200 cycles, and `code` and `ovf` hold the last
 reported result through `en` low until `rst_n`. The tdl, supply and model benches prime the line in the
 same transient at the logic's cycles, at a loose tolerance up to 600 ns before the measured launch; the
 prime_check bench finds that within 0.28 LSB of fine steps at five temperatures of every corner

@@ -33,17 +33,19 @@ line, so the count measures Tm = D - L, where L is the ring's lag behind the ref
 
 | pin | direction | description |
 |---|---|---|
-| `refin` | in | 125 MHz reference (the chip's shared DLL), also the logic clock after a clkbuf_4 |
-| `ibias` | in | bias current, 10 uA, set by 1.20 V across a res_high_po resistor (see IBIAS) |
+| `refin` | in | 125 MHz reference (the chip's shared DLL); the logic clock after a clock gate and a clkbuf_4, stopped at the gate while the IP is off |
+| `ibias` | in | bias current, 10 uA, set by 1.20 V across a res_high_po resistor (see IBIAS); steered away from the ladder and clamped while the IP is off |
 | `rst_n` | in | reset, asserted asynchronously and released on the reference |
-| `en` | in | enable, synchronised on the reference |
-| `code[10:0]` | out | result of the last reported frame, held until the next one and through `en` low; cleared only by `rst_n` |
+| `en` | in | enable, synchronised on the reference: high wakes the analog and converts continuously, low clears the line and powers the analog down |
+| `aen` | out | analog enable, high while the analog is on; the MCU switches its IBIAS source on and off with it |
+| `code[10:0]` | out | result of the last reported frame, held until the next one and through `en` low, the wake and the priming frames; cleared only by `rst_n` |
 | `valid` | out | one-cycle strobe when `code` is loaded, never in a priming frame |
 | `ovf` | out | no STOP came in the window (`code` is then 0), held as `code` is |
 | `vdd`, `vss` | supply | analog rail, 1.78 to 1.82 V |
 
-Between the analog top and the logic, the boundary is kit cells: clkbuf_4 on the reference, on p0, p1, p2
-and on STOP, and buf_2 on the line's launch and reset.
+Between the analog top and the logic, the boundary is kit cells: a dlclkp_1 clock gate enabled by `aen`
+and a clkbuf_4 on the logic's reference, a clkbuf_1 on the reference of the `en` synchroniser, which
+never stops, clkbuf_4 on p0, p1, p2 and on STOP, and buf_2 on the line's launch and reset and on `aen`.
 
 ## Operation
 
@@ -60,12 +62,33 @@ pulses `valid`, unless the frame is a priming frame. Cycles 243 to 247 reset the
 | 243 | in a reported frame `code`, `ovf` loaded and `valid` high for one cycle; `start` falls and the line resets |
 | 247 | last line reset cycle |
 
-After `rst_n` is released or `en` rises, the frame resumes at the line reset and the logic runs two
-priming frames, which convert but report nothing (see Priming frames). The first `valid` comes 746
-reference cycles after the release or the rise of `en` (5.97 us), and every frame after it is reported.
-Dropping `en` or asserting `rst_n` inside a frame clears the line and reports nothing for that frame.
-`code` and `ovf` keep the last reported result while `en` is low and through the priming frames, so the
-MCU can drop `en` on `valid` and read `code` at leisure. Only `rst_n` clears them. The count is Tm/LSB rounded down:
+### Enable, wake and off
+
+`en` is the IP's only mode control. With `en` high the IP converts continuously; with `en` low the
+analog is off and only the two flops of the `en` synchroniser are clocked. The MCU switches its IBIAS
+source with `aen`. Counting reference edges from the first that samples `en` high (or from the release
+of `rst_n` with `en` high):
+
+| edge | event |
+|---|---|
+| 1, 2 | `en` passes the synchroniser |
+| 3 | `aen` rises: the bias, the ring and the logic's reference start |
+| 3 to 202 | the wake, `WAKE_CYCLES` = 200 cycles (1.6 us) for the bias and the ring to settle |
+| 208 | first launch, after five cycles of line reset |
+| 208 to 703 | two priming frames, which convert but report nothing (see Priming frames) |
+| 947 | first `valid`, about 7.57 us after `en` rose; every frame after it is reported |
+
+When `en` falls, the frame in progress is stopped and its line cleared, and nothing is reported for
+it unless its load came within one cycle of the fall. The logic then clears the line for
+`CLEAR_CYCLES` (4) more cycles with the analog on and drops `aen` at most seven cycles after `en` fell;
+the reference stops at the IP's input. `en` falling during the wake or the priming frames ends that
+attempt, and a rise after the clear starts a full wake. `rst_n` switches the analog off at once, and
+its release with `en` high starts from off.
+
+`code` and `ovf` keep the last reported result while `en` is low, through the wake and through the
+priming frames, so the MCU can drop `en` on `valid` and read `code` at leisure. Only `rst_n` clears
+them. A single conversion is therefore: raise `en` (and the IBIAS source with `aen`), wait for `valid`,
+drop `en`. The count is Tm/LSB rounded down:
 `code = floor(Tm / 1.333 ns)`, so the error of one conversion is judged at the code's centre,
 abs(code + 0.5 - Tm/LSB).
 
@@ -137,17 +160,14 @@ frames after reset or enable differ from every later one.
 
 (prime_check bench at fine steps, five temperatures, nominal; Delay line notes, section "Primed runs".)
 
-The logic therefore converts two priming frames after `rst_n` is released and after every rise of
-`en`, and reports neither. The first `valid` closes the third frame, 5.97 us after the release, and
+The logic therefore converts two priming frames after every wake, whether `en` rose or `rst_n` was
+released, and reports neither. The first `valid` closes the third frame, 7.57 us after `en` rose, and
 from then on every frame is reported. Firmware sees only reported conversions, so one trim serves
 single conversions and continuous ones alike. Every row above that comes from the line is judged on
 the reported conversion: the tdl and supply benches run two priming frames in the same transient
-before the measured one, and the sensor deck runs through the logic's own priming frames. The same
-sensor runs drop `en` for a frame after a steady run and raise it again, and the wake row checks the
-first reported Tm after that against the fifth frame's.
-
-A single conversion takes `en` high, waits for `valid` and may drop `en` in the same cycle. `code`
-keeps that result until the next reported frame or `rst_n`.
+before the measured one, and the sensor deck runs through the logic's own wake and priming frames
+from an analog that was off from the start. The wake row checks the first reported Tm there against
+the fifth frame's.
 
 ## IBIAS
 

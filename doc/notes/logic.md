@@ -152,12 +152,16 @@ launch, STOP and the ring edges), not from the decode. It sweeps the temperature
 moves register A's capture over 2 to 7 ns after REF in 101 steps, places STOP 2 ps inside both ends
 of every fine state and at both ends of the stop window, leaves STOP out for `ovf`, and drops `rst_n`
 or `en` inside a frame, each followed by the two priming frames. It tracks every run from a release
-of `rst_n` or a rise of `en`, so a `valid` in a priming frame, a first `valid` away from the 746th edge,
+of `rst_n` or a rise of `en`, so a `valid` in a priming frame, a first `valid` away from the 947th edge,
 or `code` and `ovf` that change without a `valid` or clear without `rst_n` count as failures. Its
 cases include `en` dropped in the `valid` cycle and up to three cycles after, with `code` read a frame
-and two frames later, `en` pulses of 0 to 247 cycles, and drops inside the priming frames. In the
-clean-clone CI run of commit 56609ed it checked 2,594 conversions (203 overflows)
-with no failure. tb/reset_tb.sv checks every output for X or Z from power-up through the first `valid`,
+and two frames later, `en` pulses of 0 to 247 cycles, drops inside the wake and inside the priming
+frames, and `rst_n` asserted during the wake. It also checks the off state on every cycle: `aen`
+against the sequence above, `aen` falling at most `CLEAR_CYCLES + 3` cycles after `en`, `ref_clk`
+still while `aen` is low, and no clock on the sequencer's gate, STOP or the ring phases while off. In a
+`tb/run_bench.sh` run at commit 885c29c it checked 2,619 conversions, 24 wakes and 14 priming runs cut
+by `en`, 20 short enables and 128 clears (the longest 7 cycles), with the first `valid` on edge 947
+and no failure. tb/reset_tb.sv checks every output for X or Z from power-up through the first `valid`,
 and that `code` and `ovf` stay 0 until then. tb/run_bench.sh runs both with model/tt.params and once
 more with state widths 0.2 ns apart (tests/cases/logic_skewed.params), and prints `failures` and
 `unknowns` for the rows logic_bench and logic_reset. One run takes about 25 s of CPU.

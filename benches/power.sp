@@ -1,13 +1,19 @@
-nelta-ilo power: the whole sensor with the logic as synthesised kit cells, over the wake and one frame
+nelta-ilo power: the whole sensor with the logic as synthesised kit cells, over a short wake and one frame
 .include $ROOT/blocks/tsense.sp
 .include $ROOT/benches/ibias.inc
-.include $ROOT/build/rtl/tsense_ctrl.spice
+* The logic as built with a 16-cycle wake (make rtl): the product's 200 cycles would take the deck past
+* its time-out. The timer's reload is the only change of the RTL; the synthesis maps it into 255 cells
+* against 265.
+.include $ROOT/build/rtl_power/tsense_ctrl.spice
 .options klu
 
-xtop refin aen_d ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdd 0 tsense
+* One rail, split into two sources so that the analog top (with its boundary cells) and the logic are
+* measured apart.
+xtop refin aen_d ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdda 0 tsense
 xlogic ref_clk ref_sync rst_n en p0_s p1_s p2_s stop_s start_d rst_d aen_d code_0 code_1 code_2 code_3
-+ code_4 code_5 code_6 code_7 code_8 code_9 code_10 valid ovf vdd 0 tsense_ctrl
-vdd vdd 0 {vdd}
++ code_4 code_5 code_6 code_7 code_8 code_9 code_10 valid ovf vddd 0 tsense_ctrl
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
 
 * bench IBIAS
 vbandgap bandgap 0 1.2
@@ -39,13 +45,13 @@ cvalid valid 0 2f
 covf ovf 0 2f
 caen_pin aen 0 2f
 
-* After the wake START rises at about 1680 ns and again one frame later.
-.save i(vdd) v(start_d) v(rst_n)
-.tran 100p 3.672u
+* aen rises at about 40 ns, and after the wake START rises at about 208 ns and again one frame later.
+.save i(vdda) i(vddd) v(start_d) v(rst_n) v(aen)
+.tran 100p 2.21u
 .control
 set num_threads=1
 run
 rusage time
-write power.raw i(vdd) v(start_d) v(rst_n)
+write power.raw i(vdda) i(vddd) v(start_d) v(rst_n) v(aen)
 .endc
 .end

@@ -377,3 +377,13 @@ clear) adds the figures below. Scratch runs are ``signoff sim`` runs on the extr
     the wake counted the first launch one reference edge off the logic's, so it failed on a correct
     run.
     Its index is now ``wake + LAUNCH_AFTER_WAKE``, the edge the logic's own notes give.
+59. **Power deck through the product's wake past its time-out** (benches, power). With the off state
+    the power deck first ran the logic's full 200-cycle wake and then the frame, 3.672 us in all. Its
+    ``signoff sim`` run at tt did not finish in its 45 minutes (the first 16 of them beside six other
+    runs), against 1200 s for one frame before; in CI, where the power deck ran 1,800 s under load,
+    it could not have finished. The deck now takes the same logic built with a 16-cycle wake
+    (``make rtl`` writes it to build/rtl_power; 255 kit cells against the product's 265), runs the
+    analog top and the logic on two sources of the one rail, and measures the frame as before. The
+    energy of a single conversion is then put together from two benches: the analog top's from the
+    sensor deck, which wakes for the full 200 cycles, and the logic's from the power deck, its wake
+    power scaled to 200 cycles.

@@ -3,6 +3,7 @@ import pytest
 
 from conftest import load_case, square
 from tsense import power
+from tsense.interval import BenchError
 from tsense.measure import MeasureError
 
 CASE = load_case("power_frames.json")
@@ -39,25 +40,47 @@ def test_one_start_is_not_a_frame():
 
 
 def wake_waves(wake_ua, frame_ua, vdd=1.8):
-    time = np.arange(0.0, 3700.0, 0.02)
-    current = np.where(time < 1680.0, wake_ua, frame_ua)
+    """The logic's source over a 16-cycle wake from aen's rise at 40 ns and a frame from 208 ns."""
+    time = np.arange(0.0, 2300.0, 0.02)
+    current = np.where(time < 208.0, wake_ua, frame_ua)
+    current[time < 40.0] = 0.0
     return {
         "time": time * 1e-9,
-        "i(vdd)": -current * 1e-6,
-        "v(start_d)": square(time, [1680.6, 3664.6], 1900.0, vdd),
-        "v(rst_n)": square(time, [20.0], 4000.0, vdd),
+        "i(vddd)": -current * 1e-6,
+        "v(start_d)": square(time, [208.0, 2192.0], 1900.0, vdd),
+        "v(aen)": square(time, [40.0], 4000.0, vdd),
     }
 
 
+def test_wake_power_between_aen_and_the_first_launch():
+    waves = wake_waves(50.0, 200.0)
+    assert power.wake_power_uw(waves, 1.8, 16, power.LOGIC) == pytest.approx(50.0 * 1.8, rel=2e-3)
+
+
+def test_wake_power_refuses_a_launch_inside_the_wake():
+    with pytest.raises(MeasureError, match="inside the wake"):
+        power.wake_power_uw(wake_waves(50.0, 200.0), 1.8, 40, power.LOGIC)
+
+
+def test_wake_power_needs_one_aen_rise():
+    waves = wake_waves(50.0, 200.0)
+    waves["v(aen)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="aen must rise once"):
+        power.wake_power_uw(waves, 1.8, 16, power.LOGIC)
+
+
 def test_single_conversion_counts_the_wake_and_three_frames():
-    wake_nj, frame_nj, single_nj = power.single_conversion_nj(wake_waves(100.0, 200.0), 1.8, 2)
-    assert wake_nj == pytest.approx(100e-6 * 1.8 * 1660.6e-9 * 1e9, rel=2e-3)
-    assert frame_nj == pytest.approx(200e-6 * 1.8 * 1984e-9 * 1e9, rel=2e-3)
-    assert single_nj == pytest.approx(wake_nj + 3 * frame_nj)
+    single = power.single_conversion_nj(100.0, 200.0, 200, 2)
+    wake_nj = 100e-6 * (200 + 5) * 8e-9 * 1e9
+    frames_nj = 200e-6 * 3 * 248 * 8e-9 * 1e9
+    assert single == pytest.approx(wake_nj + frames_nj)
 
 
-def test_energy_needs_one_release():
-    waves = wake_waves(100.0, 200.0)
-    waves["v(rst_n)"] = np.zeros_like(waves["time"])
-    with pytest.raises(MeasureError, match="rst_n must rise once"):
-        power.single_conversion_nj(waves, 1.8, 2)
+def test_deck_wake_read_from_the_build(tmp_path):
+    (tmp_path / "synth.ys").write_text("read_slang -G K_EDGE=0 -G WAKE_CYCLES=16 rtl/tsense_ctrl.sv\n")
+    assert power.built_wake_cycles(tmp_path) == 16
+
+
+def test_deck_wake_without_a_build_fails(tmp_path):
+    with pytest.raises(BenchError, match="can't read WAKE_CYCLES"):
+        power.built_wake_cycles(tmp_path)

@@ -324,6 +324,15 @@ def wake(waves, vdd, primes):
     return Wake(rise, after[:STEADY_FRAME - primes], vbn * 1e3)
 
 
+def analog_single_nj(waves, vdd, result):
+    """The analog top's energy for one single conversion, in nJ: from en's rise through the wake and the
+    priming frames to the end of the first reported frame, the next launch. The clear after en drops
+    (at most seven cycles) is left out."""
+    begin = result.rise_ns * 1e-9
+    end = result.after[1].launch_ns * 1e-9
+    return power.mean_power_uw(waves["time"], waves[power.SUPPLY], begin, end, 400001, vdd) * (end - begin) * 1e3
+
+
 def measured_conversions(folder, vdd):
     """The fine-tolerance conversions of a sensor run folder."""
     waves = raw.load(Path(folder) / RAWFILE, NODES + [EN])
@@ -354,6 +363,7 @@ def main():
 
     # the logic runs in d_cosim and draws nothing from vdd, so this is the analog part of the power
     print(f"analog_uw = {power.frame_power_uw(waves, vdd, after_s=result.first.launch_ns * 1e-9):.6g}")
+    print(f"analog_single_nj = {analog_single_nj(waves, vdd, result):.6g}")
 
 
 if __name__ == "__main__":

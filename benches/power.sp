@@ -8,8 +8,12 @@ nelta-ilo power: the whole sensor with the logic as synthesised kit cells, over 
 .options klu
 
 * One rail, split into two sources so that the analog top (with its boundary cells) and the logic are
-* measured apart.
-xtop refin aen_d ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdda 0 tsense
+* measured apart. The analog top is held on from the start, so the deck starts from its operating point
+* and the frame runs on a settled bias, as after the product's wake; the logic's own aen drives a kit
+* buf_2 as in the analog top, and its rise marks the deck's wake.
+xtop refin aen_held ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdda 0 tsense
+vaen_held aen_held 0 {vdd}
+xaen_load aen_d 0 0 vdda vdda aen_unused sky130_fd_sc_hd__buf_2
 xlogic ref_clk ref_sync rst_n en p0_s p1_s p2_s stop_s start_d rst_d aen_d code_0 code_1 code_2 code_3
 + code_4 code_5 code_6 code_7 code_8 code_9 code_10 valid ovf vddd 0 tsense_ctrl
 vdda vdda 0 {vdd}
@@ -45,13 +49,14 @@ cvalid valid 0 2f
 covf ovf 0 2f
 caen_pin aen 0 2f
 
-* aen rises at about 40 ns, and after the wake START rises at about 208 ns and again one frame later.
-.save i(vdda) i(vddd) v(start_d) v(rst_n) v(aen)
+* The logic's aen rises at about 40 ns, and after its wake START rises at about 208 ns and again one
+* frame later.
+.save i(vdda) i(vddd) v(start_d) v(rst_n) v(aen_d)
 .tran 100p 2.21u
 .control
 set num_threads=1
 run
 rusage time
-write power.raw i(vdda) i(vddd) v(start_d) v(rst_n) v(aen)
+write power.raw i(vdda) i(vddd) v(start_d) v(rst_n) v(aen_d)
 .endc
 .end

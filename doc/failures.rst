@@ -383,7 +383,12 @@ clear) adds the figures below. Scratch runs are ``signoff sim`` runs on the extr
     runs), against 1200 s for one frame before; in CI, where the power deck ran 1,800 s under load,
     it could not have finished. The deck now takes the same logic built with a 16-cycle wake
     (``make rtl`` writes it to build/rtl_power; 255 kit cells against the product's 265), runs the
-    analog top and the logic on two sources of the one rail, and measures the frame as before. The
+    analog top and the logic on two sources of the one rail, and measures the frame as before. Its
+    first run let the logic's ``aen`` wake the analog from off, so the frame ran on a bias still
+    settling: over the frame's first 1.58 us the analog top drew 195 uW against the sensor deck's 260
+    for a reported frame, and ngspice stopped at 1.792 us on a time step too small at node ``aen``
+    after 1806 s. The deck now holds the analog top on from its operating point, as the deck before
+    the off state did, and the logic's ``aen`` drives a kit buf_2 of its own. The
     energy of a single conversion is then put together from two benches: the analog top's from the
     sensor deck, which wakes for the full 200 cycles, and the logic's from the power deck, its wake
     power scaled to 200 cycles.

@@ -48,7 +48,7 @@ def wake_waves(wake_ua, frame_ua, vdd=1.8):
         "time": time * 1e-9,
         "i(vddd)": -current * 1e-6,
         "v(start_d)": square(time, [208.0, 2192.0], 1900.0, vdd),
-        "v(aen)": square(time, [40.0], 4000.0, vdd),
+        "v(aen_d)": square(time, [40.0], 4000.0, vdd),
     }
 
 
@@ -64,7 +64,7 @@ def test_wake_power_refuses_a_launch_inside_the_wake():
 
 def test_wake_power_needs_one_aen_rise():
     waves = wake_waves(50.0, 200.0)
-    waves["v(aen)"] = np.zeros_like(waves["time"])
+    waves["v(aen_d)"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError, match="aen must rise once"):
         power.wake_power_uw(waves, 1.8, 16, power.LOGIC)
 

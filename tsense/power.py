@@ -23,7 +23,8 @@ SUPPLY = "i(vdd)"
 ANALOG = "i(vdda)"
 LOGIC = "i(vddd)"
 FRAME_MARK = "v(start_d)"
-ENABLE = "v(aen)"
+# the logic's own aen output (the deck holds the analog top on)
+ENABLE = "v(aen_d)"
 
 ROOT = Path(__file__).resolve().parent.parent
 POWER_BUILD = ROOT / "build" / "rtl_power"

@@ -207,20 +207,54 @@ reference's jitter and the ring's phase noise, which the injection suppresses.
 ## Power
 
 The power row is the whole sensor with the logic as synthesised kit cells at transistor level, over one
-frame at tt and 27 C. The split comes from two other benches of the same sign-off run, at tt and 27 C.
+converting frame at tt and 27 C. The deck's logic is built with a 16-cycle wake instead of 200, which
+keeps the deck within its time-out; the reload of the wake timer is the only change of the RTL (255 kit
+cells against 265). The deck holds the analog top on from its operating point, so the frame runs on a
+settled bias as it does after the product's wake. The analog top and the logic draw from two sources
+on the one rail, so the deck gives the split itself.
 
 | part | uW | from |
 |---|---|---|
-| whole sensor | 350 | power bench (`total_uw`) |
-| analog part: core, line, output inverter, boundary cells | 248 | sensor bench (`analog_uw`), logic in d_cosim drawing nothing from vdd |
-| core with the REF and phase clkbuf_4 cells | 193 | lock bench (`supply_uw`), 5 fF on each phase |
-| line, output inverter, START, reset and STOP buffers, phase wires | 55 | analog part minus the core's |
-| logic | 103 | whole sensor minus the analog part |
+| whole sensor | @TOTAL@ | power bench (`total_uw`) |
+| analog top: core, line, output inverter, boundary cells | @AFRAME@ | power bench (`analog_frame_uw`) |
+| core with the REF and phase clkbuf_4 cells | @LOCK@ | lock bench (`supply_uw`), 5 fF on each phase |
+| logic | @LFRAME@ | power bench (`logic_frame_uw`) |
 
-The power bench integrates the first frame after reset, a priming frame, which differs from a reported
-one only in the twelve output flops and `valid`. The sensor bench's figure is its first reported frame.
+The power bench integrates the first frame after its short wake, a priming frame, which differs from a
+reported one only in the twelve output flops and `valid`. IBIAS delivers another 10.6 uW into its pin
+from the MCU's reference while the IP is on.
 
-IBIAS delivers another 10.6 uW into its pin from the MCU's reference.
+## Off state
+
+With `en` low the IP draws almost nothing: the bias's IBIAS switch is open, the ladder and every
+bias node sit at a rail, the ring is parked, and the reference stops at the IP's input. The MCU
+switches its IBIAS source off with `aen`.
+
+| figure | tt | ss | ff | limit | from |
+|---|---|---|---|---|---|
+| analog top's supply current, IBIAS off, REF stopped (nA) | @ANA_TT@ | @ANA_SS@ | @ANA_FF@ | 100 at tt | standby_analog bench |
+| IBIAS pin while the source is still on, -20 to 100 C (V) | @PIN_TT@ | @PIN_SS@ | @PIN_FF@ | 1.3 | standby_analog bench |
+| whole IP, REF running (uW) | @RUN_TT@ | 12.1 | 16.1 | 20 at tt | standby bench |
+| whole IP, REF stopped (uW) | @STOP_TT@ | 0.0066 | 1.98 | 1 at tt | standby bench |
+
+The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C) and ff (1.82 V, 100 C). The whole IP's figures
+at ss and ff come from scratch runs (`signoff sim signoff/nelta_ilo.toml standby --corner ss` and `ff`
+at commit 885c29c); CI runs that bench at tt only. At ff and 100 C the kit cells' leakage takes the
+whole IP to 1.98 uW with REF stopped.
+
+A wake runs from an analog that has been off long enough to be fully discharged. The sensor deck
+starts off, raises `en`, and judges the first reported conversion against the fifth frame.
+
+| figure | value | limit | from |
+|---|---|---|---|
+| first reported Tm against the fifth frame's | @WAKE@ LSB worst | 0.5 LSB | wake row, every corner at -20, 27, 100 C |
+| `en` to the first `valid` | @WAKEUS@ us | 10 us | wake_time row, every corner at -20, 27, 100 C |
+| energy of one single conversion at tt (wake, two priming frames, the reported frame) | @SINGLE@ nJ | | analog top @ASINGLE@ nJ (sensor bench, `analog_single_nj`) plus logic @LSINGLE@ nJ (power bench, `logic_single_nj`) |
+| mean power at one conversion a second, REF running / stopped between conversions | @MEAN_RUN@ / @MEAN_STOP@ uW | | the single conversion's energy plus the whole IP off |
+
+The logic's share of a single conversion is its wake power in the power deck's short wake, scaled to the
+200 cycles of the product's wake, plus three of the deck's frames. The clear after `en` drops (at most
+seven cycles) is left out of both parts.
 
 ## Area
 

@@ -52,7 +52,10 @@ caen_pin aen 0 2f
 * The logic's aen rises at about 40 ns, and after its wake START rises at about 208 ns and again one
 * frame later.
 .save i(vdda) i(vddd) v(start_d) v(rst_n) v(aen_d)
-.tran 100p 2.21u
+* A maximum step of 200 ps: with ngspice's default (the 100 ps print step) the deck stopped at 20 ns on a
+* time step too small at node aen; 200 ps and 1 ns ran through and agree within 0.2% (Design failures,
+* section "Off state").
+.tran 100p 2.21u 0 200p
 .control
 set num_threads=1
 run

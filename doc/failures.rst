@@ -392,3 +392,12 @@ clear) adds the figures below. Scratch runs are ``signoff sim`` runs on the extr
     energy of a single conversion is then put together from two benches: the analog top's from the
     sensor deck, which wakes for the full 200 cycles, and the logic's from the power deck, its wake
     power scaled to 200 cycles.
+60. **Held-on power deck stopped on a time step** (benches, power). The deck of item 59, with the
+    analog top held on, stopped at 20 ns (the release of ``rst_n``) on a time step too small at node
+    ``aen`` with ngspice's default maximum step, the 100 ps print step. Four variants ran as
+    ``signoff sim`` runs at tt at commit ef692ab, five at once on the machine: a maximum step of 1 ns
+    gave 371.04 uW in 2,407 s of analysis time and one of 200 ps 370.30 uW in 2,343 s, with 20,857 and
+    22,439 time points; the gear method with the default step had not finished in the 45-minute
+    time-out, and with 200 ps and 1 ns it was stopped unfinished after 36 minutes. The deck takes the
+    200 ps step, and its time-out is 55 minutes, since its 2,343 s alone would leave the 45 minutes
+    little room under the load of CI. The time of the deck is on the pending list.

@@ -64,7 +64,12 @@ pins, timing, IBIAS, noise, power split and area.
 | logic_reset | 0 unknown outputs | 0 | one run | RTL and model in Icarus | met |
 | flow_slack, setup and hold, 5% derate | at least 0 ns | 0.136 (hold at fast; setup 0.259 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
 | flow_routed: router DRC, opens, antennas | 0 | 0 | one run | routed logic | met |
-| wake: first reported Tm after `en` low for a frame against the fifth frame's (own row) | at most 0.5 LSB | worst 0.056 (ss, 27 C); 5.96 us from `en` to `valid` | every corner at -20, 27, 100 C | extracted core | met |
+| wake: first reported Tm after a wake from off against the fifth frame's (own row) | at most 0.5 LSB | worst @WAKE@ | every corner at -20, 27, 100 C | extracted core | met |
+| wake_time: `en` to the first `valid` after a wake from off (own row) | at most 10 us | @WAKEUS@ | every corner at -20, 27, 100 C | extracted core | met |
+| standby_analog: the analog top off, IBIAS source off, REF stopped (own row) | at most 100 nA | @ANA_TT@ (@ANA_SS@ / @ANA_FF@ at ss / ff) | tt | extracted core | met |
+| standby_ref_running: the whole IP off, REF running (own row) | at most 20 uW | @RUN_TT@ | tt | extracted core, logic as kit cells | met |
+| standby_ref_stopped: the whole IP off, REF stopped (own row) | at most 1 uW | @STOP_TT@ | tt | extracted core, logic as kit cells | met |
+| ibias_pin_off: the IBIAS pin while off with the source still on (own row) | at most 1.3 V | worst @PIN@ | every corner at -20, 27, 100 C | extracted core | met |
 | capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.49 to 4.77 ns over every seed | ff / ss | extracted core | met |
 | state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | worst 0.23 | ss | extracted core, load doubled | met |
 | state_widths_drawn, load as drawn (own row) | at most 0.3 ns | worst 0.40 | ff, 100 C | extracted core | unmet at ff |
@@ -91,6 +96,19 @@ reported result through `en` low until `rst_n`. The tdl, supply and model benche
 same transient at the logic's cycles, at a loose tolerance up to 600 ns before the measured launch; the
 prime_check bench finds that within 0.28 LSB of fine steps at five temperatures of every corner
 (Delay line notes, section "Primed runs").
+
+### Off state
+
+`en` low powers the analog down: the bias's IBIAS switch opens and a clamp holds the pin, the ladder
+and every bias node go to a rail, the ring's nodes are parked, and the reference stops at the IP's
+input, so only the two flops of the `en` synchroniser stay clocked (architecture, section "Power-down").
+In the CI run above the whole IP draws @RUN_TT@ uW off with REF running and @STOP_TT@ uW with REF
+stopped, at tt. `en` high wakes it: `aen` rises, WAKE_CYCLES (200 cycles, 1.6 us, set from the wake
+row's figure; 64 cycles left 0.35 LSB at ss and -20 C) pass, the two priming frames run, and the first
+`valid` comes @WAKEUS@ us after `en`. One single conversion at tt takes @SINGLE@ nJ (the analog top's
+@ASINGLE@ nJ from the sensor bench and the logic's @LSINGLE@ nJ from the power bench), so at one
+conversion a second the IP averages @MEAN_RUN@ uW with REF running between conversions and
+@MEAN_STOP@ uW with it stopped. The datasheet's section "Off state" has the figures at ss and ff.
 
 ### Corners
 

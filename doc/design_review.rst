@@ -190,7 +190,10 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
        tests/faults/ref_gate_open.patch, which row standby_ref_running must catch; the logic bench
        checks ``aen``, the clear and that no ``ref_clk``, STOP or ring phase moves while off, with
        ``en`` and ``rst_n`` dropped during the wake. The whole IP off was run at ss and ff only in
-       scratch runs (datasheet, section "Off state").
+       scratch runs (datasheet, section "Off state"). In the clean-clone CI run of commit 7f8c01c the
+       analog top off draws 3.97 nA, the whole IP 12.70 uW with REF running and 0.0147 uW with it
+       stopped (tt), the pin stays at most 0.113 V, and the wake reads 0.060 LSB worst with the first
+       ``valid`` 7.57 us after ``en``.
    * - R20
      - tt, single conversion: the MCU drops ``en`` on ``valid``, ``code`` and ``ovf`` were cleared two
        cycles later, and a read 16 ns on gave code 0, about 293 C after trim.

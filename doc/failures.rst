@@ -400,4 +400,6 @@ clear) adds the figures below. Scratch runs are ``signoff sim`` runs on the extr
     22,439 time points; the gear method with the default step had not finished in the 45-minute
     time-out, and with 200 ps and 1 ns it was stopped unfinished after 36 minutes. The deck takes the
     200 ps step, and its time-out is 55 minutes, since its 2,343 s alone would leave the 45 minutes
-    little room under the load of CI. The time of the deck is on the pending list.
+    little room under the load of CI. In the clean-clone CI run of commit 7f8c01c the deck read the
+    same 370.3 uW in 2,529 s, and the whole run took 48.6 minutes. The time of the deck is on the
+    pending list.

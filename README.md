@@ -32,8 +32,8 @@ and the boundary cells stay schematic, and the conversion logic is synthesised t
 ## Results
 
 Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
-commit 8af141c, which ended SIGNOFF OPEN (24 of 26 spec items, 4 of 4 planted faults) beside SIGNOFF
-PASS for the drawn core, in 50.9 minutes on 8 cores. Every row that comes from the line is judged on a
+commit 7f8c01c, which ended SIGNOFF OPEN (29 of 31 spec items, 5 of 5 planted faults) beside SIGNOFF
+PASS for the drawn core, in 48.6 minutes on 8 cores. Every row that comes from the line is judged on a
 reported conversion, the one that follows the logic's two priming frames (see "Priming frames" below).
 Every bench that holds the oscillator core simulates its extraction from the drawn layout (capacitance
 only); the line, the output inverter and the boundary cells are schematic. Signoff's own table labels
@@ -48,41 +48,44 @@ pins, timing, IBIAS, noise, power split and area.
 
 | row | limit | result | corner | netlist | status |
 |---|---|---|---|---|---|
-| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.24, 0.10, 0.27 at -20, 27, 100 C | tt | extracted core | met |
-| function_corners | at most 1 LSB | 0.06 to 0.43 / 0.03 to 0.14 | ss / ff | extracted core | met |
+| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.68, 0.30, 0.22 at -20, 27, 100 C | tt | extracted core | met |
+| function_corners | at most 1 LSB | 0.04 to 0.48 / 0.02 to 0.12 | ss / ff | extracted core | met |
 | conversion_rate | at least 500 kS/s | 504.03 | every corner | extracted core | met |
-| nonlinearity | at most 1% of span | 0.320 / 0.084 / 0.360 | tt / ss / ff | extracted core | met |
-| compensation | at most 40% | 100.3 / 98.4 / 100.7 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
-| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.483 (0.135 at ss, 0.430 at ff) | tt, seed 1 | extracted core | met, stretch met |
-| resolution | at most 0.8 C/LSB | 0.333 / 0.285 / 0.424 | tt / ss / ff | extracted core | met |
-| supply_shift (stretch 3 C) | at most 8 C | 1.06 / 1.36 / 2.54 | tt / ss / ff | extracted core | met, stretch met |
-| power | at most 500 uW | 350 | tt | extracted core | met |
-| ring_lock | at most 100 ppm | worst 26.1 | ss, 100 C | extracted core | met |
-| bias_start, IBIAS before and after VDDA | at most 2 us | worst 1.94 | ss, IBIAS late | extracted core | met |
-| model_agreement, every reported conversion | at most 1 LSB | 0 / 1 / 0 (Tm within 0.28 / 0.26 / 0.32 LSB) | tt / ss / ff | model against extracted core | met |
+| nonlinearity | at most 1% of span | 0.293 / 0.085 / 0.361 | tt / ss / ff | extracted core | met |
+| compensation | at most 40% | 100.7 / 103.5 / 100.4 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
+| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.487 (0.182 at ss, 0.451 at ff) | tt, seed 6 | extracted core | met, stretch met |
+| resolution | at most 0.8 C/LSB | 0.334 / 0.285 / 0.424 | tt / ss / ff | extracted core | met |
+| supply_shift (stretch 3 C) | at most 8 C | 1.02 / 1.37 / 2.56 | tt / ss / ff | extracted core | met, stretch met |
+| power | at most 500 uW | 370.3 (analog top 253.2, logic 117.1) | tt | extracted core | met |
+| ring_lock | at most 100 ppm | worst 21.9 | ss, 100 C | extracted core | met |
+| bias_start, IBIAS before and after VDDA | at most 2 us | worst 1.87 | ss, 100 C, IBIAS late | extracted core | met |
+| model_agreement, every reported conversion | at most 1 LSB | 0 / 1 / 0 (Tm within 0.27 / 0.04 / 0.12 LSB) | tt / ss / ff | model against extracted core | met |
 | logic_bench, around the model | 0 failures | 0 | one run | RTL and model in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | one run | RTL and model in Icarus | met |
-| flow_slack, setup and hold, 5% derate | at least 0 ns | 0.136 (hold at fast; setup 0.259 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
+| flow_slack, setup and hold, 5% derate | at least 0 ns | 0.144 (hold at fast; setup 0.280 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
 | flow_routed: router DRC, opens, antennas | 0 | 0 | one run | routed logic | met |
-| wake: first reported Tm after a wake from off against the fifth frame's (own row) | at most 0.5 LSB | worst @WAKE@ | every corner at -20, 27, 100 C | extracted core | met |
-| wake_time: `en` to the first `valid` after a wake from off (own row) | at most 10 us | @WAKEUS@ | every corner at -20, 27, 100 C | extracted core | met |
-| standby_analog: the analog top off, IBIAS source off, REF stopped (own row) | at most 100 nA | @ANA_TT@ (@ANA_SS@ / @ANA_FF@ at ss / ff) | tt | extracted core | met |
-| standby_ref_running: the whole IP off, REF running (own row) | at most 20 uW | @RUN_TT@ | tt | extracted core, logic as kit cells | met |
-| standby_ref_stopped: the whole IP off, REF stopped (own row) | at most 1 uW | @STOP_TT@ | tt | extracted core, logic as kit cells | met |
-| ibias_pin_off: the IBIAS pin while off with the source still on (own row) | at most 1.3 V | worst @PIN@ | every corner at -20, 27, 100 C | extracted core | met |
-| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.49 to 4.77 ns over every seed | ff / ss | extracted core | met |
-| state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | worst 0.23 | ss | extracted core, load doubled | met |
-| state_widths_drawn, load as drawn (own row) | at most 0.3 ns | worst 0.40 | ff, 100 C | extracted core | unmet at ff |
-| free_f0_low / free_f0_high, REF held, injection cut (own rows) | 100 to 150 MHz | 109.5 to 127.9 MHz | ss / ff | extracted core | met |
-| free_f0_drift over -20 to 100 C (own row) | at most 10% | worst 2.2 | ss | extracted core | met |
-| vbn_supply (own row) | at most 0.05% | 4.1e-6 worst | ss | schematic bias | met |
+| wake: first reported Tm after a wake from off against the fifth frame's (own row) | at most 0.5 LSB | worst 0.060 (ss, -20 C) | every corner at -20, 27, 100 C | extracted core | met |
+| wake_time: `en` to the first `valid` after a wake from off (own row) | at most 10 us | 7.571 to 7.572 us | every corner at -20, 27, 100 C | extracted core | met |
+| standby_analog: the analog top off, IBIAS source off, REF stopped (own row) | at most 100 nA | 3.97 nA (printed, not judged: 0.20 to 25.7 nA at ss, 2.7 to 1017 nA at ff, 154 nA at tt and 100 C) | tt | extracted core | met |
+| standby_ref_running: the whole IP off, REF running (own row) | at most 20 uW | 12.70 | tt | extracted core, logic as kit cells | met |
+| standby_ref_stopped: the whole IP off, REF stopped (own row) | at most 1 uW | 0.0147 | tt | extracted core, logic as kit cells | met |
+| ibias_pin_off: the IBIAS pin while off with the source still on (own row) | at most 1.3 V | worst 0.113 (ff, 100 C) | every corner at -20, 27, 100 C | extracted core | met |
+| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.47 to 4.80 ns over every seed | ff / ss | extracted core | met |
+| state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | worst 0.24 | ss, -20 C | extracted core, load doubled | met |
+| state_widths_drawn, load as drawn (own row) | at most 0.3 ns | worst 0.38 | ff, 100 C | extracted core | unmet at ff |
+| free_f0_low / free_f0_high, REF held, injection cut (own rows) | 100 to 150 MHz | 111.1 to 127.4 MHz | ss / ff | extracted core | met |
+| free_f0_drift over -20 to 100 C (own row) | at most 10% | worst 1.5 | ss | extracted core | met |
+| vbn_supply (own row) | at most 0.05% | 3.9e-4 % worst | ss | schematic bias | met |
 | line_span: the line alone, delay at 0 C less delay at 90 C (own row) | at least 150 ns | 358 / 413 / 286 | tt / ss / ff | schematic line and bias | met |
 
-In the same run the reported interval falls from 1250 ns at -20 C to 771 ns at 100 C at tt, about
--4.0 ns/C (spans over 0 to 90 C of -360, -421 and -283 ns at tt, ss and ff). The line's own bow at 45 C
-is -1.51, +0.46 and -0.55 ns at tt, ss and ff, and the locked lag (4.65 to 4.95 ns) bends by at most
-0.01 ns, so the ring compensates nothing and the line is straight enough on its own. The model's
-continuous Tm sits within 0.32 LSB of the transistors' at every corner, against an aim of 0.3.
+In the same run the reported interval falls from 1249 ns at -20 C to 771 ns at 100 C at tt, about
+-4.0 ns/C (spans over 0 to 90 C of -359, -421 and -283 ns at tt, ss and ff). The line's own bow at 45 C
+is -1.38, +0.31 and -0.71 ns at tt, ss and ff, and the locked lag (4.71 to 5.14 ns) bends by at most
+0.02 ns, so the ring compensates nothing and the line is straight enough on its own. The model's
+continuous Tm sits within 0.27 LSB of the transistors' at every corner, against an aim of 0.3. At tt and
+-20 C the first reported conversion and the fifth frame both read code 937 for a Tm of 936.83 LSB, so
+function_typ reads 0.68 LSB there (0.24 in the CI run of commit 8af141c, before the power-down
+devices moved the line's bias).
 
 ### Priming frames
 
@@ -102,13 +105,13 @@ prime_check bench finds that within 0.28 LSB of fine steps at five temperatures 
 `en` low powers the analog down: the bias's IBIAS switch opens and a clamp holds the pin, the ladder
 and every bias node go to a rail, the ring's nodes are parked, and the reference stops at the IP's
 input, so only the two flops of the `en` synchroniser stay clocked (architecture, section "Power-down").
-In the CI run above the whole IP draws @RUN_TT@ uW off with REF running and @STOP_TT@ uW with REF
+In the CI run above the whole IP draws 12.70 uW off with REF running and 0.0147 uW with REF
 stopped, at tt. `en` high wakes it: `aen` rises, WAKE_CYCLES (200 cycles, 1.6 us, set from the wake
 row's figure; 64 cycles left 0.35 LSB at ss and -20 C) pass, the two priming frames run, and the first
-`valid` comes @WAKEUS@ us after `en`. One single conversion at tt takes @SINGLE@ nJ (the analog top's
-@ASINGLE@ nJ from the sensor bench and the logic's @LSINGLE@ nJ from the power bench), so at one
-conversion a second the IP averages @MEAN_RUN@ uW with REF running between conversions and
-@MEAN_STOP@ uW with it stopped. The datasheet's section "Off state" has the figures at ss and ff.
+`valid` comes 7.57 us after `en`. One single conversion at tt takes 2.80 nJ (the analog top's
+1.90 nJ from the sensor bench and the logic's 0.90 nJ from the power bench), so at one
+conversion a second the IP averages 12.70 uW with REF running between conversions and
+0.018 uW with it stopped (IBIAS's own 10.6 uW while on is the MCU's and left out). The datasheet's section "Off state" has the figures at ss and ff.
 
 ### Corners
 
@@ -129,16 +132,17 @@ at every corner. Its two `signoff sim` commands ran one after the other on commi
 | ff | -283.3 | 0.360 / 0.359 | 0.431 / 0.430 | -0.55 |
 
 Its tdl runs read the same figures as the CI run's. The sensor deck has since become the run that drops
-`en` for a frame (commit 8af141c), and `make corners` has not been run on it.
+`en` for a frame (commit 8af141c) and then the run that wakes from off (commit 885c29c), and `make
+corners` has not been run on either.
 
 `make crossings` was last run on the blocks of commit c3e04b7, on first conversions, and not again
 since (Delay line notes, section "Crossings").
 
 The core is drawn (layout/core.tcl, 8,385 um2 in the `signoff run signoff/core.toml` of the same CI run;
 doc/core_layout.png is written from its GDS by `make plot`). That run finds it DRC clean and matching the
-schematic in LVS, and the CI run of commit c3e04b7 on the same layout counted 166 devices, 8 ports and 393 fF of extracted wiring; and every bench of the sensor
+schematic in LVS with 178 devices and 9 ports, and extracts 436 fF of wiring; and every bench of the sensor
 simulates its extraction (capacitance only); the tdl bench prints the core netlist's source beside its
-figures and fails on a schematic core. The ring nodes carry 3.6 to 3.75 fF of extracted load
+figures and fails on a schematic core. The ring nodes carry 3.70 to 3.88 fF of extracted load
 (as lock_load prints it in the CI runs). The state widths meet 0.3 ns with twice that load at every corner (row
 state_widths), but miss by up to 0.1 ns at ff with the load as drawn (row state_widths_drawn, pending),
 both in the CI runs above. The drawn ring runs free 17 to 18% slower than the schematic, which carries no

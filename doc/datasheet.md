@@ -105,7 +105,7 @@ LSB is about 0.33 C.
 ## Characteristics
 
 Every figure below comes from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh
-clone of commit 8af141c (SIGNOFF OPEN, 24 of 26 spec items and 4 of 4 planted faults passed), and the
+clone of commit 7f8c01c (SIGNOFF OPEN, 29 of 31 spec items and 5 of 5 planted faults passed, 48.6 minutes), and the
 core's own row and checks from `signoff run signoff/core.toml` in the same run. "Extracted" means the
 oscillator core is its extraction from the drawn layout (capacitance only) while the line, the output
 inverter and the boundary cells are schematic. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
@@ -115,28 +115,31 @@ conversion, after the two priming frames.
 
 | row | limit | figure | corner | netlist |
 |---|---|---|---|---|
-| nonlinearity, % of the -20 to 100 C span | at most 1 | 0.320 / 0.084 / 0.360 | tt / ss / ff | extracted core |
-| temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.483 / 0.135 / 0.430 worst | tt (seed 1) / ss / ff | extracted core |
-| resolution | at most 0.8 C/LSB | 0.333 / 0.285 / 0.424 | tt / ss / ff | extracted core |
+| nonlinearity, % of the -20 to 100 C span | at most 1 | 0.293 / 0.085 / 0.361 | tt / ss / ff | extracted core |
+| temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.487 / 0.182 / 0.451 worst | tt (seed 6) / ss / ff | extracted core |
+| resolution | at most 0.8 C/LSB | 0.334 / 0.285 / 0.424 | tt / ss / ff | extracted core |
 | conversion rate | at least 500 kS/s | 504.03 | every corner | extracted core |
-| supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 1.06 / 1.36 / 2.54 | tt / ss / ff | extracted core |
-| power with logic, 500 kS/s | at most 500 uW | 350 | tt | extracted core, logic as kit cells |
-| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.27 / 0.43 / 0.14 worst | tt / ss / ff | extracted core, logic in d_cosim |
-| ring lock at -20, 27, 100 C | at most 100 ppm | 26.1 worst | ss, 100 C | extracted core |
-| bias start, IBIAS before and after VDD | at most 2 us | 1.94 worst | ss, IBIAS late | extracted core |
+| supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 1.02 / 1.37 / 2.56 | tt / ss / ff | extracted core |
+| power with logic, 500 kS/s | at most 500 uW | 370.3 | tt | extracted core, logic as kit cells |
+| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.68 / 0.48 / 0.12 worst | tt / ss / ff | extracted core, logic in d_cosim |
+| ring lock at -20, 27, 100 C | at most 100 ppm | 21.9 worst | ss, 100 C | extracted core |
+| bias start, IBIAS before and after VDD | at most 2 us | 1.87 worst | ss, 100 C, IBIAS late | extracted core |
 | model against transistors, every reported conversion | at most 1 LSB | 0 / 1 / 0 | tt / ss / ff | model against extracted core |
 | logic bench around the model | 0 failures | 0 | one run | RTL and model, Icarus |
 | reset test | 0 unknown outputs | 0 | one run | RTL and model, Icarus |
-| logic slack, setup and hold, 5% derate | at least 0 ns | 0.136 worst (hold at fast; setup 0.259 at slow) | ss_100C_1v60 and ff_n40C_1v95 | routed logic |
+| logic slack, setup and hold, 5% derate | at least 0 ns | 0.144 worst (hold at fast; setup 0.280 at slow) | ss_100C_1v60 and ff_n40C_1v95 | routed logic |
 | router DRC, opens and antennas | 0 | 0 | one run | routed logic |
-| compensation against a plain line | at most 40% | 100.3 / 98.4 / 100.7 | tt / ss / ff | extracted core, unmet |
-| first reported Tm after `en` low for a frame, against the fifth frame's (own row) | at most 0.5 LSB | 0.056 worst | ss, 27 C | extracted core, logic in d_cosim |
-| `en` to the first `valid` | | 5.96 us | every corner | extracted core, logic in d_cosim |
-| register A's capture after REF (own rows) | 2.0 to 7.0 ns | 4.49 to 4.77 over 8 seeds | every corner | extracted core |
-| ring state widths, twice the ring-node load (own row) | within 0.3 ns of 1.333 | 0.23 worst | ss | extracted core, load doubled |
-| ring state widths as drawn (own row) | within 0.3 ns | 0.40 worst | ff, 100 C | extracted core, unmet at ff |
-| free-running ring, REF held (own rows) | 100 to 150 MHz, drift 10% | 109.5 to 127.9 MHz, drift 2.2% worst | ss / ff | extracted core |
-| vbn change for 1.78 to 1.82 V (own row) | at most 0.05% | 4.1e-6 % worst | ss | schematic bias |
+| compensation against a plain line | at most 40% | 100.7 / 103.5 / 100.4 | tt / ss / ff | extracted core, unmet |
+| first reported Tm after a wake from off, against the fifth frame's (own row) | at most 0.5 LSB | 0.060 worst | ss, -20 C | extracted core, logic in d_cosim |
+| `en` to the first `valid` after a wake from off (own row) | at most 10 us | 7.571 to 7.572 us | every corner at -20, 27, 100 C | extracted core, logic in d_cosim |
+| analog top off, IBIAS off, REF stopped (own row) | at most 100 nA at tt | 3.97 nA | tt | extracted core |
+| whole IP off, REF running / stopped (own rows) | at most 20 / 1 uW at tt | 12.70 / 0.0147 uW | tt | extracted core, logic as kit cells |
+| IBIAS pin while off, source still on (own row) | at most 1.3 V | 0.113 V worst | ff, 100 C | extracted core |
+| register A's capture after REF (own rows) | 2.0 to 7.0 ns | 4.47 to 4.80 over 8 seeds | every corner | extracted core |
+| ring state widths, twice the ring-node load (own row) | within 0.3 ns of 1.333 | 0.24 worst | ss, -20 C | extracted core, load doubled |
+| ring state widths as drawn (own row) | within 0.3 ns | 0.38 worst | ff, 100 C | extracted core, unmet at ff |
+| free-running ring, REF held (own rows) | 100 to 150 MHz, drift 10% | 111.1 to 127.4 MHz, drift 1.5% worst | ss / ff | extracted core |
+| vbn change for 1.78 to 1.82 V (own row) | at most 0.05% | 3.9e-4 % worst | ss | schematic bias |
 | line alone, delay at 0 C less delay at 90 C (own row) | at least 150 ns | 358 / 413 / 286 | tt / ss / ff | schematic line and bias |
 
 The compensation row is unmet and out of reach, and the state widths as drawn miss at ff; both stand
@@ -215,10 +218,10 @@ on the one rail, so the deck gives the split itself.
 
 | part | uW | from |
 |---|---|---|
-| whole sensor | @TOTAL@ | power bench (`total_uw`) |
-| analog top: core, line, output inverter, boundary cells | @AFRAME@ | power bench (`analog_frame_uw`) |
-| core with the REF and phase clkbuf_4 cells | @LOCK@ | lock bench (`supply_uw`), 5 fF on each phase |
-| logic | @LFRAME@ | power bench (`logic_frame_uw`) |
+| whole sensor | 370.3 | power bench (`total_uw`) |
+| analog top: core, line, output inverter, boundary cells | 253.2 | power bench (`analog_frame_uw`) |
+| core with the REF and phase clkbuf_4 cells | 193.0 | lock bench (`supply_uw`), 5 fF on each phase |
+| logic | 117.1 | power bench (`logic_frame_uw`) |
 
 The power bench integrates the first frame after its short wake, a priming frame, which differs from a
 reported one only in the twelve output flops and `valid`. IBIAS delivers another 10.6 uW into its pin
@@ -232,25 +235,32 @@ switches its IBIAS source off with `aen`.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| analog top's supply current, IBIAS off, REF stopped (nA) | @ANA_TT@ | @ANA_SS@ | @ANA_FF@ | 100 at tt | standby_analog bench |
-| IBIAS pin while the source is still on, -20 to 100 C (V) | @PIN_TT@ | @PIN_SS@ | @PIN_FF@ | 1.3 | standby_analog bench |
-| whole IP, REF running (uW) | @RUN_TT@ | 12.1 | 16.1 | 20 at tt | standby bench |
-| whole IP, REF stopped (uW) | @STOP_TT@ | 0.0066 | 1.98 | 1 at tt | standby bench |
+| analog top's supply current, IBIAS off, REF stopped (nA) | 3.97 | 0.197 | 1017 | 100 at tt | standby_analog bench |
+| IBIAS pin while the source is still on, -20 to 100 C (V) | 0.105 | 0.101 | 0.113 | 1.3 | standby_analog bench |
+| whole IP, REF running (uW) | 12.70 | 12.1 | 16.1 | 20 at tt | standby bench |
+| whole IP, REF stopped (uW) | 0.0147 | 0.0066 | 1.98 | 1 at tt | standby bench |
 
-The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C) and ff (1.82 V, 100 C). The whole IP's figures
-at ss and ff come from scratch runs (`signoff sim signoff/nelta_ilo.toml standby --corner ss` and `ff`
-at commit 885c29c); CI runs that bench at tt only. At ff and 100 C the kit cells' leakage takes the
-whole IP to 1.98 uW with REF stopped.
+The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C) and ff (1.82 V, 100 C). The analog current and
+the pin come from the CI run above (the pin's worst over -20, 27 and 100 C at each corner); the analog
+current at the other temperatures is 0.30 and 154 nA at tt (-20 and 100 C), 0.46 and 25.7 nA at ss
+(27 and 100 C) and 2.7 and 45.3 nA at ff (-20 and 27 C). Only tt at 27 C is a limit. The whole IP's
+figures at ss and ff come from scratch runs (`signoff sim signoff/nelta_ilo.toml standby --corner ss`
+and `ff` at commit 885c29c); CI runs that bench at tt only. The 1.02 uA of the analog top at ff and
+100 C is the subthreshold leakage of its own transistors, not of its kit cells: a copy of that CI run's
+deck with the supply split read 0.50 uA in the core, 0.33 uA in the line, 0.19 uA in the output
+inverter and 3.6 nA in the ten kit cells (ngspice on the deck as signoff wrote it, not kept); at tt
+and 100 C the same split is 75, 59, 24 and 0.3 nA. With the logic's kit cells it takes the whole IP to
+1.98 uW with REF stopped at ff and 100 C.
 
 A wake runs from an analog that has been off long enough to be fully discharged. The sensor deck
 starts off, raises `en`, and judges the first reported conversion against the fifth frame.
 
 | figure | value | limit | from |
 |---|---|---|---|
-| first reported Tm against the fifth frame's | @WAKE@ LSB worst | 0.5 LSB | wake row, every corner at -20, 27, 100 C |
-| `en` to the first `valid` | @WAKEUS@ us | 10 us | wake_time row, every corner at -20, 27, 100 C |
-| energy of one single conversion at tt (wake, two priming frames, the reported frame) | @SINGLE@ nJ | | analog top @ASINGLE@ nJ (sensor bench, `analog_single_nj`) plus logic @LSINGLE@ nJ (power bench, `logic_single_nj`) |
-| mean power at one conversion a second, REF running / stopped between conversions | @MEAN_RUN@ / @MEAN_STOP@ uW | | the single conversion's energy plus the whole IP off |
+| first reported Tm against the fifth frame's | 0.060 LSB worst (ss, -20 C) | 0.5 LSB | wake row, every corner at -20, 27, 100 C |
+| `en` to the first `valid` | 7.571 to 7.572 us | 10 us | wake_time row, every corner at -20, 27, 100 C |
+| energy of one single conversion at tt (wake, two priming frames, the reported frame) | 2.80 nJ | | analog top 1.90 nJ (sensor bench, `analog_single_nj`) plus logic 0.90 nJ (power bench, `logic_single_nj`) |
+| mean power at one conversion a second, REF running / stopped between conversions | 12.70 / 0.018 uW | | the single conversion's energy plus the whole IP off |
 
 The logic's share of a single conversion is its wake power in the power deck's short wake, scaled to the
 200 cycles of the product's wake, plus three of the deck's frames. The clear after `en` drops (at most
@@ -310,9 +320,10 @@ above it, for the first conversion and the later one.
 
 | item | figure | reason |
 |---|---|---|
-| compensation | 100.1 to 100.7% against 40% | locked at 125 MHz the lag bends by 0.02 ns at most, and the line's own bows are of mixed sign; out of reach by analysis and three recorded attempts |
-| state widths as drawn | 0.40 ns at ff against 0.3 | the widths follow the ring's free-running speed; met with twice the extracted node load |
+| compensation | 100.4 to 103.5% against 40% | locked at 125 MHz the lag bends by 0.02 ns at most, and the line's own bows are of mixed sign; out of reach by analysis and three recorded attempts |
+| state widths as drawn | 0.38 ns at ff against 0.3 | the widths follow the ring's free-running speed; met with twice the extracted node load |
 | drawn-core budget | free-running f0 17 to 18% below the wire-free schematic's, against 5% | the schematic carries no ring-node wire, which LVS refuses |
-| power deck time | 1200 s of CPU for one frame against 900 s | a faster solver setting moved the figure by 2.7% |
+| power deck time | 2,529 s of analysis time in the CI run for a 16-cycle wake and one frame, against 900 s | its 255 kit cells at transistor level; a faster solver setting moved the figure by 2.7%, and the gear method ran longer |
+| bias start aim | 1.87 us at ss and 100 C against the off state's aim of 1.6 us | the limit of 2 us is met, and the wake row reads the code itself after the 200-cycle wake |
 
 Each is recorded with its attempts in the project's design failures.

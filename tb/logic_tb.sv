@@ -102,56 +102,25 @@ module logic_tb;
     return (^bits) === 1'bx;
   endfunction
 
-  // expected power sequence, stepped on every REF edge from en as sampled there
-  // run follows awake one edge later, because the logic takes awake on ref_clk's falling edge.
-  bit [1:0] en_seen = '0;
-  bit aen_expected = 1'b0;
-  bit clearing_expected = 1'b0;
-  int timer_expected = 0;
-  bit awake_expected = 1'b0;
-  bit run_expected = 1'b0;
-  int since_run = 0;
+  // expected power sequence
+  `include "power_sequence.svh"
   int since_release = 0;
   bit release_clean = 1'b0;
   bit release_reported = 1'b0;
   bit stopping = 1'b0;
 
   always @(posedge ref_clk) begin : sequence_step
-    bit run_before;
+    power_sequence_step();
     if (rst_n) begin
-      if (!aen_expected) begin
-        if (en_seen[1]) begin
-          aen_expected = 1'b1;
-          timer_expected = wake_cycles - 1;
-        end
-      end else if (!clearing_expected && !en_seen[1]) begin
-        clearing_expected = 1'b1;
-        timer_expected = CLEAR_CYCLES - 1;
-      end else if (timer_expected > 0) begin
-        timer_expected--;
-      end else if (clearing_expected) begin
-        aen_expected = 1'b0;
-        clearing_expected = 1'b0;
-      end
-      en_seen = {en_seen[0], en === 1'b1};
       since_release++;
       if (en !== 1'b1) release_clean = 1'b0;
     end
-    run_before = run_expected;
-    run_expected = awake_expected;
-    awake_expected = aen_expected && en_seen[1] && !clearing_expected && timer_expected == 0;
-    since_run = run_expected && !run_before ? 0 : since_run + 1;
     if (!awake_expected) stopping = 1'b1;
   end
 
   // rst_n clears the logic at once
   always @(negedge rst_n) begin
-    en_seen = '0;
-    aen_expected = 1'b0;
-    clearing_expected = 1'b0;
-    timer_expected = 0;
-    awake_expected = 1'b0;
-    run_expected = 1'b0;
+    power_sequence_reset();
     since_release = 0;
     release_clean = 1'b1;
     release_reported = 1'b0;

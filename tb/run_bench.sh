@@ -21,7 +21,7 @@ done
 # build
 sources=("$root/rtl/clock_cells.sv" "$root/rtl/tsense_ctrl.sv" "$root/model/tsense_model.sv")
 for bench in logic_tb reset_tb; do
-  iverilog -g2012 -s "$bench" -o "$work/$bench.vvp" "${sources[@]}" "$root/tb/$bench.sv" \
+  iverilog -g2012 -I "$root/tb" -s "$bench" -o "$work/$bench.vvp" "${sources[@]}" "$root/tb/$bench.sv" \
     > "$work/build_$bench.log" 2>&1 || fail "building $bench failed, see $work/build_$bench.log"
 done
 

@@ -32,7 +32,7 @@ mkdir -p "$work"
   echo '`timescale 1ns / 1ps'
   sed 's/^module tsense_ctrl(/module tsense_ctrl_gates(/' "$build/tsense_ctrl.v"
 } > "$work/tsense_ctrl_gates.v"
-iverilog -g2012 -DFUNCTIONAL -DNETLIST_PRIME_FRAMES="$prime_frames" -DNETLIST_WAKE_CYCLES="$wake_cycles" \
+iverilog -g2012 -I "$root/tb" -DFUNCTIONAL -DNETLIST_PRIME_FRAMES="$prime_frames" -DNETLIST_WAKE_CYCLES="$wake_cycles" \
   -s tsense_ctrl_tb -o "$work/gates_tb.vvp" \
   -P "tsense_ctrl_tb.K_LOW=$k_edge" -P "tsense_ctrl_tb.K_HIGH=$k_edge" \
   "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$work/tsense_ctrl_gates.v" \

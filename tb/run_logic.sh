@@ -6,7 +6,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$(mktemp -d)}
 mkdir -p "$work"
 
-iverilog -g2012 -s tsense_ctrl_tb -o "$work/tsense_ctrl_tb.vvp" \
+iverilog -g2012 -I "$root/tb" -s tsense_ctrl_tb -o "$work/tsense_ctrl_tb.vvp" \
   "$root/rtl/clock_cells.sv" "$root/rtl/tsense_ctrl.sv" "$root/tb/tsense_ctrl_tb.sv"
 vvp -n "$work/tsense_ctrl_tb.vvp" "$@" > "$work/tsense_ctrl_tb.log"
 

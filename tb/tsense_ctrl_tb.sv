@@ -44,51 +44,16 @@ module tsense_ctrl_tb;
   // wake, from the logic's own parameter
   int wake_cycles;
 
-  // expected power sequence, stepped on every REF edge from en as sampled there
-  // run follows awake one edge later, because the logic takes awake on ref_clk's falling edge.
-  bit [1:0] en_seen = '0;
-  bit aen_expected = 1'b0;
-  bit clearing_expected = 1'b0;
-  int timer_expected = 0;
-  bit awake_expected = 1'b0;
-  bit run_expected = 1'b0;
+  // expected power sequence
+  `include "power_sequence.svh"
   bit stopping = 1'b0;
-  int since_run = 0;
 
   always @(posedge ref_clk) begin : sequence_step
-    bit run_before;
-    if (rst_n) begin
-      if (!aen_expected) begin
-        if (en_seen[1]) begin
-          aen_expected = 1'b1;
-          timer_expected = wake_cycles - 1;
-        end
-      end else if (!clearing_expected && !en_seen[1]) begin
-        clearing_expected = 1'b1;
-        timer_expected = CLEAR_CYCLES - 1;
-      end else if (timer_expected > 0) begin
-        timer_expected--;
-      end else if (clearing_expected) begin
-        aen_expected = 1'b0;
-        clearing_expected = 1'b0;
-      end
-      en_seen = {en_seen[0], en === 1'b1};
-    end
-    run_before = run_expected;
-    run_expected = awake_expected;
-    awake_expected = aen_expected && en_seen[1] && !clearing_expected && timer_expected == 0;
-    since_run = run_expected && !run_before ? 0 : since_run + 1;
+    power_sequence_step();
     stopping = !awake_expected;
   end
 
-  always @(negedge rst_n) begin
-    en_seen = '0;
-    aen_expected = 1'b0;
-    clearing_expected = 1'b0;
-    timer_expected = 0;
-    awake_expected = 1'b0;
-    run_expected = 1'b0;
-  end
+  always @(negedge rst_n) power_sequence_reset();
 
   // Icarus 13 gets $isunknown wrong on a concatenation, so reduce instead
   function automatic bit has_unknown(logic [15:0] bits);

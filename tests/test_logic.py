@@ -164,8 +164,8 @@ def test_logic_bench_catches_priming_faults(tmp_path, fault):
     binary = tmp_path / "logic_tb.vvp"
     sources = [ROOT / "rtl" / "clock_cells.sv", tmp_path / "tsense_ctrl.sv", ROOT / "model" / "tsense_model.sv",
                ROOT / "tb" / "logic_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(binary), *map(str, sources)], check=True,
-                   capture_output=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "logic_tb", "-o", str(binary),
+                    *map(str, sources)], check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(binary), f"+params={CASES / 'logic_even.params'}", "+steps=3"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:]

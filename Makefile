@@ -24,8 +24,8 @@ venv: $(VENV)/.done
 
 # build/rtl_power is the same logic with a 16-cycle wake, for the power deck's converting frame
 rtl:
-	TMPDIR=/tmp rtl/build.sh build/rtl
-	TMPDIR=/tmp WAKE_CYCLES=16 rtl/build.sh build/rtl_power
+	TMPDIR=/tmp rtl/build.sh build/rtl $(CONFIG)
+	TMPDIR=/tmp WAKE_CYCLES=16 rtl/build.sh build/rtl_power $(CONFIG)
 
 # Every simulation holds the extracted core, so each simulating target needs its GDS.
 typ: venv rtl $(GDS)

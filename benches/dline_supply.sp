@@ -20,7 +20,7 @@ xbuf_rst rst_source 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 * line, output inverter and the STOP boundary cell
 xline start out rst vbn vddline 0 dline
 xoutbuf out stop vddline 0 outbuf
-xstop stop 0 0 vdd vdd stop_clock sky130_fd_sc_hd__clkbuf_4
+xstop stop 0 0 vdd vdd stop_clock sky130_fd_sc_hd__buf_2
 cstop stop_clock 0 20f
 * estimated wire load
 cwire stop 0 5f

@@ -22,11 +22,11 @@ xbuf_rst rst_source 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 * two lines, each with its output inverter and STOP boundary cell
 xline_nominal start out_nominal rst vbn_nominal vddline 0 dline
 xoutbuf_nominal out_nominal stop_nominal vddline 0 outbuf
-xstop_nominal stop_nominal 0 0 vdd vdd clock_nominal sky130_fd_sc_hd__clkbuf_4
+xstop_nominal stop_nominal 0 0 vdd vdd clock_nominal sky130_fd_sc_hd__buf_2
 cstop_nominal clock_nominal 0 20f
 xline_high start out_high rst vbn_high vddline 0 dline
 xoutbuf_high out_high stop_high vddline 0 outbuf
-xstop_high stop_high 0 0 vdd vdd clock_high sky130_fd_sc_hd__clkbuf_4
+xstop_high stop_high 0 0 vdd vdd clock_high sky130_fd_sc_hd__buf_2
 cstop_high clock_high 0 20f
 * estimated wire load
 cwire_nominal stop_nominal 0 5f

@@ -13,9 +13,9 @@ xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 xcore ref vdd ibias vbn p0 p1 p2 vdd 0 core
 
 * phase buffers and logic load
-xp0buf p0 0 0 vdd vdd p0b sky130_fd_sc_hd__clkbuf_4
-xp1buf p1 0 0 vdd vdd p1b sky130_fd_sc_hd__clkbuf_4
-xp2buf p2 0 0 vdd vdd p2b sky130_fd_sc_hd__clkbuf_4
+xp0buf p0 0 0 vdd vdd p0b sky130_fd_sc_hd__buf_2
+xp1buf p1 0 0 vdd vdd p1b sky130_fd_sc_hd__buf_2
+xp2buf p2 0 0 vdd vdd p2b sky130_fd_sc_hd__buf_2
 cp0 p0b 0 5f
 cp1 p1b 0 5f
 cp2 p2b 0 5f

@@ -2,10 +2,15 @@ nelta-ilo power: the whole sensor with the logic as synthesised kit cells, over 
 .include $ROOT/blocks/tsense.sp
 .include $ROOT/benches/ibias.inc
 * The logic as built with a 16-cycle wake (make rtl): the product's 200 cycles would take the deck past
-* its time-out. The timer's reload is the only change of the RTL; the synthesis maps it into 255 cells
-* against 265.
+* its time-out. The timer's reload is the only change of the RTL; the synthesis maps it into 237 cells
+* against 254. The netlist carries estimated wire loads, and signoff gives every kit cell its extracted
+* layout.
 .include $ROOT/build/rtl_power/tsense_ctrl.spice
-.options klu
+* KLU with a relative pivot tolerance of 0.1 (ngspice's default is 1e-3): with the kit cells
+* extracted, KLU at its default pivots found the operating point singular or stopped in the first
+* nanoseconds on a time step too small, and Sparse ran 1.7 times slower (Design failures, section
+* "Power with extracted kit cells").
+.options klu pivrel=0.1
 
 * One rail, split into two sources so that the analog top (with its boundary cells) and the logic are
 * measured apart. The analog top is held on from the start, so the deck starts from its operating point

@@ -2,7 +2,8 @@ nelta-ilo standby: the whole IP held off by en with its IBIAS source off, REF st
 .include $ROOT/blocks/tsense.sp
 .include $ROOT/benches/ibias.inc
 .include $ROOT/build/rtl/tsense_ctrl.spice
-.options klu
+* Sparse, not KLU: with the kit cells extracted, KLU finds the off state's operating point singular
+* and ngspice falls back to a transient operating point that ran past the 30-minute time-out.
 
 xtop refin aen_d ibias start_d rst_d ref_clk ref_sync aen p0_s p1_s p2_s stop_s vdda 0 tsense
 xlogic ref_clk ref_sync rst_n en p0_s p1_s p2_s stop_s start_d rst_d aen_d code_0 code_1 code_2 code_3

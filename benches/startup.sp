@@ -22,12 +22,12 @@ xcorea ref vdd ibiasa vbna p0a p1a p2a vdd 0 core
 xcoreb ref vdd ibiasb vbnb p0b p1b p2b vdd 0 core
 
 * phase buffers and logic load
-xp0bufa p0a 0 0 vdd vdd p0oa sky130_fd_sc_hd__clkbuf_4
-xp1bufa p1a 0 0 vdd vdd p1oa sky130_fd_sc_hd__clkbuf_4
-xp2bufa p2a 0 0 vdd vdd p2oa sky130_fd_sc_hd__clkbuf_4
-xp0bufb p0b 0 0 vdd vdd p0ob sky130_fd_sc_hd__clkbuf_4
-xp1bufb p1b 0 0 vdd vdd p1ob sky130_fd_sc_hd__clkbuf_4
-xp2bufb p2b 0 0 vdd vdd p2ob sky130_fd_sc_hd__clkbuf_4
+xp0bufa p0a 0 0 vdd vdd p0oa sky130_fd_sc_hd__buf_2
+xp1bufa p1a 0 0 vdd vdd p1oa sky130_fd_sc_hd__buf_2
+xp2bufa p2a 0 0 vdd vdd p2oa sky130_fd_sc_hd__buf_2
+xp0bufb p0b 0 0 vdd vdd p0ob sky130_fd_sc_hd__buf_2
+xp1bufb p1b 0 0 vdd vdd p1ob sky130_fd_sc_hd__buf_2
+xp2bufb p2b 0 0 vdd vdd p2ob sky130_fd_sc_hd__buf_2
 cp0a p0oa 0 5f
 cp1a p1oa 0 5f
 cp2a p2oa 0 5f

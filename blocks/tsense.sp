@@ -15,11 +15,13 @@ cref_clk ref_clk vss 30f $ estimated wire load: to the core and the logic clock 
 cref_sync ref_sync vss 5f $ estimated wire load: to the synchroniser
 
 * oscillator core and its phase buffers
-* The buffers sit at the core's edge, so the ring nodes carry only the wire inside ilo.
+* The buffers sit at the core's edge, so the ring nodes carry only the wire inside ilo. They are
+* buf_2, not clkbuf_4: on their extracted layouts the clkbuf_4 turned p0's slow edge at ss and -20 C
+* into 0.07 ns more state-width error with the ring load doubled, and buf_2 into 0.02 ns.
 xcore ref_clk aen ibias vbn p0 p1 p2 vdd vss core
-xp0_buffer p0 vss vss vdd vdd p0_s sky130_fd_sc_hd__clkbuf_4
-xp1_buffer p1 vss vss vdd vdd p1_s sky130_fd_sc_hd__clkbuf_4
-xp2_buffer p2 vss vss vdd vdd p2_s sky130_fd_sc_hd__clkbuf_4
+xp0_buffer p0 vss vss vdd vdd p0_s sky130_fd_sc_hd__buf_2
+xp1_buffer p1 vss vss vdd vdd p1_s sky130_fd_sc_hd__buf_2
+xp2_buffer p2 vss vss vdd vdd p2_s sky130_fd_sc_hd__buf_2
 cp0_s p0_s vss 15f $ estimated wire load: to the sampler
 cp1_s p1_s vss 15f $ estimated wire load: to the sampler
 cp2_s p2_s vss 15f $ estimated wire load: to the sampler
@@ -32,9 +34,9 @@ cline_in line_in vss 10f $ estimated wire load: logic to the line
 cline_rst line_rst vss 15f $ estimated wire load: along the line's reset devices
 cvbn vbn vss 10f $ estimated wire load: line bias from the core
 
-* stop
+* stop, through the phases' buffer type so that both reach the sampler alike
 xoutput line_out stop vdd vss outbuf
-xstop_buffer stop vss vss vdd vdd stop_s sky130_fd_sc_hd__clkbuf_4
+xstop_buffer stop vss vss vdd vdd stop_s sky130_fd_sc_hd__buf_2
 cstop stop vss 20f $ estimated wire load: to the stop boundary cell
 cstop_s stop_s vss 15f $ estimated wire load: to the sampler
 

@@ -403,3 +403,50 @@ clear) adds the figures below. Scratch runs are ``signoff sim`` runs on the extr
     little room under the load of CI. In the clean-clone CI run of commit 7f8c01c the deck read the
     same 370.3 uW in 2,529 s, and the whole run took 48.6 minutes. The time of the deck is on the
     pending list.
+
+Power with extracted kit cells
+------------------------------
+
+The power and standby benches simulated the kit's standard cells (the logic and the analog top's
+boundary cells) from the kit's plain SPICE netlists, which have no junction areas and no wiring, and
+the synthesised logic had no wire load. The figures below are ``signoff sim`` runs at tt with every
+kit cell extracted from its layout (capacitance only), four to fourteen runs on the machine at once.
+
+61. **Power over the limit once the kit cells are extracted** (logic, power, attempt 1). With every
+    kit cell extracted and each logic net loaded by the wire estimate, the logic of commit 9356610
+    drew 565.5 uW in the power deck (analog top 299.4, logic 266.2) against the limit of 500, where
+    the plain netlists had given 370.3. OpenSTA with the tt Liberty, on the same logic and one frame
+    of activity from an Icarus bench, put 89% of the logic's 224 uW in its flops: each flop clocked
+    at 125 MHz costs about 5 uW whatever its data does, and 30 were clocked in every cycle (the two
+    8-bit ring copies of the count and 14 REF registers). The mend clocks fewer of them. The ring
+    copies hold the count's three low bits, and a REF register takes the whole count once, on the
+    edge where the stop flag has crossed into the REF domain, which places n exactly; the counter's
+    five high bits are clocked only when its low bits wrap; and the copies' clock is gated off from
+    just after STOP to the line reset. OpenSTA then gives 140 uW for the same frame, and the power
+    deck 455.8 uW (analog top 277.1, logic 178.7), with the phase and STOP buffers of item 64.
+62. **Standby's operating point with KLU** (benches, standby). With the kit cells extracted, KLU
+    found the off state's operating-point matrix singular at every gmin and source step, and the
+    transient operating point that ngspice falls back to ran past the bench's 30-minute time-out.
+    The deck now uses Sparse, which finds the operating point at once (about 200 s in all).
+63. **Power deck stopped by KLU** (benches, power). The power deck of the mended logic failed its
+    operating point with KLU. More operating-point iterations and gmin steps found one, but the
+    transient stopped at 3.4 ns on a time step too small, and so did a run with 100 iterations at
+    14 ns. Sparse ran, 1.7 times slower than KLU, which would take the deck far past its time-out. A
+    relative pivot tolerance of 0.1 for KLU (``pivrel``; ngspice's default is 1e-3) finds the
+    operating point and runs 300 ns in 401 s against Sparse's 688 s, so the deck keeps KLU with it.
+64. **State widths with extracted boundary buffers** (analog top, state_widths). With the kit cells
+    extracted, the lock_load bench (ring-node load doubled) read 0.311 ns at ss and -20 C against
+    0.3, where the plain cells gave 0.240: the state between p2's rise and p0's fall narrowed from
+    1.093 to 1.023 ns. Plain phase buffers with an extracted REF buffer gave 0.276, and extracted
+    phase buffers with a plain REF buffer 0.301, so most of it is the phase buffers turning p0's
+    slow edge into a shifted threshold crossing. Other kit cells for the three phase buffers gave
+    0.343 (clkbuf_2), 0.335 (clkbuf_1), 0.336 (buf_1), 0.283 (buf_4), 0.438 (clkbuf_8) and 0.264
+    (buf_2). p0, p1, p2 and STOP now go through buf_2 (STOP keeps the phases' buffer type), and the
+    flow's constraints drive those ports from a buf_2.
+65. **Off with REF running over its budget** (off state, standby_ref_running, open). With the kit
+    cells extracted and the logic's wire estimate, the whole IP off with REF running draws 28.5 uW
+    at tt against the project's own 20 uW (24.6 uW without the wire estimate). What is clocked while
+    off is unchanged: REF into the analog top's clock gate and the clkbuf_1 of ``ref_sync``, and on
+    ``ref_sync`` the two flops of the ``en`` synchroniser and the sequencer's clock gate. The row
+    stays open on the pending list with no circuit change, and so does the planted fault
+    tests/faults/ref_gate_open.patch, whose row already fails without it.

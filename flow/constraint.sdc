@@ -38,7 +38,8 @@ if {$tree_built} {
 }
 
 # boundary
-set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports {ref_clk p[*] stop}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports ref_clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {p[*] stop}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_1 -pin X [get_ports ref_sync]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en}]
 set_load 0.005 [get_ports {start lrst aen}]

@@ -13,9 +13,9 @@ if {$ring_term eq "NULL"} { error "pre_cts.tcl: no ring port p\[$::env(TSENSE_RI
 # Every level on the ring side comes straight out of the 1.7 ns that the decode allows.
 set_cts_config -skip_nets ring_wire
 
-# ORFS copies a clock inverter next to each of its registers, which would hang eight inverter
-# inputs on the ring wire and slow the phase on the same net. Register B keeps the one shared
-# inverter instead.
-set ring_inverter [get_cells -quiet ring_inverter.kit_inverter]
-if {![llength $ring_inverter]} { error "pre_cts.tcl: no ring_inverter.kit_inverter" }
-set_dont_touch $ring_inverter
+# ORFS copies a clock inverter next to each of its registers, which would hang an inverter input
+# for each register on the copies' clock. Register B keeps the one shared inverter instead, and
+# so does register A where it runs on the inverted ring wire.
+set copy_inverter [get_cells -quiet copy_inverter.kit_inverter]
+if {![llength $copy_inverter]} { error "pre_cts.tcl: no copy_inverter.kit_inverter" }
+set_dont_touch [concat $copy_inverter [get_cells -quiet falling_edge.ring_inverter.kit_inverter]]

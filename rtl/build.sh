@@ -1,15 +1,22 @@
 #!/usr/bin/env bash
-# Build tsense_ctrl for d_cosim and as kit cells: rtl/build.sh OUTDIR (K_EDGE and WAKE_CYCLES in the environment override the RTL's)
+# Build tsense_ctrl for d_cosim and as kit cells: rtl/build.sh OUTDIR [CONFIG] (K_EDGE and WAKE_CYCLES in the environment override the RTL's)
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-  echo "usage: $0 OUTDIR" >&2
+if [ $# -lt 1 ] || [ $# -gt 2 ]; then
+  echo "usage: $0 OUTDIR [CONFIG]" >&2
   exit 2
 fi
 
 here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$1"
 out=$(cd "$1" && pwd)
+
+# with a sign-off configuration, every cell type of the netlist must be listed in it, extracted
+config=()
+if [ $# -eq 2 ]; then
+  [ -f "$2" ] || { echo "no sign-off configuration $2" >&2; exit 1; }
+  config=(--config "$2")
+fi
 rtl_k_edge=$(sed -n 's/^ *parameter int K_EDGE = \(-\?[0-9]\+\).*/\1/p' "$here/tsense_ctrl.sv")
 k_edge=${K_EDGE:-$rtl_k_edge}
 rtl_wake_cycles=$(sed -n 's/^ *parameter int WAKE_CYCLES = \([0-9]\+\).*/\1/p' "$here/tsense_ctrl.sv")
@@ -71,6 +78,6 @@ if grep -q '\$_' "$out/tsense_ctrl.v"; then
 fi
 
 python3 "$here/netlist2spice.py" "$out/tsense_ctrl.json" "$out/tsense_ctrl.spice" \
-  --kit "$kit/spice/sky130_fd_sc_hd.spice"
+  --kit "$kit/spice/sky130_fd_sc_hd.spice" --wire-load "$liberty" "${config[@]}"
 echo "k_edge = $k_edge"
 echo "wake_cycles = $wake_cycles"

@@ -8,17 +8,18 @@
 * Result bits come back as 0 or 1 V, whatever the supply, so a post script can read them as logic.
 .model ctrl_flag dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=1p t_fall=1p
 
-* Logic input pins from the tt Liberty, so the boundary cells see the same load as with the
-* synthesised netlist. The A and B register clocks sit on wire K_EDGE mod 3, set in ctrl_clock_wire.
+* Logic input loads of the synthesised netlist: pin capacitance from the tt Liberty plus the
+* wire estimate that rtl/netlist2spice.py gives each net, so the boundary cells see the same load
+* as with the kit cells. The copies' clock gate sits on wire K_EDGE mod 3, set in ctrl_clock_wire.
 .param ctrl_clock_wire=0
-cctrl_ref ref_clk 0 33f
-cctrl_sync ref_sync 0 8f
-cctrl_rst_n rst_n_a 0 93f
-cctrl_en en_a 0 2f
-cctrl_p0 p0_s 0 {ctrl_clock_wire == 0 ? 21e-15 : 2e-15}
-cctrl_p1 p1_s 0 {ctrl_clock_wire == 1 ? 21e-15 : 2e-15}
-cctrl_p2 p2_s 0 {ctrl_clock_wire == 2 ? 21e-15 : 2e-15}
-cctrl_stop stop_s 0 35f
+cctrl_ref ref_clk 0 57f
+cctrl_sync ref_sync 0 16f
+cctrl_rst_n rst_n_a 0 142f
+cctrl_en en_a 0 6f
+cctrl_p0 p0_s 0 {ctrl_clock_wire == 0 ? 12e-15 : 6e-15}
+cctrl_p1 p1_s 0 {ctrl_clock_wire == 1 ? 12e-15 : 6e-15}
+cctrl_p2 p2_s 0 {ctrl_clock_wire == 2 ? 12e-15 : 6e-15}
+cctrl_stop stop_s 0 38f
 
 * inputs
 actrl_sense [ref_clk ref_sync rst_n_a en_a p2_s p1_s p0_s stop_s]

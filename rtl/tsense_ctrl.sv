@@ -2,7 +2,8 @@
 
 // Conversion control of the temperature sensor. A 248-cycle frame on ref_clk launches the
 // delay line, the line's stop edge samples the ring phases and two ring-clocked copies of the
-// cycle count, and three cycles after the stop window the sample is decoded into code = 6n + f.
+// cycle count's low bits, the REF domain notes the count once the stop has crossed into it, and
+// three cycles after the stop window the sample is decoded into code = 6n + f.
 // A sequencer on the ungated reference ref_sync raises aen when en rises and lets the frames
 // run WAKE_CYCLES later, the first PRIME_FRAMES of them unreported. When en falls it stops the
 // frame, clears the line for CLEAR_CYCLES and then drops aen, which also stops ref_clk.
@@ -30,6 +31,11 @@ module tsense_ctrl #(
   localparam int FRAME = 248;
   localparam int LOAD = 242;
   localparam int LINE_RESET = 243;
+
+  // The ring copies hold only the count's low bits. stop_count runs 0 to 4 cycles ahead of
+  // the decoded cycle count n, over every K_EDGE, lag and synchroniser outcome, and three
+  // bits tell those five apart.
+  localparam int LOW_BITS = 3;
 
   // K_EDGE (-4 to 5) picks the ring edge that clocks register A, 2 to 7 ns after a reference
   // edge. Ring edge k sits on wire k mod 3, rising for even k.
@@ -137,16 +143,31 @@ module tsense_ctrl #(
   // pulsing, and keeps code from loading without a valid.
 
   // frame counter and line control
+  logic [LOW_BITS-1:0] count_low;
+  logic [7-LOW_BITS:0] count_high;
   logic [7:0] count;
   logic [7:0] count_next;
+  logic count_high_clock;
 
+  assign count = {count_high, count_low};
   assign count_next = count == 8'(FRAME - 1) ? '0 : count + 8'd1;
+
+  // The high bits change only when the low bits wrap, so they are clocked only then.
+  clock_gate count_high_gate (
+      .clock(ref_clk),
+      .enable(&count_low),
+      .gated_clock(count_high_clock)
+  );
 
   // Out of reset the frame resumes at the line reset, so any edge left in the line is
   // cleared before the first launch.
   always_ff @(posedge ref_clk or negedge run)
-    if (!run) count <= 8'(LINE_RESET);
-    else count <= count_next;
+    if (!run) count_low <= LOW_BITS'(LINE_RESET);
+    else count_low <= count_next[LOW_BITS-1:0];
+
+  always_ff @(posedge count_high_clock or negedge run)
+    if (!run) count_high <= (8 - LOW_BITS)'(LINE_RESET >> LOW_BITS);
+    else count_high <= count_next[7:LOW_BITS];
 
   always_ff @(posedge ref_clk or negedge run)
     if (!run) start <= 1'b0;
@@ -166,29 +187,58 @@ module tsense_ctrl #(
     if (!run) seen_sync <= '0;
     else seen_sync <= {seen_sync[0], seen};
 
-  // count copies on the ring
-  logic wire_n;
-  logic clock_a;
-  logic clock_b;
-  logic [7:0] coarse_a;
-  logic [7:0] coarse_b;
+  // count on the seen flag's arrival
+  // The gate opens for the one edge at which seen_sync[1] rises, so stop_count is the count
+  // one or two cycles after the STOP edge.
+  logic stop_count_clock;
+  logic [7:0] stop_count;
 
-  clock_inverter ring_inverter (
-      .clock  (p[WIRE]),
-      .clock_n(wire_n)
+  clock_gate stop_count_gate (
+      .clock(ref_clk),
+      .enable(seen_sync[0] & ~seen_sync[1]),
+      .gated_clock(stop_count_clock)
   );
 
-  assign clock_a = FALLING ? wire_n : p[WIRE];
-  assign clock_b = FALLING ? p[WIRE] : wire_n;
+  always_ff @(posedge stop_count_clock) stop_count <= count;
 
-  always_ff @(posedge clock_a) coarse_a <= count;
+  // count copies on the ring
+  // The copies matter only until STOP, so their clock stops once the seen flag has reached the
+  // REF domain and runs again when the line reset clears it. The gate's enable comes from REF
+  // like the count, and the ring edge comes 2 to 7 ns after REF.
+  logic ring_clock;
+  logic clock_a;
+  logic clock_b;
+  logic [LOW_BITS-1:0] coarse_a;
+  logic [LOW_BITS-1:0] coarse_b;
+
+  if (FALLING) begin : falling_edge
+    clock_inverter ring_inverter (
+        .clock  (p[WIRE]),
+        .clock_n(ring_clock)
+    );
+  end else begin : rising_edge
+    assign ring_clock = p[WIRE];
+  end
+
+  clock_gate copy_gate (
+      .clock(ring_clock),
+      .enable(~seen_sync[1]),
+      .gated_clock(clock_a)
+  );
+
+  clock_inverter copy_inverter (
+      .clock  (clock_a),
+      .clock_n(clock_b)
+  );
+
+  always_ff @(posedge clock_a) coarse_a <= count_low;
 
   always_ff @(posedge clock_b) coarse_b <= coarse_a;
 
   // sampler, first stop edge only
   logic [2:0] phase;
-  logic [7:0] sample_a;
-  logic [7:0] sample_b;
+  logic [LOW_BITS-1:0] sample_a;
+  logic [LOW_BITS-1:0] sample_b;
 
   always_ff @(posedge stop)
     if (!seen) begin
@@ -199,8 +249,9 @@ module tsense_ctrl #(
 
   // decode
   logic [2:0] fine;
-  logic [7:0] held;
-  logic [7:0] cycles_raw;
+  logic [LOW_BITS-1:0] held;
+  logic [LOW_BITS-1:0] cycles_low;
+  logic [LOW_BITS-1:0] behind;
   logic [7:0] cycles;
   logic [10:0] code_next;
 
@@ -216,12 +267,13 @@ module tsense_ctrl #(
       default: fine = 3'd0;
     endcase
 
+  // n's low bits from the copy, then n as the count below stop_count with those bits. The frame
+  // of 248 cycles is a multiple of eight, so a copy taken before the launch (246 or 247) gives
+  // the right low bits too.
   assign held = SELECT_A[fine] ? sample_a : sample_b;
-  assign cycles_raw = held - OFFSET[fine*8+:8];
-
-  // A copy taken before the launch holds 246 or 247, so the difference comes out at 248
-  // or more, and that wraps back to 0 or 1.
-  assign cycles = cycles_raw[7:3] == 5'b11111 ? {5'b0, cycles_raw[2:0]} : cycles_raw;
+  assign cycles_low = held - OFFSET[fine*8+:LOW_BITS];
+  assign behind = stop_count[LOW_BITS-1:0] - cycles_low;
+  assign cycles = stop_count - 8'(behind);
   assign code_next = {1'b0, cycles, 2'b0} + {2'b0, cycles, 1'b0} + {8'b0, fine};
 
   // priming frames

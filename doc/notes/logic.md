@@ -72,23 +72,30 @@ The ring's six states are 1.333 ns apart (one LSB). Starting at the p0 rising ed
 
 (0, 0, 0) and (1, 1, 1) can't occur in a three-stage ring and decode as f = 0.
 
-Register A copies `count` on ring edge `K_EDGE`, and register B copies A on edge `K_EDGE + 3`, which is the opposite edge of the same phase wire (wire `K_EDGE mod 3`, rising for an even edge). The sampler takes `p`, A and B on the first stop edge. With n the number of p0 rising edges since the launch cycle, the wanted result is code = 6n + f = floor((t_stop - t_p0) / LSB), where t_p0 is the first p0 rising edge after the launch edge. A register captured at edge offset c holds n + floor((f - c) / 6) at the sample, so the decoder subtracts that constant, chosen per state at elaboration. It reads A in the three states where (f - K_EDGE) mod 6 is 2, 3 or 4 and B in the other three, so the register it reads changed at least two LSB (2.67 ns) before the stop. A copy taken before the launch holds 246 or 247, and the decoder wraps such a result back to 0 or 1.
+Register A copies the three low bits of `count` on ring edge `K_EDGE`, and register B copies A on edge `K_EDGE + 3`, which is the opposite edge of the same phase wire (wire `K_EDGE mod 3`, rising for an even edge). The sampler takes `p`, A and B on the first stop edge. With n the number of p0 rising edges since the launch cycle, the wanted result is code = 6n + f = floor((t_stop - t_p0) / LSB), where t_p0 is the first p0 rising edge after the launch edge. A register captured at edge offset c holds the low bits of n + floor((f - c) / 6) at the sample, so the decoder subtracts that constant, chosen per state at elaboration, and gets n mod 8. It reads A in the three states where (f - K_EDGE) mod 6 is 2, 3 or 4 and B in the other three, so the register it reads changed at least two LSB (2.67 ns) before the stop.
+
+The rest of n comes from the REF domain. A clock gate opens for the one edge at which `seen_sync[1]` rises and loads `stop_count` with `count`, which is then 1 or 2 cycles past the cycle in which the stop came (2 when the synchroniser's first flop misses the first edge). n lies 2 cycles before to 1 cycle after that cycle over every `K_EDGE` and lag, so `stop_count` runs 0 to 4 cycles ahead of n, and the decoder takes n as the largest value at most `stop_count` whose low bits match. For example, with `stop_count` = 130 (low bits 2) and n mod 8 = 7, n = 127. In a copy of the RTL self-check that printed the difference, it ran 0 to 3 cycles (1 to 3 for negative `K_EDGE`, 0 to 2 for the others). The frame of 248 cycles is a multiple of eight, so a copy taken before the launch (246 or 247) gives the right low bits as well.
 
 `K_EDGE` must put A's capture 2 to 7 ns after a reference edge, clear of the counter's change just after it, so L + K_EDGE x 1.333 ns must lie in 2 to 7 ns. We allow `K_EDGE` from -4 to 5. A negative value serves a lag above 7 ns and names an edge of the ring cycle before, whose capture then lands 2 to 7 ns after the same reference edge. For example, L = 3.3 ns allows 0, 1 and 2, and L = 7.5 ns allows -1 to -4. The RTL's default is 0, because the ring's lag at tt is 4.3 to 4.5 ns and the tdl bench measures A's capture at 4.25 to 4.28 ns after the logic clock. rtl/build.sh takes the RTL's value unless `K_EDGE=n` is given for a scratch build, and stops when `ctrl_clock_wire` in rtl/cosim.inc is not `K_EDGE mod 3`.
 
 ### Clocking and power
 
-The output registers (`code`, `ovf`) change once a reported frame and sit behind a kit `sky130_fd_sc_hd__dlclkp_1` that is enabled in cycle 242 of a reported frame, and the priming counter has a gate of its own. rtl/clock_cells.sv holds that gate and a single `sky130_fd_sc_hd__clkinv_2` for the ring register that runs on the inverted wire. Without it yosys gives every falling-edge flop its own inverter, since the kit has no plain falling-edge flop. Both modules fall back to behavioural code when `SYNTHESIS` is not defined.
+Every flop that is clocked at 125 MHz costs about 5 uW at tt, whatever its data does, so the logic clocks as few as it can. Registers that change once a frame or less sit behind a kit `sky130_fd_sc_hd__dlclkp_1`: the output registers (`code`, `ovf`, enabled in cycle 242 of a reported frame), the priming counter, `stop_count` and the sequencer. The counter's five high bits change only when its three low bits wrap, so they sit behind a gate too, which ticks once in eight cycles. The ring copies hold only the three low bits of the count, because `stop_count` supplies the rest, and their clock is gated off from the cycle after `seen_sync[1]` rises until the line reset clears it. That gate's enable is a REF register like the count, so it meets the ring edge 2 to 7 ns after REF as the count does. rtl/clock_cells.sv holds the gate and the `sky130_fd_sc_hd__clkinv_2` that makes register B's clock from A's gated one (and, for an odd `K_EDGE`, the ring wire's inverse). Without it yosys gives every falling-edge flop its own inverter, since the kit has no plain falling-edge flop. Both modules fall back to behavioural code when `SYNTHESIS` is not defined.
 
 | clock | flops | activity |
 |---|---|---|
-| `ref_clk` | 14 (run 2, count 8, start, seen synchroniser 2, valid) and the clock gate | every cycle |
-| ring phase wire | 16 (A and B) | every cycle |
+| `ref_clk` | 9 (run 2, count's low bits 3, start, seen synchroniser 2, valid) and four clock gates | every cycle |
+| ring phase wire | the copies' clock gate | every cycle |
+| gated ring wire | 6 (A and B) | from the line reset to a few cycles after STOP |
+| `ref_sync` | 2 (`en` synchroniser) and the sequencer's gate | every cycle, also while off |
+| gated `ref_clk` | 5 (count's high bits) | once in eight cycles |
+| gated `ref_clk` | 8 (`stop_count`) | once a frame |
 | gated `ref_clk` | 12 (`code`, `ovf`) | once a reported frame |
 | gated `ref_clk` | 2 (`primed`) | once in each of the first two frames |
-| `stop` | 20 (`seen`, sampler 19) | once a frame |
+| gated `ref_sync` | 11 (`aen`, `clearing`, `ready`, `timer`) | during wake and clear only |
+| `stop` | 10 (`seen`, sampler 9) | once a frame |
 
-That makes 64 flops, 30 of them clocked every cycle. A, B and the sampler each need the whole 8-bit count, which is where most of the flops go.
+That makes 65 flops, 11 of them clocked in every cycle and 6 more until STOP, against 32 in every cycle when the copies and the sampler held the whole count. OpenSTA with the tt Liberty, on a synthesis with the power deck's 16-cycle wake and the activity of one frame from a scratch Icarus bench (STOP 1.1 us after the launch, lag 4.6 ns), gives 140 uW for the logic against 224 uW for the logic before these changes.
 
 ## Build
 
@@ -101,7 +108,9 @@ That makes 64 flops, 30 of them clocked every cycle. A, B and the sampler each n
 | tsense_ctrl.json, tsense_ctrl.v | mapped netlist |
 | tsense_ctrl.spice | `.subckt tsense_ctrl ref_clk rst_n en p_0 p_1 p_2 stop start lrst code_0 ... code_10 valid ovf vdd vss` of kit cells |
 
-rtl/netlist2spice.py writes the subcircuit with each cell's pins in the order of its `.subckt` line in the kit, VPWR and VPB on `vdd`, VGND and VNB on `vss`. Constants come from one `sky130_fd_sc_hd__conb_1`. The `lpflow` and `probe` cells are kept out of the mapping. With `K_EDGE` = 0 the netlist has 203 cells, 63 of them sequential (21 dfrtp, 6 dfstp, 16 dfxtp, 19 edfxtp, 1 dlclkp), and 2399 um2 of cell area (yosys stat after `rtl/build.sh build/rtl`; 205 cells and 2410 um2 with `K_EDGE` = 2).
+rtl/netlist2spice.py writes the subcircuit with each cell's pins in the order of its `.subckt` line in the kit, VPWR and VPB on `vdd`, VGND and VNB on `vss`. Constants come from one `sky130_fd_sc_hd__conb_1`. The `lpflow` and `probe` cells are kept out of the mapping. With `K_EDGE` = 0 the netlist has 254 cells, 71 of them sequential (35 dfrtp, 1 dfrtn, 6 dfstp, 14 dfxtp, 9 edfxtp, 6 dlclkp), and 2798 um2 of cell area (yosys stat after `rtl/build.sh build/rtl`).
+
+Each net of the subcircuit gets an estimated wire load, as the schematics do: the length that the tt Liberty's default wire-load model gives for its number of sinks (an output port counts as one), times 0.172 fF/um, the metal1 figure of the OpenROAD flow's sky130hd RC settings. The Liberty's own 0.0142 fF/um is about a tenth of what the kit's metal extracts, so only its lengths are used. The product netlist gets 1.86 pF of such loads on 262 nets, about twice the 0.91 pF of wire that OpenROAD's extraction finds on the routed logic (a `flow/run.sh` run of this change, 379 nets after buffering), so the estimate errs high. rtl/build.sh also stops when signoff/nelta_ilo.toml doesn't list a cell type of the netlist with its extracted layout.
 
 ## d_cosim fragment
 
@@ -113,13 +122,13 @@ rtl/cosim.inc places the Icarus model (`$ROOT/build/rtl/tsense_ctrl.vvp`) betwee
 | `start_d`, `rst_d` | analog out, 0 to vdd | line launch and reset, into the kit `buf_2` cells |
 | `code_0` ... `code_10`, `valid`, `ovf` | analog out, 0 or 1 V | result bits for the post script, read at 0.5 V |
 
-The fragment also loads each input node with the logic's pin capacitance from the tt Liberty (29 fF on `ref_clk`, 35 fF on `stop_s`, 21 fF on the phase wire that clocks A and B), so the boundary buffers see the same load as with the synthesised netlist.
+The fragment also loads each input node with the logic's pin capacitance from the tt Liberty and the wire estimate of the synthesised netlist (57 fF on `ref_clk`, 38 fF on `stop_s`, 12 fF on the phase wire that clocks A and B and 6 fF on the other two), so the boundary buffers see the same load as with the synthesised netlist.
 
 ## Output inverter and analog top
 
-blocks/outbuf.sp is one inverter, pfet 4/0.15 and nfet 1/0.15. STOP is the rising output edge, so the pull-up is sized for it and the pull-down stays small to load the line lightly. blocks/tsense.sp joins the core, the delay line and the output inverter with the boundary cells: `clkbuf_4` on the reference and on p0, p1, p2 and STOP, and `buf_2` on the line's launch and reset. The long nets carry estimated wire loads marked as such.
+blocks/outbuf.sp is one inverter, pfet 4/0.15 and nfet 1/0.15. STOP is the rising output edge, so the pull-up is sized for it and the pull-down stays small to load the line lightly. blocks/tsense.sp joins the core, the delay line and the output inverter with the boundary cells: `clkbuf_4` on the reference, `buf_2` on p0, p1, p2 and STOP (the same type for STOP and the phases, so they reach the sampler alike), and `buf_2` on the line's launch and reset. The phases and STOP took a `clkbuf_4` until the kit cells were simulated from their extracted layouts, which showed the clkbuf_4 widening the ring's state-width error (Design failures, section "Power with extracted kit cells"). The long nets carry estimated wire loads marked as such.
 
-Edge of STOP at the `clkbuf_4` input with 20 fF, against the fall time of the line's output (scratch deck on the combined kit library, schematic):
+Edge of STOP at the input of a `clkbuf_4` with 20 fF, the STOP buffer of that time, against the fall time of the line's output (scratch deck on the combined kit library, schematic; the `buf_2` that replaced it has the lighter input):
 
 | corner | input fall 300 ps | input fall 500 ps | delay at 300 ps |
 |---|---|---|---|
@@ -133,8 +142,8 @@ An input fall slower than about 530 ps would take STOP past 200 ps at ff, so the
 
 | run | command | result |
 |---|---|---|
-| RTL self-check | `tb/run_logic.sh` | 1920 checked conversions, 0 failures, 0 unknowns, 4 near a ring edge, 14 s CPU |
-| netlist self-check | `tb/run_gates.sh BUILD` | `K_EDGE` = 0: 320 conversions, 0 failures, 0 unknowns (`K_EDGE` = 2: 272 conversions, 0 failures, 0 unknowns, 7 s CPU) |
+| RTL self-check | `tb/run_logic.sh` | 2059 checked conversions and 142 overflows, 0 failures, 0 unknowns, 4 near a ring edge |
+| netlist self-check | `tb/run_gates.sh BUILD` | `K_EDGE` = 0: 340 conversions, 0 failures, 0 unknowns (`K_EDGE` = 2: 294 conversions, 0 failures, 0 unknowns) |
 | d_cosim smoke | `.venv/bin/python tb/cosim_smoke.py --build BUILD` | codes 747 and 390 as expected, 248.00 cycles between strobes, 504.03 kS/s, 7 to 9 s CPU (ngspice) |
 
 The RTL self-check (tb/tsense_ctrl_tb.sv) runs every `K_EDGE` from -4 to 5 side by side against a behavioural ring and checks each copy at the lags its rule allows. The lag steps over 0.125 to 7.875 ns in 32 steps with a little random offset, and each step runs 12 frames, then a reset inside a conversion and an enable drop inside a frame, two frames after each. Stop times are random over the window with a fixed seed (20261222, `+seed=` overrides), with extra weight on the first and last cycles, on times 1 to 3 ps either side of a ring edge, on a second stop edge that must be ignored, and on frames with no stop. Every valid is compared with floor((t_stop - t_p0) / LSB), and a stop within 1 ps of a ring edge is counted in `near_edges` and accepts either neighbouring code. A valid in the wrong cycle, a missing valid, a launch that is not 248 cycles after the last one or follows fewer than four line reset cycles, and outputs that are not idle while the logic is held all count as failures. Any unknown output bit after the first reset counts in `unknowns`. Note that Icarus 13 gets `$isunknown` wrong on a concatenation, so the bench reduces with XOR instead.
@@ -180,5 +189,5 @@ least 1.7 ns before STOP, the phases reach the sampler within 0.5 ns of STOP, an
 the sampler 32 ns later. Timing uses ss_100C_1v60 and ff_n40C_1v95, which are slower and faster than
 any point of the sensor's range, with a 5% derate. The ring wire gets no clock tree: CTS put the
 sampler's own phase pin behind an extra buffer level and made the ring tree 0.37 ns later than STOP's,
-which broke the 1.7 ns budget. The ring port drives its ten loads directly from the clkbuf_4 at the
-boundary.
+which broke the 1.7 ns budget. The ring port drives the copies' clock gate and its own sampler flop
+directly from the buf_2 at the boundary.

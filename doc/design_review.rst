@@ -3,7 +3,7 @@ Design review
 
 Each finding below comes from concrete cases worked through the plan on paper, before any design
 work: its failing case, its severity, the fix that went into the design, and the test or run that now
-covers it. Findings 9 to 11 come from a second reading of the plan and the specification, R12 to R16 from a reading of the first cut's circuits and figures, and R17 to R20 from a reading of the circuits, waveforms and figures after every row was built. A run named here is a bench of ``signoff/nelta_ilo.toml``.
+covers it. Findings 9 to 11 come from a second reading of the plan and the specification, R12 to R16 from a reading of the first cut's circuits and figures, R17 to R20 from a reading of the circuits, waveforms and figures after every row was built, and 21 from a power run with the kit cells extracted. A run named here is a bench of ``signoff/nelta_ilo.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - serious
      - Once-a-frame registers are clock-gated with sky130_fd_sc_hd__dlclkp; budget 250 uW for logic
        and 400 uW in all.
-     - power bench (``total_uw``), logic as synthesised kit cells at transistor level.
+     - power bench (``total_uw``), logic as extracted kit cells at transistor level with the wire
+       estimate.
    * - R8
      - A lag bow of 1.4 times the line's, with the plain line's scaling, can leave a ratio of 40.6%.
      - minor
@@ -170,8 +171,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
      - rows nonlinearity, temp_error, resolution, supply_shift, function_typ, function_corners and
        model_agreement, all on reported conversions; the prime_check bench's recorded run against
        fine steps at five temperatures and every corner, 0.28 LSB worst (Delay line notes, section
-       "Primed runs"); CI's wall time, 50.9 minutes against 60 in the clean-clone CI run of commit
-       8af141c.
+       "Primed runs"); CI's wall time, 51.4 minutes against 60 in the clean-clone CI run of commit
+       6713752.
    * - R19
      - tt, ``en`` low with REF running: the bias, the ring and 14 flops on the ungated reference keep
        drawing 75 to 100 uW against a 5 uW off budget.
@@ -184,16 +185,17 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
        synchroniser are clocked. ``en`` high raises ``aen``, waits ``WAKE_CYCLES`` (200, set from the
        wake row's code figure) and runs the two priming frames before the first report.
      - rows standby_analog (analog supply current off, tt), standby_ref_running and standby_ref_stopped
-       (the whole IP with the logic as kit cells, at tt only), ibias_pin_off (every corner at -20, 27
+       (the whole IP with the logic as extracted kit cells, at tt only), ibias_pin_off (every corner at -20, 27
        and 100 C, which also runs the analog current there), wake and wake_time (the sensor deck wakes
        from an analog that was off from the start, every corner at -20, 27 and 100 C); the planted fault
-       tests/faults/ref_gate_open.patch, which row standby_ref_running must catch; the logic bench
+       tests/faults/ref_gate_open.patch, which row standby_ref_running must catch (pending while that
+       row misses); the logic bench
        checks ``aen``, the clear and that no ``ref_clk``, STOP or ring phase moves while off, with
        ``en`` and ``rst_n`` dropped during the wake. The whole IP off was run at ss and ff only in
-       scratch runs (datasheet, section "Off state"). In the clean-clone CI run of commit 7f8c01c the
-       analog top off draws 3.97 nA, the whole IP 12.70 uW with REF running and 0.0147 uW with it
-       stopped (tt), the pin stays at most 0.113 V, and the wake reads 0.060 LSB worst with the first
-       ``valid`` 7.57 us after ``en``.
+       ``signoff sim`` runs outside CI (datasheet, section "Off state"). In the clean-clone CI run of commit 6713752 the
+       analog top off draws 3.95 nA, the whole IP 28.48 uW with REF running (over the project's own
+       20 uW, pending) and 0.0152 uW with it stopped (tt), the pin stays at most 0.113 V, and the wake
+       reads 0.171 LSB worst with the first ``valid`` 7.57 us after ``en``.
    * - R20
      - tt, single conversion: the MCU drops ``en`` on ``valid``, ``code`` and ``ovf`` were cleared two
        cycles later, and a read 16 ns on gave code 0, about 293 C after trim.
@@ -207,3 +209,8 @@ covers it. Findings 9 to 11 come from a second reading of the plan and the speci
        tests/faults/code_cleared_by_enable.patch, which that row must catch; the sensor bench reads
        ``code`` held at 0 on transistors from the release of ``rst_n`` through the wake and the
        priming frames to the first ``valid``.
+   * - 21
+     - tt, converting, extracted kit cells, wire-loaded logic nets: 565.5 uW against 500.
+     - serious
+     - Ring copies hold three count bits; counter high bits and copies clock only when needed.
+     - power row, extracted kit cells: 455.8 uW in CI run 6713752.

@@ -423,7 +423,8 @@ kit cell extracted from its layout (capacitance only), four to fourteen runs on 
     edge where the stop flag has crossed into the REF domain, which places n exactly; the counter's
     five high bits are clocked only when its low bits wrap; and the copies' clock is gated off from
     just after STOP to the line reset. OpenSTA then gives 140 uW for the same frame, and the power
-    deck 455.8 uW (analog top 277.1, logic 178.7), with the phase and STOP buffers of item 64.
+    deck 455.8 uW (analog top 277.1, logic 178.7), with the phase and STOP buffers of item 64. The
+    clean-clone CI run of commit 6713752 read the same 455.8 uW, in 1,867 s of analysis time.
 62. **Standby's operating point with KLU** (benches, standby). With the kit cells extracted, KLU
     found the off state's operating-point matrix singular at every gmin and source step, and the
     transient operating point that ngspice falls back to ran past the bench's 30-minute time-out.
@@ -449,4 +450,6 @@ kit cell extracted from its layout (capacitance only), four to fourteen runs on 
     off is unchanged: REF into the analog top's clock gate and the clkbuf_1 of ``ref_sync``, and on
     ``ref_sync`` the two flops of the ``en`` synchroniser and the sequencer's clock gate. The row
     stays open on the pending list with no circuit change, and so does the planted fault
-    tests/faults/ref_gate_open.patch, whose row already fails without it.
+    tests/faults/ref_gate_open.patch, whose row already fails without it. The clean-clone CI run of
+    commit 6713752 read 28.48 uW, and ``signoff sim`` runs of the standby bench after it 27.34 uW at
+    ss and 31.87 uW at ff.

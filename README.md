@@ -26,17 +26,20 @@ a tap of one resistor ladder that carries the bench current itself, with no mirr
 two priming frames and then reports every frame; `en` low clears the line, powers the bias and the ring
 down and stops the reference at the IP's input, so only the `en` synchroniser stays clocked.
 
-The core (`core` = `ilo` + `bias`) is the drawn block (layout/core.tcl). The line, the output inverter
-and the boundary cells stay schematic, and the conversion logic is synthesised to sky130_fd_sc_hd.
+The core (`core` = `ilo` + `bias`) is the drawn block (layout/core.tcl). The line and the output
+inverter stay schematic. The boundary cells and the conversion logic, synthesised to sky130_fd_sc_hd,
+are kit cells, simulated from the kit's extracted cell layouts (capacitance only), and the logic's nets
+carry an estimated wire load.
 
 ## Results
 
 Every figure below is from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh clone of
-commit 7f8c01c, which ended SIGNOFF OPEN (29 of 31 spec items, 5 of 5 planted faults) beside SIGNOFF
-PASS for the drawn core, in 48.6 minutes on 8 cores. Every row that comes from the line is judged on a
+commit 6713752, which ended SIGNOFF OPEN (28 of 31 spec items, 4 of 5 planted faults) beside SIGNOFF
+PASS for the drawn core, in 51.4 minutes on 8 cores. Every row that comes from the line is judged on a
 reported conversion, the one that follows the logic's two priming frames (see "Priming frames" below).
 Every bench that holds the oscillator core simulates its extraction from the drawn layout (capacitance
-only); the line, the output inverter and the boundary cells are schematic. Signoff's own table labels
+only), and every kit cell a bench holds (the boundary cells, and the synthesised logic in the power
+and standby benches) its extracted cell layout; the line and the output inverter are schematic. Signoff's own table labels
 these figures "on the schematic", though most of its run folders hold the extracted core. vbn_supply
 simulates the schematic bias alone and line_span the schematic line on it. The sensor runs start with the analog off
 and raise `en`; the function rows judge the two conversions that run at the fine tolerance there (the
@@ -48,44 +51,43 @@ pins, timing, IBIAS, noise, power split and area.
 
 | row | limit | result | corner | netlist | status |
 |---|---|---|---|---|---|
-| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.68, 0.30, 0.22 at -20, 27, 100 C | tt | extracted core | met |
-| function_corners | at most 1 LSB | 0.04 to 0.48 / 0.02 to 0.12 | ss / ff | extracted core | met |
+| function_typ: abs(code + 0.5 - Tm/LSB) | at most 1 LSB | 0.51, 0.30, 0.17 at -20, 27, 100 C | tt | extracted core | met |
+| function_corners | at most 1 LSB | 0.05 to 0.42 / 0.005 to 0.09 | ss / ff | extracted core | met |
 | conversion_rate | at least 500 kS/s | 504.03 | every corner | extracted core | met |
-| nonlinearity | at most 1% of span | 0.293 / 0.085 / 0.361 | tt / ss / ff | extracted core | met |
-| compensation | at most 40% | 100.7 / 103.5 / 100.4 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
-| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.487 (0.182 at ss, 0.451 at ff) | tt, seed 6 | extracted core | met, stretch met |
+| nonlinearity | at most 1% of span | 0.318 / 0.076 / 0.353 | tt / ss / ff | extracted core | met |
+| compensation | at most 40% | 100.0 / 101.4 / 100.6 | tt / ss / ff | extracted core | unmet; analysis and three recorded attempts show it out of reach |
+| temp_error, 8 seeds (stretch 1 C) | within 2 C | worst 0.494 (0.467 at tt, 0.122 at ss) | ff, seed 4 | extracted core | met, stretch met |
 | resolution | at most 0.8 C/LSB | 0.334 / 0.285 / 0.424 | tt / ss / ff | extracted core | met |
-| supply_shift (stretch 3 C) | at most 8 C | 1.02 / 1.37 / 2.56 | tt / ss / ff | extracted core | met, stretch met |
-| power | at most 500 uW | 370.3 (analog top 253.2, logic 117.1) | tt | extracted core | met |
-| ring_lock | at most 100 ppm | worst 21.9 | ss, 100 C | extracted core | met |
+| supply_shift (stretch 3 C) | at most 8 C | 1.09 / 1.37 / 2.56 | tt / ss / ff | extracted core | met, stretch met |
+| power | at most 500 uW | 455.8 (analog top 277.1, logic 178.7) | tt | extracted core, logic as extracted kit cells with wire estimate | met |
+| ring_lock | at most 100 ppm | worst 11.4 | ss, 27 C | extracted core | met |
 | bias_start, IBIAS before and after VDDA | at most 2 us | worst 1.87 | ss, 100 C, IBIAS late | extracted core | met |
-| model_agreement, every reported conversion | at most 1 LSB | 0 / 1 / 0 (Tm within 0.27 / 0.04 / 0.12 LSB) | tt / ss / ff | model against extracted core | met |
+| model_agreement, every reported conversion | at most 1 LSB | 0 / 0 / 0 (Tm within 0.23 / 0.23 / 0.15 LSB) | tt / ss / ff | model against extracted core | met |
 | logic_bench, around the model | 0 failures | 0 | one run | RTL and model in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | one run | RTL and model in Icarus | met |
-| flow_slack, setup and hold, 5% derate | at least 0 ns | 0.144 (hold at fast; setup 0.280 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
+| flow_slack, setup and hold, 5% derate | at least 0 ns | 0.164 (hold at fast; setup 0.332 at slow) | ss_100C_1v60, ff_n40C_1v95 | routed logic | met |
 | flow_routed: router DRC, opens, antennas | 0 | 0 | one run | routed logic | met |
-| wake: first reported Tm after a wake from off against the fifth frame's (own row) | at most 0.5 LSB | worst 0.060 (ss, -20 C) | every corner at -20, 27, 100 C | extracted core | met |
+| wake: first reported Tm after a wake from off against the fifth frame's (own row) | at most 0.5 LSB | worst 0.171 (ss, -20 C) | every corner at -20, 27, 100 C | extracted core | met |
 | wake_time: `en` to the first `valid` after a wake from off (own row) | at most 10 us | 7.571 to 7.572 us | every corner at -20, 27, 100 C | extracted core | met |
-| standby_analog: the analog top off, IBIAS source off, REF stopped (own row) | at most 100 nA | 3.97 nA (printed, not judged: 0.20 to 25.7 nA at ss, 2.7 to 1017 nA at ff, 154 nA at tt and 100 C) | tt | extracted core | met |
-| standby_ref_running: the whole IP off, REF running (own row) | at most 20 uW | 12.70 | tt | extracted core, logic as kit cells | met |
-| standby_ref_stopped: the whole IP off, REF stopped (own row) | at most 1 uW | 0.0147 | tt | extracted core, logic as kit cells | met |
+| standby_analog: the analog top off, IBIAS source off, REF stopped (own row) | at most 100 nA | 3.95 nA (printed, not judged: 0.18 to 25.7 nA at ss, 2.7 to 1017 nA at ff, 154 nA at tt and 100 C) | tt | extracted core | met |
+| standby_ref_running: the whole IP off, REF running (own row) | at most 20 uW | 28.48 | tt | extracted core, logic as extracted kit cells with wire estimate | unmet; the limit is the project's own, and no circuit change is made for it |
+| standby_ref_stopped: the whole IP off, REF stopped (own row) | at most 1 uW | 0.0152 | tt | extracted core, logic as extracted kit cells with wire estimate | met |
 | ibias_pin_off: the IBIAS pin while off with the source still on (own row) | at most 1.3 V | worst 0.113 (ff, 100 C) | every corner at -20, 27, 100 C | extracted core | met |
-| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.47 to 4.80 ns over every seed | ff / ss | extracted core | met |
-| state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | worst 0.24 | ss, -20 C | extracted core, load doubled | met |
-| state_widths_drawn, load as drawn (own row) | at most 0.3 ns | worst 0.38 | ff, 100 C | extracted core | unmet at ff |
-| free_f0_low / free_f0_high, REF held, injection cut (own rows) | 100 to 150 MHz | 111.1 to 127.4 MHz | ss / ff | extracted core | met |
+| capture_early / capture_late (own rows) | 2.0 to 7.0 ns | 4.49 to 4.88 ns over every seed | ff / ss | extracted core | met |
+| state_widths, twice the extracted ring-node load (own row) | at most 0.3 ns | worst 0.264 | ss, -20 C | extracted core, load doubled | met |
+| state_widths_drawn, load as drawn (own row) | at most 0.3 ns | worst 0.35 | ff, 100 C | extracted core | unmet at ff |
+| free_f0_low / free_f0_high, REF held, injection cut (own rows) | 100 to 150 MHz | 110.8 to 127.1 MHz | ss / ff | extracted core | met |
 | free_f0_drift over -20 to 100 C (own row) | at most 10% | worst 1.5 | ss | extracted core | met |
 | vbn_supply (own row) | at most 0.05% | 3.9e-4 % worst | ss | schematic bias | met |
 | line_span: the line alone, delay at 0 C less delay at 90 C (own row) | at least 150 ns | 358 / 413 / 286 | tt / ss / ff | schematic line and bias | met |
 
 In the same run the reported interval falls from 1249 ns at -20 C to 771 ns at 100 C at tt, about
--4.0 ns/C (spans over 0 to 90 C of -359, -421 and -283 ns at tt, ss and ff). The line's own bow at 45 C
-is -1.38, +0.31 and -0.71 ns at tt, ss and ff, and the locked lag (4.71 to 5.14 ns) bends by at most
+-4.0 ns/C (spans over 0 to 90 C of -360, -421 and -283 ns at tt, ss and ff). The line's own bow at 45 C
+is -1.53, +0.25 and -0.72 ns at tt, ss and ff, and the locked lag (4.82 to 5.26 ns) bends by at most
 0.02 ns, so the ring compensates nothing and the line is straight enough on its own. The model's
-continuous Tm sits within 0.27 LSB of the transistors' at every corner, against an aim of 0.3. At tt and
--20 C the first reported conversion and the fifth frame both read code 937 for a Tm of 936.83 LSB, so
-function_typ reads 0.68 LSB there (0.24 in the CI run of commit 8af141c, before the power-down
-devices moved the line's bias).
+continuous Tm sits within 0.23 LSB of the transistors' at every corner, against an aim of 0.3. At tt and
+-20 C the first reported conversion and the fifth frame both read code 937 for a Tm of 936.99 LSB, so
+function_typ reads 0.51 LSB there.
 
 ### Priming frames
 
@@ -105,13 +107,17 @@ prime_check bench finds that within 0.28 LSB of fine steps at five temperatures 
 `en` low powers the analog down: the bias's IBIAS switch opens and a clamp holds the pin, the ladder
 and every bias node go to a rail, the ring's nodes are parked, and the reference stops at the IP's
 input, so only the two flops of the `en` synchroniser stay clocked (architecture, section "Power-down").
-In the CI run above the whole IP draws 12.70 uW off with REF running and 0.0147 uW with REF
-stopped, at tt. `en` high wakes it: `aen` rises, WAKE_CYCLES (200 cycles, 1.6 us, set from the wake
-row's figure; 64 cycles left 0.35 LSB at ss and -20 C) pass, the two priming frames run, and the first
-`valid` comes 7.57 us after `en`. One single conversion at tt takes 2.80 nJ (the analog top's
-1.90 nJ from the sensor bench and the logic's 0.90 nJ from the power bench), so at one
-conversion a second the IP averages 12.70 uW with REF running between conversions and
-0.018 uW with it stopped (IBIAS's own 10.6 uW while on is the MCU's and left out). The datasheet's section "Off state" has the figures at ss and ff.
+In the CI run above, with the logic and the boundary as extracted kit cells and the logic's wire
+estimate, the whole IP draws 28.48 uW off with REF running, over the project's own 20 uW (pending;
+no requirement sets that limit), and 0.0152 uW with REF stopped, at tt. While off, REF still clocks
+the analog top's clock gate, the clkbuf_1 of `ref_sync`, the two synchroniser flops and the sequencer's
+clock gate, so the MCU saves most by stopping REF. `en` high wakes it: `aen` rises, WAKE_CYCLES (200
+cycles, 1.6 us, set from the wake row's figure; 64 cycles left 0.35 LSB at ss and -20 C) pass, the two
+priming frames run, and the first `valid` comes 7.57 us after `en`. One single conversion at tt takes
+3.45 nJ (the analog top's 2.01 nJ from the sensor bench and the logic's 1.45 nJ from the power bench),
+so at one conversion a second the IP averages 28.48 uW with REF running between conversions and
+0.019 uW with it stopped (IBIAS's own 10.6 uW while on is the MCU's and left out). The datasheet's
+section "Off state" has the figures at ss and ff.
 
 ### Corners
 
@@ -144,7 +150,7 @@ schematic in LVS with 178 devices and 9 ports, and extracts 436 fF of wiring; an
 simulates its extraction (capacitance only); the tdl bench prints the core netlist's source beside its
 figures and fails on a schematic core. The ring nodes carry 3.70 to 3.88 fF of extracted load
 (as lock_load prints it in the CI runs). The state widths meet 0.3 ns with twice that load at every corner (row
-state_widths), but miss by up to 0.1 ns at ff with the load as drawn (row state_widths_drawn, pending),
+state_widths), but miss by up to 0.05 ns at ff with the load as drawn (row state_widths_drawn, pending),
 both in the CI runs above. The drawn ring runs free 17 to 18% slower than the schematic, which carries no
 wire, against a 5% budget (pending; the CI runs' free_run rows against `signoff sim ... free_run
 --schematic --corner tt,ss,ff`, 134 to 153 MHz). Design notes with the block figures are in doc/notes/,

@@ -27,7 +27,7 @@ line, so the count measures Tm = D - L, where L is the ring's lag behind the ref
 | `core` (`bias` + `ilo`) | resistor-ladder bias and the injection-locked ring, drawn by hand (layout/core.tcl) | extracted layout |
 | `dline` | eight degenerated current-starved stages and three sharpening inverters | schematic |
 | `outbuf` | one inverter, STOP on its rising edge | schematic |
-| `tsense_ctrl` | conversion control in SystemVerilog, synthesised to sky130_fd_sc_hd | RTL, kit cells |
+| `tsense_ctrl` | conversion control in SystemVerilog, synthesised to sky130_fd_sc_hd | RTL; extracted kit cells with a wire estimate |
 
 ## Pins
 
@@ -45,7 +45,10 @@ line, so the count measures Tm = D - L, where L is the ring's lag behind the ref
 
 Between the analog top and the logic, the boundary is kit cells: a dlclkp_1 clock gate enabled by `aen`
 and a clkbuf_4 on the logic's reference, a clkbuf_1 on the reference of the `en` synchroniser, which
-never stops, clkbuf_4 on p0, p1, p2 and on STOP, and buf_2 on the line's launch and reset and on `aen`.
+never stops, and buf_2 on p0, p1, p2, on STOP, on the line's launch and reset and on `aen`. Every bench
+simulates each kit cell it holds (the boundary cells, and the synthesised logic in the power and
+standby benches) from the kit's extracted cell layout (capacitance only), and the logic's nets carry
+an estimated wire load.
 
 ## Operation
 
@@ -105,45 +108,48 @@ LSB is about 0.33 C.
 ## Characteristics
 
 Every figure below comes from the `signoff run signoff/nelta_ilo.toml` inside `.ci/run` on a fresh
-clone of commit 7f8c01c (SIGNOFF OPEN, 29 of 31 spec items and 5 of 5 planted faults passed, 48.6 minutes), and the
+clone of commit 6713752 (SIGNOFF OPEN, 28 of 31 spec items and 4 of 5 planted faults passed, 51.4 minutes), and the
 core's own row and checks from `signoff run signoff/core.toml` in the same run. "Extracted" means the
-oscillator core is its extraction from the drawn layout (capacitance only) while the line, the output
-inverter and the boundary cells are schematic. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
+oscillator core is its extraction from the drawn layout (capacitance only) and every kit cell its
+extracted cell layout, while the line and the output inverter are schematic. "Logic as extracted kit
+cells" means the synthesised logic at transistor level from those cell layouts, with the wire estimate
+on its nets. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
 high resistors and capacitors) and ff (1.82 V, 100 C, low resistors and capacitors); rows with a
 temperature list run at those temperatures as well. Every row from the line is judged on a reported
 conversion, after the two priming frames.
 
 | row | limit | figure | corner | netlist |
 |---|---|---|---|---|
-| nonlinearity, % of the -20 to 100 C span | at most 1 | 0.293 / 0.085 / 0.361 | tt / ss / ff | extracted core |
-| temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.487 / 0.182 / 0.451 worst | tt (seed 6) / ss / ff | extracted core |
+| nonlinearity, % of the -20 to 100 C span | at most 1 | 0.318 / 0.076 / 0.353 | tt / ss / ff | extracted core |
+| temperature error, 8 mismatch seeds (stretch 1 C) | within 2 C | 0.467 / 0.122 / 0.494 worst | tt / ss / ff (seed 4) | extracted core |
 | resolution | at most 0.8 C/LSB | 0.334 / 0.285 / 0.424 | tt / ss / ff | extracted core |
 | conversion rate | at least 500 kS/s | 504.03 | every corner | extracted core |
-| supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 1.02 / 1.37 / 2.56 | tt / ss / ff | extracted core |
-| power with logic, 500 kS/s | at most 500 uW | 370.3 | tt | extracted core, logic as kit cells |
-| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.68 / 0.48 / 0.12 worst | tt / ss / ff | extracted core, logic in d_cosim |
-| ring lock at -20, 27, 100 C | at most 100 ppm | 21.9 worst | ss, 100 C | extracted core |
+| supply change 1.78 to 1.82 V at 27 C (stretch 3 C) | at most 8 C | 1.09 / 1.37 / 2.56 | tt / ss / ff | extracted core |
+| power with logic, 500 kS/s | at most 500 uW | 455.8 | tt | extracted core, logic as extracted kit cells |
+| function, abs(code + 0.5 - Tm/LSB) at -20, 27, 100 C | at most 1 LSB | 0.51 / 0.42 / 0.09 worst | tt / ss / ff | extracted core, logic in d_cosim |
+| ring lock at -20, 27, 100 C | at most 100 ppm | 11.4 worst | ss, 27 C | extracted core |
 | bias start, IBIAS before and after VDD | at most 2 us | 1.87 worst | ss, 100 C, IBIAS late | extracted core |
-| model against transistors, every reported conversion | at most 1 LSB | 0 / 1 / 0 | tt / ss / ff | model against extracted core |
+| model against transistors, every reported conversion | at most 1 LSB | 0 / 0 / 0 | tt / ss / ff | model against extracted core |
 | logic bench around the model | 0 failures | 0 | one run | RTL and model, Icarus |
 | reset test | 0 unknown outputs | 0 | one run | RTL and model, Icarus |
-| logic slack, setup and hold, 5% derate | at least 0 ns | 0.144 worst (hold at fast; setup 0.280 at slow) | ss_100C_1v60 and ff_n40C_1v95 | routed logic |
+| logic slack, setup and hold, 5% derate | at least 0 ns | 0.164 worst (hold at fast; setup 0.332 at slow) | ss_100C_1v60 and ff_n40C_1v95 | routed logic |
 | router DRC, opens and antennas | 0 | 0 | one run | routed logic |
-| compensation against a plain line | at most 40% | 100.7 / 103.5 / 100.4 | tt / ss / ff | extracted core, unmet |
-| first reported Tm after a wake from off, against the fifth frame's (own row) | at most 0.5 LSB | 0.060 worst | ss, -20 C | extracted core, logic in d_cosim |
+| compensation against a plain line | at most 40% | 100.0 / 101.4 / 100.6 | tt / ss / ff | extracted core, unmet |
+| first reported Tm after a wake from off, against the fifth frame's (own row) | at most 0.5 LSB | 0.171 worst | ss, -20 C | extracted core, logic in d_cosim |
 | `en` to the first `valid` after a wake from off (own row) | at most 10 us | 7.571 to 7.572 us | every corner at -20, 27, 100 C | extracted core, logic in d_cosim |
-| analog top off, IBIAS off, REF stopped (own row) | at most 100 nA at tt | 3.97 nA | tt | extracted core |
-| whole IP off, REF running / stopped (own rows) | at most 20 / 1 uW at tt | 12.70 / 0.0147 uW | tt | extracted core, logic as kit cells |
+| analog top off, IBIAS off, REF stopped (own row) | at most 100 nA at tt | 3.95 nA | tt | extracted core |
+| whole IP off, REF running / stopped (own rows) | at most 20 / 1 uW at tt | 28.48 / 0.0152 uW | tt | extracted core, logic as extracted kit cells; REF running unmet |
 | IBIAS pin while off, source still on (own row) | at most 1.3 V | 0.113 V worst | ff, 100 C | extracted core |
-| register A's capture after REF (own rows) | 2.0 to 7.0 ns | 4.47 to 4.80 over 8 seeds | every corner | extracted core |
-| ring state widths, twice the ring-node load (own row) | within 0.3 ns of 1.333 | 0.24 worst | ss, -20 C | extracted core, load doubled |
-| ring state widths as drawn (own row) | within 0.3 ns | 0.38 worst | ff, 100 C | extracted core, unmet at ff |
-| free-running ring, REF held (own rows) | 100 to 150 MHz, drift 10% | 111.1 to 127.4 MHz, drift 1.5% worst | ss / ff | extracted core |
+| register A's capture after REF (own rows) | 2.0 to 7.0 ns | 4.49 to 4.88 over 8 seeds | every corner | extracted core |
+| ring state widths, twice the ring-node load (own row) | within 0.3 ns of 1.333 | 0.264 worst | ss, -20 C | extracted core, load doubled |
+| ring state widths as drawn (own row) | within 0.3 ns | 0.35 worst | ff, 100 C | extracted core, unmet at ff |
+| free-running ring, REF held (own rows) | 100 to 150 MHz, drift 10% | 110.8 to 127.1 MHz, drift 1.5% worst | ss / ff | extracted core |
 | vbn change for 1.78 to 1.82 V (own row) | at most 0.05% | 3.9e-4 % worst | ss | schematic bias |
 | line alone, delay at 0 C less delay at 90 C (own row) | at least 150 ns | 358 / 413 / 286 | tt / ss / ff | schematic line and bias |
 
-The compensation row is unmet and out of reach, and the state widths as drawn miss at ff; both stand
-in `signoff/pending` with their reasons (see Open rows). Nonlinearity, temperature error, resolution
+The compensation row is unmet and out of reach, the state widths as drawn miss at ff, and the whole
+IP off with REF running misses the project's own 20 uW; each stands in `signoff/pending` with its
+reason (see Open rows). Nonlinearity, temperature error, resolution
 and supply change come from the tdl and supply benches on the reported conversion, after two priming
 frames (see Priming frames).
 
@@ -209,58 +215,71 @@ reference's jitter and the ring's phase noise, which the injection suppresses.
 
 ## Power
 
-The power row is the whole sensor with the logic as synthesised kit cells at transistor level, over one
-converting frame at tt and 27 C. The deck's logic is built with a 16-cycle wake instead of 200, which
-keeps the deck within its time-out; the reload of the wake timer is the only change of the RTL (255 kit
-cells against 265). The deck holds the analog top on from its operating point, so the frame runs on a
+The power row is the whole sensor with the logic as extracted kit cells at transistor level, over one
+converting frame at tt and 27 C. Every kit cell, in the logic and at the analog top's boundary, is its
+extracted cell layout (capacitance only), and each net of the logic carries the wire estimate of the
+kit's Liberty wire-load table. The deck's logic is built with a 16-cycle wake instead of 200, which
+keeps the deck within its time-out; the reload of the wake timer is the only change of the RTL (237 kit
+cells against 254). The deck holds the analog top on from its operating point, so the frame runs on a
 settled bias as it does after the product's wake. The analog top and the logic draw from two sources
 on the one rail, so the deck gives the split itself.
 
 | part | uW | from |
 |---|---|---|
-| whole sensor | 370.3 | power bench (`total_uw`) |
-| analog top: core, line, output inverter, boundary cells | 253.2 | power bench (`analog_frame_uw`) |
-| core with the REF and phase clkbuf_4 cells | 193.0 | lock bench (`supply_uw`), 5 fF on each phase |
-| logic | 117.1 | power bench (`logic_frame_uw`) |
+| whole sensor | 455.8 | power bench (`total_uw`) |
+| analog top: core, line, output inverter, boundary cells | 277.1 | power bench (`analog_frame_uw`) |
+| core with the REF clkbuf_4 and the phases' buf_2 cells | 192.7 | lock bench (`supply_uw`), 5 fF on each phase |
+| logic | 178.7 | power bench (`logic_frame_uw`) |
 
 The power bench integrates the first frame after its short wake, a priming frame, which differs from a
 reported one only in the twelve output flops and `valid`. IBIAS delivers another 10.6 uW into its pin
 from the MCU's reference while the IP is on.
 
+Of the logic's 65 flops, 11 are clocked on every reference edge while converting (nine in the REF
+domain, among them the count's three low bits, and the two of the `en` synchroniser), and the six
+ring-clocked copies of the three low bits only until STOP. The count's five high bits are clocked once
+in eight cycles, and the registers that change once a frame or less sit behind kit clock gates (Logic
+notes, section "Clocking and power").
+
 ## Off state
 
-With `en` low the IP draws almost nothing: the bias's IBIAS switch is open, the ladder and every
-bias node sit at a rail, the ring is parked, and the reference stops at the IP's input. The MCU
-switches its IBIAS source off with `aen`.
+With `en` low the analog is off: the bias's IBIAS switch is open, the ladder and every bias node sit
+at a rail, the ring is parked, and the logic's reference stops at a clock gate at the IP's input. The
+MCU switches its IBIAS source off with `aen`. With REF stopped as well the whole IP draws 0.015 uW at
+tt; with REF running it draws about 28 uW, in the cells that REF still clocks (see below).
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| analog top's supply current, IBIAS off, REF stopped (nA) | 3.97 | 0.197 | 1017 | 100 at tt | standby_analog bench |
+| analog top's supply current, IBIAS off, REF stopped (nA) | 3.95 | 0.182 | 1017 | 100 at tt | standby_analog bench |
 | IBIAS pin while the source is still on, -20 to 100 C (V) | 0.105 | 0.101 | 0.113 | 1.3 | standby_analog bench |
-| whole IP, REF running (uW) | 12.70 | 12.1 | 16.1 | 20 at tt | standby bench |
-| whole IP, REF stopped (uW) | 0.0147 | 0.0066 | 1.98 | 1 at tt | standby bench |
+| whole IP, REF running (uW), logic as extracted kit cells | 28.48 | 27.34 | 31.87 | 20 at tt, unmet | standby bench |
+| whole IP, REF stopped (uW), logic as extracted kit cells | 0.0152 | 0.0036 | 1.97 | 1 at tt | standby bench |
 
 The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C) and ff (1.82 V, 100 C). The analog current and
 the pin come from the CI run above (the pin's worst over -20, 27 and 100 C at each corner); the analog
-current at the other temperatures is 0.30 and 154 nA at tt (-20 and 100 C), 0.46 and 25.7 nA at ss
+current at the other temperatures is 0.28 and 154 nA at tt (-20 and 100 C), 0.45 and 25.7 nA at ss
 (27 and 100 C) and 2.7 and 45.3 nA at ff (-20 and 27 C). Only tt at 27 C is a limit. The whole IP's
-figures at ss and ff come from scratch runs (`signoff sim signoff/nelta_ilo.toml standby --corner ss`
-and `ff` at commit 885c29c); CI runs that bench at tt only. The 1.02 uA of the analog top at ff and
-100 C is the subthreshold leakage of its own transistors, not of its kit cells: a copy of that CI run's
-deck with the supply split read 0.50 uA in the core, 0.33 uA in the line, 0.19 uA in the output
-inverter and 3.6 nA in the ten kit cells (ngspice on the deck as signoff wrote it, not kept); at tt
-and 100 C the same split is 75, 59, 24 and 0.3 nA. With the logic's kit cells it takes the whole IP to
-1.98 uW with REF stopped at ff and 100 C.
+figures at tt come from the CI run, and at ss and ff from `signoff sim signoff/nelta_ilo.toml standby
+--corner ss` and `ff` on the clean clone of commit 6713752 after it; CI runs that bench at tt only.
+With REF running the whole IP misses the project's own 20 uW at every corner: REF still clocks the
+analog top's clock gate, the clkbuf_1 of `ref_sync`, the two flops of the `en` synchroniser and the
+sequencer's clock gate. No requirement sets that limit, and it stands open (see Open rows). The MCU
+that stops REF while the IP is off saves nearly all of it. The 1.02 uA of the analog top at ff and
+100 C is the subthreshold leakage of its own transistors, not of its kit cells: a copy of the CI run
+of commit 7f8c01c's deck with the supply split read 0.50 uA in the core, 0.33 uA in the line, 0.19 uA
+in the output inverter and 3.6 nA in the ten kit cells (ngspice on the deck as signoff wrote it, not
+kept); at tt and 100 C the same split is 75, 59, 24 and 0.3 nA. With the logic's kit cells it takes
+the whole IP to 1.97 uW with REF stopped at ff and 100 C.
 
 A wake runs from an analog that has been off long enough to be fully discharged. The sensor deck
 starts off, raises `en`, and judges the first reported conversion against the fifth frame.
 
 | figure | value | limit | from |
 |---|---|---|---|
-| first reported Tm against the fifth frame's | 0.060 LSB worst (ss, -20 C) | 0.5 LSB | wake row, every corner at -20, 27, 100 C |
+| first reported Tm against the fifth frame's | 0.171 LSB worst (ss, -20 C) | 0.5 LSB | wake row, every corner at -20, 27, 100 C |
 | `en` to the first `valid` | 7.571 to 7.572 us | 10 us | wake_time row, every corner at -20, 27, 100 C |
-| energy of one single conversion at tt (wake, two priming frames, the reported frame) | 2.80 nJ | | analog top 1.90 nJ (sensor bench, `analog_single_nj`) plus logic 0.90 nJ (power bench, `logic_single_nj`) |
-| mean power at one conversion a second, REF running / stopped between conversions | 12.70 / 0.018 uW | | the single conversion's energy plus the whole IP off |
+| energy of one single conversion at tt (wake, two priming frames, the reported frame) | 3.45 nJ | | analog top 2.01 nJ (sensor bench, `analog_single_nj`) plus logic 1.45 nJ (power bench, `logic_single_nj`, logic as extracted kit cells) |
+| mean power at one conversion a second, REF running / stopped between conversions | 28.48 / 0.019 uW | | the single conversion's energy plus the whole IP off |
 
 The logic's share of a single conversion is its wake power in the power deck's short wake, scaled to the
 200 cycles of the product's wake, plus three of the deck's frames. The clear after `en` drops (at most
@@ -272,7 +291,7 @@ seven cycles) is left out of both parts.
 |---|---|---|
 | core (bias and ring), drawn | 8,384.8 | layout/core.tcl, `signoff run signoff/core.toml` |
 | line and output inverter | about 830 of gate and resistor area | device area estimate, not drawn |
-| logic, placed and routed | 7,806 (88.35 by 88.35 um die, 3,498 um2 of cells at 45% core utilisation) | flow bench (ORFS, sky130hd) |
+| logic, placed and routed | 8,349 (91.38 by 91.38 um die; 3,532 um2 of cells when placed at 45% core utilisation, 4,496 um2 after the clock tree and the repairs in routing) | flow bench (ORFS, sky130hd) |
 
 ## Changes from the ILO paper
 
@@ -290,11 +309,11 @@ these changes:
 | 8-bit code | 11-bit code, 6n + f | the interval reaches about 1575 ns (1180 LSB) at ss and -20 C |
 
 The lag's bend comes from the injection's phase against the ring's own frequency. At 125 MHz the
-locked ring's lag moves by less than 0.1 ns over temperature, against the line's 0.3 to 1.3 ns of bow,
+locked ring's lag moves by less than 0.1 ns over temperature, against the line's 0.25 to 1.53 ns of bow,
 so the ring's compensation stays out of reach (the compensation row is printed as unmet, with three
 recorded attempts and the analysis in the design failures, section "Corners and mismatch", failures 27 and 32). The
 line's source degeneration and its bias from a resistor ladder keep its own nonlinearity within
-0.33% of the span.
+0.36% of the span.
 
 ## Plots
 
@@ -320,10 +339,11 @@ above it, for the first conversion and the later one.
 
 | item | figure | reason |
 |---|---|---|
-| compensation | 100.4 to 103.5% against 40% | locked at 125 MHz the lag bends by 0.02 ns at most, and the line's own bows are of mixed sign; out of reach by analysis and three recorded attempts |
-| state widths as drawn | 0.38 ns at ff against 0.3 | the widths follow the ring's free-running speed; met with twice the extracted node load |
+| compensation | 100.0 to 101.4% against 40% | locked at 125 MHz the lag bends by 0.02 ns at most, and the line's own bows are of mixed sign; out of reach by analysis and three recorded attempts |
+| state widths as drawn | 0.35 ns at ff against 0.3 | the widths follow the ring's free-running speed; met with twice the extracted node load |
 | drawn-core budget | free-running f0 17 to 18% below the wire-free schematic's, against 5% | the schematic carries no ring-node wire, which LVS refuses |
-| power deck time | 2,529 s of analysis time in the CI run for a 16-cycle wake and one frame, against 900 s | its 255 kit cells at transistor level; a faster solver setting moved the figure by 2.7%, and the gear method ran longer |
+| power deck time | 1,867 s of analysis time in the CI run for a 16-cycle wake and one frame, against 900 s | its 237 kit cells at transistor level from their extracted layouts; a faster solver setting moved the figure by 2.7%, and the gear method ran longer |
+| whole IP off, REF running | 28.48 uW at tt against the project's own 20 uW | REF still clocks the analog top's clock gate, the `en` synchroniser's buffer and two flops, and the sequencer's clock gate; no requirement sets the limit, and no circuit change is made for it |
 | bias start aim | 1.87 us at ss and 100 C against the off state's aim of 1.6 us | the limit of 2 us is met, and the wake row reads the code itself after the 200-cycle wake |
 
 Each is recorded with its attempts in the project's design failures.

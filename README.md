@@ -109,9 +109,8 @@ and every bias node go to a rail, the ring's nodes are parked, and the reference
 input, so only the two flops of the `en` synchroniser stay clocked (architecture, section "Power-down").
 In the CI run above, with the logic and the boundary as extracted kit cells and the logic's wire
 estimate, the whole IP draws 28.48 uW off with REF running, over the project's own 20 uW (pending;
-no requirement sets that limit), and 0.0152 uW with REF stopped, at tt. While off, REF still clocks
-the analog top's clock gate, the clkbuf_1 of `ref_sync`, the two synchroniser flops and the sequencer's
-clock gate, so the MCU saves most by stopping REF. `en` high wakes it: `aen` rises, WAKE_CYCLES (200
+no requirement sets that limit), and 0.0152 uW with REF stopped, at tt, so the MCU saves nearly all
+of it by stopping REF while the IP is off. `en` high wakes it: `aen` rises, WAKE_CYCLES (200
 cycles, 1.6 us, set from the wake row's figure; 64 cycles left 0.35 LSB at ss and -20 C) pass, the two
 priming frames run, and the first `valid` comes 7.57 us after `en`. One single conversion at tt takes
 3.45 nJ (the analog top's 2.01 nJ from the sensor bench and the logic's 1.45 nJ from the power bench),

@@ -112,8 +112,8 @@ clone of commit 6713752 (SIGNOFF OPEN, 28 of 31 spec items and 4 of 5 planted fa
 core's own row and checks from `signoff run signoff/core.toml` in the same run. "Extracted" means the
 oscillator core is its extraction from the drawn layout (capacitance only) and every kit cell its
 extracted cell layout, while the line and the output inverter are schematic. "Logic as extracted kit
-cells" means the synthesised logic at transistor level from those cell layouts, with the wire estimate
-on its nets. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
+cells" means the synthesised logic at transistor level from those cell layouts, with a wire estimate
+on each of its nets from the kit Liberty's wire-load table. The corners are tt (1.80 V, 27 C), ss (1.78 V, -20 C,
 high resistors and capacitors) and ff (1.82 V, 100 C, low resistors and capacitors); rows with a
 temperature list run at those temperatures as well. Every row from the line is judged on a reported
 conversion, after the two priming frames.
@@ -216,9 +216,7 @@ reference's jitter and the ring's phase noise, which the injection suppresses.
 ## Power
 
 The power row is the whole sensor with the logic as extracted kit cells at transistor level, over one
-converting frame at tt and 27 C. Every kit cell, in the logic and at the analog top's boundary, is its
-extracted cell layout (capacitance only), and each net of the logic carries the wire estimate of the
-kit's Liberty wire-load table. The deck's logic is built with a 16-cycle wake instead of 200, which
+converting frame at tt and 27 C (see Characteristics for the view). The deck's logic is built with a 16-cycle wake instead of 200, which
 keeps the deck within its time-out; the reload of the wake timer is the only change of the RTL (237 kit
 cells against 254). The deck holds the analog top on from its operating point, so the frame runs on a
 settled bias as it does after the product's wake. The analog top and the logic draw from two sources
@@ -245,8 +243,7 @@ notes, section "Clocking and power").
 
 With `en` low the analog is off: the bias's IBIAS switch is open, the ladder and every bias node sit
 at a rail, the ring is parked, and the logic's reference stops at a clock gate at the IP's input. The
-MCU switches its IBIAS source off with `aen`. With REF stopped as well the whole IP draws 0.015 uW at
-tt; with REF running it draws about 28 uW, in the cells that REF still clocks (see below).
+MCU switches its IBIAS source off with `aen`.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -291,7 +288,7 @@ seven cycles) is left out of both parts.
 |---|---|---|
 | core (bias and ring), drawn | 8,384.8 | layout/core.tcl, `signoff run signoff/core.toml` |
 | line and output inverter | about 830 of gate and resistor area | device area estimate, not drawn |
-| logic, placed and routed | 8,349 (91.38 by 91.38 um die; 3,532 um2 of cells when placed at 45% core utilisation, 4,496 um2 after the clock tree and the repairs in routing) | flow bench (ORFS, sky130hd) |
+| logic, placed and routed | 8,349 (91.38 by 91.38 um die; 3,532 um2 of cells when placed at 45% core utilisation, 4,496 um2 after the clock tree and the repairs in routing) | flow bench (ORFS, sky130hd) in the CI run of commit 6713752 |
 
 ## Changes from the ILO paper
 
